@@ -1,0 +1,95 @@
+Design review
+=============
+
+The plan of the current reference was reviewed before design work by readers who had no part in it and who worked concrete cases through it by hand. Every finding below changed the plan, and each names the test or run that now covers it. No limit was eased.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - M9's current was set by node voltages and ignored R1, so the resistor corner reached I6 amplified by I5/I6. With I9 fixed, tt with high R gave I6 at -23% and ff_hot with low R at +40%, and drift at the resistor corners came out at 350 to 1,500 ppm/C.
+     - high
+     - I9/I5 is set by device ratios (see the core's description), I5/I6 is near 1.3 and M5 to M8 are sized for 1% mismatch.
+     - core bench (I6 spread and drift at tt, ss_cold and ff_hot), trim and drift rows at every corner
+   * - DR2
+     - The trim window was sized from a spread taken at one temperature. A 6-bit window with a 0.9% worst step spans only 1.567 to 1, and the first budget left out the subtraction's gain and M9's own process shift.
+     - high
+     - The window is placed on the untrimmed spread measured at the three corners, with three sigma of mismatch. The bit count stays at six.
+     - trim_range, after_trim_error, trimmed_sigma
+   * - DR3
+     - The ITRIM copy had no cascode, so its drain moved with VDD. From 1.6 to 2.0 V its Vds changes by 0.4 V, which would need an Early voltage above 100 V for 1%/V.
+     - high
+     - The output mirrors are cascoded from the M6C gate line and the trim cascode is biased from VDD.
+     - line_regulation at every corner
+   * - DR4
+     - A decision period was spent almost whole on RCAL settling, and a blind wait could decide the MSB before the core had settled.
+     - medium
+     - The output is steered into RCAL at code 32 from reset, so the largest later step is 16 LSB. The comparator is uncompensated and must decide within 2 us at 2.1 mV. At most 0.5 pF is placed on RCAL on chip, and the search waits five periods.
+     - settle_time and after_trim_error, comp bench
+   * - DR5
+     - The start-up released on any current, but the subtracting loop can have an unstable operating point near half the final current, and A1 is off in the zero state.
+     - medium
+     - The start-up senses a PMOS-side copy, releases above about 60% of the final current and also pulls the cascode gate line low.
+     - startup bench from zero, from 20% of final and with A1's output at VDD, on the 10 us and 10 ms ramps
+   * - DR6
+     - Unit mismatch makes the 31 to 32 carry the worst step. A 1 x 4 um unit at 7 nA has 8.7% sigma, so about 7% of parts would not be monotonic there.
+     - medium
+     - Units are sized for 1.8% sigma or less and listed in common-centroid order.
+     - mismatch bench (carry_step_pct over its samples), trimblock bench
+   * - DR7
+     - A small lvt input pair gives 5.4 mV of offset, and the kit's ss corner raises the lvt threshold by about 90 mV, which eats the headroom it was chosen for.
+     - medium
+     - The pair is sized for 1.5 mV and its flavour is chosen by the tail headroom at ss_cold. Its input capacitance counts in RCAL's time constant.
+     - comp bench at ss_cold and with mismatch samples, trimmed_sigma
+   * - DR8
+     - The DC searches reset the simulator for each trial.
+     - low
+     - TRIM and CAL are bench sources changed with ``alter``, with no reset.
+     - drift, line and mismatch benches
+   * - DR9
+     - A diode-connected load on a fixed lift moved IOUT from 1.08 V at -40 C to 0.91 V at 105 C.
+     - low
+     - A bench servo lifts the load's source so that IOUT sits at 1.0 V, and the benches print V(IOUT).
+     - every bench that loads IOUT
+   * - DR10
+     - DONE rose on the edge that steered the output, while IOUT was still settling.
+     - low
+     - DONE rises one clock period after steering.
+     - settle_time
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR1
+     - If A1 compared the drains of M7 and M8 and drove their common cascode gate line, both drains would follow its output equally. The loop gain would be near zero with a sign set by mismatch, and an offset of the wrong sign would drive A1 to VDD and cut the cascodes off.
+     - high
+     - A1 regulates one mirror drain against a VDD-referenced bias while its output drives both matched cascodes.
+     - loop and startup benches, with A1 offset of both signs
+   * - SR2
+     - With RST_N released at the start of the supply ramp, the flip-flops have no supply while reset is asserted and can wake in any state, including finished with a random word.
+     - high
+     - RST_N must stay low until VDD has reached 1.6 V, as the port table states. The claim that an early release is covered was removed, and no run releases it early.
+     - cal bench (release at the 1.6 V crossing)
+   * - SR3
+     - Drift is bound on the extracted core too, but the configuration of kind models judges only the schematic, so a layout that shifts I9/I5 could pass every check.
+     - medium
+     - The drawn core gets a configuration of kind analog that runs the drift bench on the extracted core at every process corner, limited to 250 ppm/C.
+     - listed in signoff/pending until the core is drawn

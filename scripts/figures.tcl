@@ -1,0 +1,105 @@
+#!/usr/bin/env tclsh
+# Bench figures from the tables that the decks write
+
+source [file join [file dirname [info script]] measure.tcl]
+
+set target_current 1.0e-6
+set bench [lindex $argv 0]
+if {![info exists env(SIGNOFF_DIR)]} {
+    puts stderr "figures: SIGNOFF_DIR is not set"
+    exit 2
+}
+set folder $env(SIGNOFF_DIR)
+
+proc print_figure {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+# Power-up calibration
+proc cal_figures {folder} {
+    global target_current
+    set table [measure::read_table [file join $folder cal.dat]]
+    set times [measure::column $table time]
+    set source [measure::column $table v(supply_source)]
+    set supply [measure::column $table v(vdd)]
+    set done [measure::column $table v(done)]
+    set output [measure::column $table i(viout)]
+    set supply_current [measure::column $table i(vidd)]
+    set final_supply [lindex $supply end]
+    set end_time [lindex $times end]
+
+    # Find the supply crossing, at the source because the 1.6 V corner ends there
+    set crossing [measure::first_crossing $times $source 1.6 rise]
+    set done_time [measure::first_crossing $times $done [expr {$final_supply / 2}] rise $crossing]
+    puts "figures: supply crosses 1.6 V at [format %.2f [expr {$crossing * 1e6}]] us, done at [format %.2f [expr {$done_time * 1e6}]] us"
+
+    # Take the untrimmed current just before the first decision
+    set codes [measure::codes $table [expr {$final_supply / 2}]]
+    set first_decision [measure::first_change $times $codes 32 $crossing]
+    set untrimmed [measure::value_at $times [measure::column $table i(vrcal)] [expr {$first_decision - 0.2e-6}]]
+
+    # Take the trimmed output at the end of the run
+    set final_output [lindex $output end]
+    set last_out [measure::last_outside $times $output $final_output 0.02]
+    set settled [expr {$last_out eq "" ? $done_time : max($done_time, $last_out)}]
+
+    # Average the supply current less the output after done
+    set start [expr {$done_time + 10e-6}]
+    if {$start >= $end_time} {
+        error "figures: the run ends too soon after done"
+    }
+    set net [lmap total $supply_current load $output {expr {$total - $load}}]
+    set idd [measure::mean_between $times $net $start $end_time]
+
+    print_figure iout_ua [expr {$final_output * 1e6}]
+    print_figure iout_error_pct [expr {($final_output - $target_current) / $target_current * 100}]
+    print_figure untrimmed_error_pct [expr {($untrimmed - $target_current) / $target_current * 100}]
+    print_figure settle_us [expr {($settled - $crossing) * 1e6}]
+    print_figure idd_ua [expr {$idd * 1e6}]
+    print_figure code [lindex $codes end]
+    print_figure viout_v [lindex [measure::column $table v(iout)] end]
+}
+
+# Drift with the word frozen at 27 C
+proc drift_figures {folder} {
+    set table [measure::read_table [file join $folder drift.dat]]
+    set temperatures [measure::column $table temp]
+    set output [measure::column $table iout]
+    set reference [measure::value_at $temperatures $output 27]
+    print_figure drift_ppm [measure::box_drift_ppm $temperatures $output $reference]
+    print_figure iout27_ua [expr {$reference * 1e6}]
+}
+
+# Line regulation with the word frozen at 1.8 V
+proc line_figures {folder} {
+    set table [measure::read_table [file join $folder line.dat]]
+    set supplies [measure::column $table vdd]
+    set output [measure::column $table iout]
+    set reference [measure::value_at $supplies $output 1.8]
+    print_figure line_pct_per_v [measure::line_pct_per_volt $supplies $output $reference]
+}
+
+# Every trim code at DC
+proc trim_figures {folder} {
+    global target_current
+    set table [measure::read_table [file join $folder trim.dat]]
+    set codes [measure::column $table code]
+    set output [measure::column $table iout]
+    lassign [measure::trim_steps_pct $codes $output $target_current] largest smallest
+    set ordered [measure::by_code $codes $output]
+    print_figure max_step_pct $largest
+    print_figure min_step_pct $smallest
+    print_figure range_margin_pct [measure::range_margin_pct $ordered $target_current]
+    print_figure code0_ua [expr {[lindex $ordered 0] * 1e6}]
+    print_figure code32_ua [expr {[lindex $ordered 32] * 1e6}]
+    print_figure code63_ua [expr {[lindex $ordered end] * 1e6}]
+}
+
+if {$bench ni {cal drift line trim}} {
+    puts stderr "figures: unknown bench '$bench'"
+    exit 2
+}
+if {[catch {${bench}_figures $folder} message]} {
+    puts stderr "figures: $message"
+    exit 1
+}

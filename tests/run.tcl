@@ -1,0 +1,196 @@
+#!/usr/bin/env tclsh
+# Tests of the bench measurement procedures
+
+package require tcltest
+namespace import tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts measure.tcl]
+set cases [file join $root tests cases]
+set scratch [file join [tcltest::temporaryDirectory] iref_measure_tests]
+file delete -force $scratch
+file mkdir $scratch
+
+proc write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+proc run_figures {bench folder} {
+    global root
+    set env_dir $::env(SIGNOFF_DIR)
+    set ::env(SIGNOFF_DIR) $folder
+    set status [catch {exec tclsh [file join $root scripts figures.tcl] $bench 2>@1} output]
+    set ::env(SIGNOFF_DIR) $env_dir
+    return [list $status $output]
+}
+set ::env(SIGNOFF_DIR) ""
+
+# Table reading
+test read-table-good {columns by header name} -body {
+    write_file $scratch/good.dat " time v(a)\n 0 1\n 1e-6 2.5\n"
+    dict get [measure::read_table $scratch/good.dat] v(a)
+} -result {1 2.5}
+
+test read-table-missing {a missing file fails} -body {
+    measure::read_table $scratch/absent.dat
+} -returnCodes error -match glob -result {*cannot read*}
+
+test read-table-garbled {a field that is no number fails} -body {
+    measure::read_table $cases/garbled_drift.dat
+} -returnCodes error -match glob -result {*not a number*}
+
+test read-table-short-row {a short row fails} -body {
+    measure::read_table $cases/short_row_trim.dat
+} -returnCodes error -match glob -result {*fields, expected 2*}
+
+test read-table-no-header {numbers in the first line fail} -body {
+    write_file $scratch/noheader.dat "0 1\n1 2\n"
+    measure::read_table $scratch/noheader.dat
+} -returnCodes error -match glob -result {*no header*}
+
+test read-table-empty {a header alone fails} -body {
+    write_file $scratch/empty.dat "time v(a)\n"
+    measure::read_table $scratch/empty.dat
+} -returnCodes error -match glob -result {*no data rows*}
+
+# Crossings and settling
+set ramp_times {0 1 2 3 4}
+set ramp_up {0 0.4 0.8 1.2 1.6}
+set ramp_down {1.6 1.2 0.8 0.4 0}
+
+test crossing-rise {a rising ramp crosses at the interpolated time} -body {
+    near [measure::first_crossing $ramp_times $ramp_up 1.0 rise] 2.5 1e-12
+} -result 1
+
+test crossing-fall {a falling ramp crosses at the interpolated time} -body {
+    near [measure::first_crossing $ramp_times $ramp_down 1.0 fall] 1.5 1e-12
+} -result 1
+
+test crossing-wrong-edge {a rising edge is not found on a falling ramp} -body {
+    measure::first_crossing $ramp_times $ramp_down 1.0 rise
+} -returnCodes error -match glob -result {*no rise*}
+
+test crossing-after {only crossings after the given time count} -body {
+    measure::first_crossing {0 1 2 3 4 5} {0 2 0 0 2 2} 1.0 rise 2
+} -result 3.5
+
+test last-outside {the last sample outside a 2% band} -body {
+    measure::last_outside {0 1 2 3 4} {0 0.5 1.05 0.99 1.0} 1.0 0.02
+} -result 2
+
+test last-outside-never {a waveform inside the band gives no time} -body {
+    measure::last_outside {0 1 2} {1.0 1.01 1.0} 1.0 0.02
+} -result {}
+
+test mean-ramp {the mean of a ramp over a window} -body {
+    near [measure::mean_between $ramp_times $ramp_up 1 3] 0.8 1e-12
+} -result 1
+
+test mean-outside {a window past the waveform fails} -body {
+    measure::mean_between $ramp_times $ramp_up 1 9
+} -returnCodes error -match glob -result {*outside*}
+
+# Drift and line regulation
+test drift-known {1.45% over 145 C is 100 ppm/C} -body {
+    near [measure::box_drift_ppm {-40 27 105} {1.0e-6 1.00725e-6 1.0145e-6} 1.0e-6] 100.0 1e-6
+} -result 1
+
+test drift-both-orders {the box ignores the order of the points} -body {
+    set forward [measure::box_drift_ppm {-40 27 105} {1.02e-6 1.0e-6 0.99e-6} 1.0e-6]
+    set backward [measure::box_drift_ppm {105 27 -40} {0.99e-6 1.0e-6 1.02e-6} 1.0e-6]
+    list [near $forward 206.8966 1e-3] [near $backward $forward 1e-9]
+} -result {1 1}
+
+test drift-one-point {one point fails} -body {
+    measure::box_drift_ppm {27} {1e-6} 1e-6
+} -returnCodes error -match glob -result {*two or more*}
+
+test line-known {0.4% over 0.4 V is 1 %/V} -body {
+    near [measure::line_pct_per_volt {1.6 1.8 2.0} {0.998e-6 1.0e-6 1.002e-6} 1.0e-6] 1.0 1e-9
+} -result 1
+
+# Trim steps and range
+test steps-unequal-forward {largest and smallest step, codes ascending} -body {
+    lassign [measure::trim_steps_pct {0 1 2 3} {0.90e-6 0.905e-6 0.913e-6 0.914e-6} 1e-6] largest smallest
+    list [near $largest 0.8 1e-9] [near $smallest 0.1 1e-9]
+} -result {1 1}
+
+test steps-unequal-backward {the same steps with codes descending} -body {
+    lassign [measure::trim_steps_pct {3 2 1 0} {0.914e-6 0.913e-6 0.905e-6 0.90e-6} 1e-6] largest smallest
+    list [near $largest 0.8 1e-9] [near $smallest 0.1 1e-9]
+} -result {1 1}
+
+test steps-not-monotonic {a falling step shows as a negative smallest step} -body {
+    lassign [measure::trim_steps_pct {0 1 2} {1.0e-6 0.99e-6 1.01e-6} 1e-6] largest smallest
+    list [near $largest 2.0 1e-9] [near $smallest -1.0 1e-9]
+} -result {1 1}
+
+test steps-gap {a missing code fails} -body {
+    measure::trim_steps_pct {0 1 3} {1e-6 1.01e-6 1.02e-6} 1e-6
+} -returnCodes error -match glob -result {*not consecutive*}
+
+test range-margin-low-side {the nearer edge sets the margin} -body {
+    near [measure::range_margin_pct {0.95e-6 1.3e-6} 1e-6] 5.0 1e-9
+} -result 1
+
+test range-margin-high-side {the same with the near edge above} -body {
+    near [measure::range_margin_pct {1.04e-6 0.7e-6} 1e-6] 4.0 1e-9
+} -result 1
+
+test range-margin-outside {a target outside the range gives a negative margin} -body {
+    near [measure::range_margin_pct {1.05e-6 1.5e-6} 1e-6] -5.0 1e-9
+} -result 1
+
+test codes-from-bits {bit waveforms give the code, MSB trim5} -body {
+    set table [dict create time {0 1} v(trim5) {1.8 0} v(trim4) {0 1.8} v(trim3) {0 0} \
+        v(trim2) {0 0} v(trim1) {1.8 0} v(trim0) {0 1.8}]
+    measure::codes $table 0.9
+} -result {34 17}
+
+# Power-up figures on a synthetic run
+proc synthetic_cal {path} {
+    set lines [list "time v(supply_source) v(vdd) v(done) v(iout) i(viout) i(vrcal) i(vidd) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)"]
+    for {set step 0} {$step <= 250} {incr step} {
+        set time [expr {$step * 1e-6}]
+        set vdd [expr {min(1.8, $time * 0.16e6)}]
+        set code [expr {$step < 70 ? 32 : ($step < 110 ? 40 : 41)}]
+        set done [expr {$step >= 120 ? 1.8 : 0}]
+        set output [expr {$step < 110 ? 0 : ($step < 115 ? 0.9e-6 : 1.01e-6)}]
+        set rcal [expr {$step < 110 ? 0.95e-6 : 0}]
+        set supply [expr {$output + 4e-6}]
+        set bits [lmap bit {0 1 2 3 4 5} {expr {($code >> $bit) & 1 ? 1.8 : 0}}]
+        lappend lines "$time $vdd $vdd $done 1.0 $output $rcal $supply [join $bits]"
+    }
+    write_file $path [join $lines \n]\n
+}
+
+test cal-figures {known crossing, done, untrimmed and trimmed figures} -body {
+    file mkdir $scratch/cal
+    synthetic_cal $scratch/cal/cal.dat
+    lassign [run_figures cal $scratch/cal] status output
+    list $status [regexp -all -line {^(iout_ua = 1.01|iout_error_pct = 1|untrimmed_error_pct = -5|settle_us = 109.5|idd_ua = 4|code = 41)$} $output]
+} -result {0 6}
+
+test cal-figures-missing {a missing table fails the figures} -body {
+    file mkdir $scratch/nothing
+    lindex [run_figures cal $scratch/nothing] 0
+} -result 1
+
+test drift-figures-garbled {a garbled drift table fails the figures} -body {
+    file mkdir $scratch/garbled
+    file copy -force $cases/garbled_drift.dat $scratch/garbled/drift.dat
+    lindex [run_figures drift $scratch/garbled] 0
+} -result 1
+
+set failed $tcltest::numTests(Failed)
+set passed $tcltest::numTests(Passed)
+cleanupTests
+file delete -force $scratch
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
