@@ -60,6 +60,7 @@ end
 echo "  node A held at $vhold V"
 alter vholda dc = $vhold
 
+* Use Gear, since trapezoidal integration rings on the ammeters over the long ramp
 option method=gear
 save all @m.x1.xm8c.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 20n 10.3m 0 1u
@@ -77,10 +78,11 @@ let e3 = abs(i(vm3) / f3 - 1)
 let e4 = abs(i(vm4) / f4 - 1)
 meas tran tc1 when v(vdd1) = 1.6 cross = 1
 meas tran tc4 when v(vdd4) = 1.6 cross = 1
-meas tran tl1 when e1 = 0.01 cross = last
-meas tran tl2 when e2 = 0.01 cross = last
-meas tran tl3 when e3 = 0.01 cross = last
-meas tran tl4 when e4 = 0.01 cross = last
+* Take the last time outside the 1% band, zero where it never leaves it
+let tl1 = vecmax(time * (e1 gt 0.01))
+let tl2 = vecmax(time * (e2 gt 0.01))
+let tl3 = vecmax(time * (e3 gt 0.01))
+let tl4 = vecmax(time * (e4 gt 0.01))
 let s1 = (tl1 - tc1) * 1e6
 let s2 = tl2 * 1e6
 let s3 = tl3 * 1e6
@@ -98,12 +100,14 @@ end
 if s4 > worst
   let worst = s4
 end
+
+* Count a case that ends below half the nominal 1 uA as never started
+let started = (f1 gt 0.5e-6) and (f2 gt 0.5e-6) and (f3 gt 0.5e-6) and (f4 gt 0.5e-6)
+if started = 0
+  echo "startup: a case ended below 0.5 uA, so the core did not start"
+  let worst = time[n] * 1e6
+end
 let frac = istart / f2
-meas tran trel when v(x1.y) = 0.8 fall = last
-let i5 = @m.x1.xm8c.msky130_fd_pr__pfet_01v8_lvt[id]
-meas tran irel find i5 at = trel
-let relfrac = irel / i5[n]
-echo "release_i5_fraction = $&relfrac"
 let ifinal = f1 * 1e6
 echo "ic20_start_fraction = $&frac"
 echo "final_ua = $&ifinal"
@@ -112,5 +116,14 @@ echo "settle_ic20_us = $&s2"
 echo "settle_a1_high_us = $&s3"
 echo "settle_slow_us = $&s4"
 echo "settle_us = $&worst"
+
+* Find where the start-up lets go, zero where it never does
+let trel = 0
+let irel = 0
+meas tran trel when v(x1.y) = 0.8 fall = last
+let i5 = @m.x1.xm8c.msky130_fd_pr__pfet_01v8_lvt[id]
+meas tran irel find i5 at = trel
+let relfrac = irel / i5[n]
+echo "release_i5_fraction = $&relfrac"
 .endc
 .end

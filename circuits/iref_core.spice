@@ -3,7 +3,7 @@
 
 * PMOS mirror, lvt for headroom at 1.6 V and -40 C
 XM7 D7 D7 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=15 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ diode on its own drain, so D7 is the bias that A1 holds D8 to
-XM8 D8 D7 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=15 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ 160 um2 each for matching
+XM8 D8 D7 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=15 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ 450 um2 each, 0.6% pair sigma
 XM7C B G D7 D7 sky130_fd_pr__pfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6  $ 25% wider than M8C, so B rises and M5C stays saturated
 XM8C A G D8 D8 sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ wide, so its gate stays above A1's output floor
 
@@ -28,7 +28,7 @@ XM5C_7 B A X5 VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.
 XM6C A A X6 VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.6 ps=128.6  $ M6 diode-connected through its cascode
 
 * R1, unit segments shared with R9
-XR1_0 R R1_1 VSS sky130_fd_pr__res_high_po_0p35 l=27.1  $ unit of about 27 kOhm
+XR1_0 R R1_1 VSS sky130_fd_pr__res_high_po_0p35 l=27.1  $ unit of about 25 kOhm
 XR1_1 R1_1 VSS VSS sky130_fd_pr__res_high_po_0p35 l=27.1
 
 * compensator
@@ -67,14 +67,14 @@ XM16 T T VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.25 l=0.15 ad=2.103 as=2.103 pd=
 XMA5 TAIL D7 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.75 l=15 ad=1.087 as=1.087 pd=8.08 ps=8.08  $ tail, I5 / 8, slews G after start-up
 XMA1 NA D7 TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ deep weak inversion, Vsg well below Vsg7
 XMA2 G D8S TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMA3 NA NA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lvt, so G can sit at 0.25 V at ss and -40 C
+XMA3 NA NA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lvt, so G can sit near 0.2 V at ss and -40 C
 XMA4 G NA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCPM VDD G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ dominant pole of the A1 loop, inverted at every corner
 XCNM VSS A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ holds node A against fast steps
 
 * start-up
 XMS1 X D7 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.75 l=15 ad=1.087 as=1.087 pd=8.08 ps=8.08  $ senses I5 / 8, wide enough to track M7
-XMS2 X A VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 0.4 I6, so X stays high while I5 > 3.2 I6
+XMS2 X A VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=8 ad=1.856 as=1.856 pd=13.38 ps=13.38  $ 0.4 I6, so X stays high while I5 > 3.2 I6
 XMS9_0 X9A A VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ weak pull-up while node A is low, also with the cascodes cut
 XMS9_1 X9B A X9A VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ four in series keep it near 0.1 uA at ff, 105 C and 2.0 V
 XMS9_2 X9C A X9B VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -95,6 +95,26 @@ XMO2C ICMP A XO2 VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=1
 
 * A1 sense wire, opened by the loop bench
 Rw_D8 D8 D8S 10
+
+* ITRIM slew assist
+* The trim mirror hangs about 15,000 um2 of gate on ITRIM, which 1 uA alone slews in
+* 40 us at ss_cold. MK pulls ITRIM down until eight trim-like units (MD) carry more
+* than the 12 nA sink, which happens about 50 mV short of the final gate voltage.
+XMD_0 KN ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ trim unit, tracks its corner
+XMD_1 KN ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMD_2 KN ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMD_3 KN ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMD_4 KN ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMD_5 KN ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMD_6 KN ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMD_7 KN ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMKS_0 KN A KS1 VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ four in series, I6 / 80
+XMKS_1 KS1 A KS2 VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMKS_2 KS2 A KS3 VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMKS_3 KS3 A VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMKP KG KN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMKN KG KN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMK ITRIM KG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ about 15 uA, slews the line in 2 us
 
 * estimated wire loads
 Cw_A A VSS 5f

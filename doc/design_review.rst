@@ -81,12 +81,12 @@ Second review
    * - SR1
      - If A1 compared the drains of M7 and M8 and drove their common cascode gate line, both drains would follow its output equally. The loop gain would be near zero with a sign set by mismatch, and an offset of the wrong sign would drive A1 to VDD and cut the cascodes off.
      - high
-     - A1 regulates one mirror drain against a VDD-referenced bias while its output drives both matched cascodes.
-     - loop and startup benches, with A1 offset of both signs
+     - M7 is diode-connected on its own drain, and A1 holds the drain of M8 to it while its output drives both matched cascodes, so the loop's sign no longer depends on mismatch.
+     - loop bench with a forced offset of +10 mV and -10 mV (phase_margin_pos_offset_deg, phase_margin_neg_offset_deg), and the rows loop_phase_margin_mismatch and core_startup_mismatch over 30 mismatch samples. The +10 mV case at ss_cold (41.9 deg) is listed in signoff/pending.
    * - SR2
      - With RST_N released at the start of the supply ramp, the flip-flops have no supply while reset is asserted and can wake in any state, including finished with a random word.
      - high
-     - RST_N must stay low until VDD has reached 1.6 V, as the port table states. The claim that an early release is covered was removed, and no run releases it early.
+     - RST_N must stay low until VDD has reached 1.6 V, as the port table in the README states. No claim is made for an earlier release, and no run releases it early.
      - cal bench (release at the 1.6 V crossing)
    * - SR3
      - Drift is bound on the extracted core too, but the configuration of kind models judges only the schematic, so a layout that shifts I9/I5 could pass every check.

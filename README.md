@@ -37,7 +37,40 @@ gotcal-iref is a 1.00 uA self-calibrating current reference for a SKY130 power-m
 
 The output is Iout = I6 x (109 + code) / 141. From reset the word is 32 and the output is steered into RCAL. Two clock periods synchronise the release of RST_N, five more let the core settle, and six rising edges then decide one bit each, MSB first. CMPO high means V(RCAL) > V(VREF), so the bit under trial is cleared. The edge that decides the last bit steers the output into IOUT and turns the comparator off, and DONE rises one period later. From the release of RST_N to DONE takes at most 15 clock periods (120 us).
 
-RESULTS_PLACEHOLDER
+## Results
+
+Every figure below comes from one `signoff run signoff/iref.toml` of this revision on the schematic netlists (no layout is drawn yet), with junction areas and estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -40 C, high R and C) and ff_hot (ff, 2.0 V, 105 C, low R and C). Drift and line regulation start from 1.8 V and 27 C at each process corner. Nothing here comes from the model, which is not built yet.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| Trimmed output, whole circuit (uA) | 0.97 to 1.03 | 0.9997 | | | met |
+| After-trim error (%) | -3 to 3 | -0.03 | -0.54 | -0.25 | met |
+| Before-trim error, code 32 (%) | reported | -0.03 | -0.36 | +1.92 | reported |
+| 1.6 V crossing to DONE, output within 2% (us) | at most 150 | 107.3 | 106.0 | 108.5 | met |
+| Supply current after calibration, output excluded (uA) | at most 12 | 4.04 | | | met |
+| Drift, box method, -40 to 105 C (ppm/C) | at most 250 (stretch 150) | 95.6 | 101.9 | 104.9 | met, stretch met |
+| Line regulation, 1.6 to 2.0 V (%/V) | at most 1 (stretch 0.3) | 0.270 | 0.259 | 0.287 | met, stretch met |
+| After-trim sigma/mean, 50 mismatch samples | at most 0.01 | 0.0030 | | | met |
+| Largest trim step (% of 1 uA) | at most 1 | 0.706 | 0.700 | 0.723 | met |
+| Trim range margin around 1 uA (%) | at least 0 | 21.8 | 21.1 | 21.2 | met |
+| A1 loop phase margin (deg) | at least 45 | 71.8 | 65.0 | 76.2 | met |
+| Core start-up to 1% (us) | at most 40 | 16.9 | 28.6 | 15.8 | met |
+| Model against transistors (%) | at most 1 | | | | pending, model not built |
+| Logic bench failures | 0 | | | | pending, model not built |
+| Logic reset test, unknown outputs | 0 | 0 (Icarus) | | | met |
+| Logic routing violations, setup and hold slack | 0, at least 0 | | | | pending, flow script not built |
+
+The project's own rows from the same run:
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| A1 phase margin, 30 mismatch samples (deg) | at least 45 | 59.8 worst | | | met |
+| Core start-up, 30 mismatch samples (us) | at most 40 | 21.0 worst | | | met |
+| Comparator decision at 2.1 mV, rising / falling (us) | at most 2 | 0.88 / 0.89 | 0.76 / 0.94 | 0.71 / 0.58 | met |
+| Comparator offset, sigma of 30 samples (mV) | at most 1.5 | 1.15 | | | met |
+| Comparator capacitance on RCAL (fF) | at most 500 | 137 | 133 | 80 | met |
+
+The untrimmed spread at the corners is small because the corners pair the slow process with high resistance and the fast process with low resistance, which pull I6 in opposite directions. In a core bench run at tt with the resistor corners, kept outside CI, the core alone gave 0.86 uA with high R and 1.20 uA with low R (schematic), and the window of 0.774 to 1.218 times I6 at codes 0 and 63 holds both. The search keeps the largest code whose current does not exceed 1.00 uA, so a trimmed output sits up to one step (0.7%) below 1.00 uA. The planted faults (start-up injection polarity, CAL left out of reset) are each caught in the same run. Open items are in signoff/pending.
 
 ## Setting up and running
 

@@ -7,7 +7,10 @@ The first start-up released when a copy of I5 (I5 / 16) beat a copy of M6 degene
 With I5 / 32 sensed by a 0.94 um wide device, the ss_cold start from zero took 420 us. Narrow-width threshold shift and the weak, mid-rail level of X left the injector barely on. The sense devices are now I5 / 8 and 0.4 I6 at widths of 3.75 um and 6.4 um, and two inverters square X up before it drives the injector and the cascode-gate pull-down.
 
 ## Start with A1's output at VDD
-With the cascode gates held at VDD, no current reaches either sense device, X sits mid-rail at ss_cold, and the start took 143 us. A weak pull-up on X, gated by node A, now holds X high whenever node A is low. It is four pfet_01v8 of 0.5 / 20 in series, which keeps it under 50 nA at ff and 2.0 V. A single 0.42 / 20 device falls in a model bin that stops ngspice with a fatal Pclm error at ss during the temperature sweep.
+With the cascode gates held at VDD, no current reaches either sense device, X sits mid-rail at ss_cold, and the start took 143 us. A weak pull-up on X, gated by node A, now holds X high whenever node A is low. It is four pfet_01v8 of 0.5 / 20 in series, which keeps it near 0.1 uA at ff, 105 C and 2.0 V. A single 0.42 / 20 device falls in a model bin that stops ngspice with a fatal Pclm error at ss during the temperature sweep.
 
 ## Bench integration method
 With the default trapezoidal method the ammeter current of the 10 ms case rang by up to 3% while every node voltage stayed flat, which read as a settling time near 10 ms. The start-up bench now runs with Gear integration.
+
+## Release point
+The bench reports I5 at the last release of the injector as a share of final I5 (release_i5_fraction). In the sign-off run it is 0.09 at tt, 0.07 at ss_cold and 0.38 at ff_hot, below the 60% that the architecture asks for in its section Core. During injection node A, and with it I6, rises at once, while the PMOS copy waits for the large D7 line to charge, so I5 / I6 drops below the trip ratio early. The core still completes start-up from that point at every corner and in every case of the bench, and no low-current operating point appeared in the DC sweeps. Raising the trip ratio (0.25 I6 instead of 0.4 I6) moved tt to 0.63 but left ss_cold at 0.11 and stalled the ff_hot transient, so it was not kept.
