@@ -60,22 +60,24 @@ proc cal_figures {folder} {
     print_figure viout_v [lindex [measure::column $table v(iout)] end]
 }
 
+# Read a sweep with the word frozen and its value at the trim point
+proc frozen_sweep {folder file column point} {
+    set table [measure::read_table [file join $folder $file]]
+    set sweep [measure::column $table $column]
+    set output [measure::column $table iout]
+    return [list $sweep $output [measure::value_at $sweep $output $point]]
+}
+
 # Drift with the word frozen at 27 C
 proc drift_figures {folder} {
-    set table [measure::read_table [file join $folder drift.dat]]
-    set temperatures [measure::column $table temp]
-    set output [measure::column $table iout]
-    set reference [measure::value_at $temperatures $output 27]
+    lassign [frozen_sweep $folder drift.dat temp 27] temperatures output reference
     print_figure drift_ppm [measure::box_drift_ppm $temperatures $output $reference]
     print_figure iout27_ua [expr {$reference * 1e6}]
 }
 
 # Line regulation with the word frozen at 1.8 V
 proc line_figures {folder} {
-    set table [measure::read_table [file join $folder line.dat]]
-    set supplies [measure::column $table vdd]
-    set output [measure::column $table iout]
-    set reference [measure::value_at $supplies $output 1.8]
+    lassign [frozen_sweep $folder line.dat vdd 1.8] supplies output reference
     print_figure line_pct_per_v [measure::line_pct_per_volt $supplies $output $reference]
 }
 

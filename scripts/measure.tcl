@@ -128,30 +128,27 @@ proc measure::mean_between {times values start stop} {
     return [expr {$area / ($stop - $start)}]
 }
 
-# Drift by the box method, in ppm per degree
-proc measure::box_drift_ppm {temperatures values reference} {
-    if {[llength $values] < 2 || [llength $temperatures] != [llength $values]} {
-        error "measure: drift needs two or more points"
+# Relative spread of a box over its span of the swept quantity
+proc measure::box_slope {what sweep values reference} {
+    if {[llength $values] < 2 || [llength $sweep] != [llength $values]} {
+        error "measure: $what needs two or more points"
     }
-    set span [expr {[tcl::mathfunc::max {*}$temperatures] - [tcl::mathfunc::min {*}$temperatures]}]
+    set span [expr {[tcl::mathfunc::max {*}$sweep] - [tcl::mathfunc::min {*}$sweep]}]
     if {$span <= 0 || $reference == 0} {
-        error "measure: drift needs a temperature span and a reference"
+        error "measure: $what needs a sweep span and a reference"
     }
     set spread [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
-    return [expr {$spread / abs($reference) / $span * 1e6}]
+    return [expr {$spread / abs($reference) / $span}]
+}
+
+# Drift by the box method, in ppm per degree
+proc measure::box_drift_ppm {temperatures values reference} {
+    return [expr {[measure::box_slope drift $temperatures $values $reference] * 1e6}]
 }
 
 # Line regulation by the box method, in percent per volt
 proc measure::line_pct_per_volt {supplies values reference} {
-    if {[llength $values] < 2 || [llength $supplies] != [llength $values]} {
-        error "measure: line regulation needs two or more points"
-    }
-    set span [expr {[tcl::mathfunc::max {*}$supplies] - [tcl::mathfunc::min {*}$supplies]}]
-    if {$span <= 0 || $reference == 0} {
-        error "measure: line regulation needs a supply span and a reference"
-    }
-    set spread [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
-    return [expr {$spread / abs($reference) / $span * 100.0}]
+    return [expr {[measure::box_slope "line regulation" $supplies $values $reference] * 100.0}]
 }
 
 # Order trim currents by code, failing on a gap

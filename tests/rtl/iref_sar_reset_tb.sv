@@ -24,15 +24,20 @@ module iref_sar_reset_tb;
     end
   endtask
 
+  // Compare the outputs with the reset word
+  task automatic check_reset_values(input string phase);
+    if (trim !== 6'b100000 || cal !== 1'b1 || done !== 1'b0) begin
+      wrong_values++;
+      $display("sar_reset: %s values wrong: trim=%b cal=%b done=%b", phase, trim, cal, done);
+    end
+  endtask
+
   initial begin
     // Assert reset from an unknown level, as the power-on reset does, with the comparator unknown
     #1 rst_n = 1'b0;
     #100;
     check_known("reset before any clock");
-    if (trim !== 6'b100000 || cal !== 1'b1 || done !== 1'b0) begin
-      wrong_values++;
-      $display("sar_reset: reset values wrong: trim=%b cal=%b done=%b", trim, cal, done);
-    end
+    check_reset_values("first reset");
     repeat (3) @(negedge clk) check_known("reset");
 
     // Release and run a search with a known comparator
@@ -52,10 +57,7 @@ module iref_sar_reset_tb;
     cmpo = 1'bx;
     #100;
     check_known("reset after a search");
-    if (trim !== 6'b100000 || cal !== 1'b1 || done !== 1'b0) begin
-      wrong_values++;
-      $display("sar_reset: second reset values wrong: trim=%b cal=%b done=%b", trim, cal, done);
-    end
+    check_reset_values("second reset");
 
     $display("unknown_outputs = %0d", unknown_outputs);
     $display("wrong_reset_values = %0d", wrong_values);
