@@ -1,33 +1,30 @@
 * iref_core A1 loop gain
 
 VDD VDD 0 {vdd}
-XCORE VDD 0 ITRIM ICMP iref_core
+XCORE VDD 0 ITRIM ICMP SENSE SENSE_IN iref_core
 
 * Output loads as in the core bench
 XLT ITRIM ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=576 l=6 nf=72 ad=83.52 as=83.52 pd=1161 ps=1161
 XLC ICMP ICMP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Break A1's sense input: the inductor closes the loop at DC, the source
-* drives the A1 side through the capacitor at AC. VOFF adds an input offset.
-LBRK XCORE.D8 DOFF 1e12
-VOFF DOFF XCORE.D8S 0
-CINJ INJ XCORE.D8S 1
+* Break the loop at the core's sense ports: the inductor closes it at DC, the
+* source drives A1's input through the capacitor at AC. VOFF adds an input offset.
+LBRK SENSE DOFF 1e12
+VOFF DOFF SENSE_IN 0
+CINJ INJ SENSE_IN 1
 VINJ INJ 0 dc 0 ac 1
 
 .control
 set num_threads=1
 
-* Open the wire that the inductor replaces
-alter @r.xcore.rw_d8[resistance] = 1e15
-
 op
-let vd8 = v(xcore.d8)
-let vd8s = v(xcore.d8s)
+let vd8 = v(sense)
+let vd8s = v(sense_in)
 echo "  D8 $&vd8 V, A1 input $&vd8s V"
 print v(xcore.d7) v(xcore.g) v(xcore.tail) v(xcore.na) v(xcore.a) v(xcore.b) v(xcore.x)
 
 ac dec 40 0.01 100meg
-let tloop = -v(xcore.d8) / v(xcore.d8s)
+let tloop = -v(sense) / v(sense_in)
 let tdb = db(tloop)
 let tph = 180 / pi * cph(tloop)
 meas ac ugf_hz when tdb = 0 cross = 1
@@ -45,7 +42,7 @@ echo "phase_margin_deg = $&pm"
 foreach off 0.01 -0.01
   alter voff dc = $off
   ac dec 20 0.01 100meg
-  let tloop = -v(xcore.d8) / v(xcore.d8s)
+  let tloop = -v(sense) / v(sense_in)
   let tdb = db(tloop)
   let tph = 180 / pi * cph(tloop)
   meas ac ugf_off when tdb = 0 cross = 1

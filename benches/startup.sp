@@ -7,14 +7,14 @@
 
 * Case 1, from zero with the 10 us ramp
 V1 VDD1 0 PWL(0 0 10u 1.6 {10u + tramp} {vdd})
-X1 VDD1 0 ITRIM1 ICMP1 iref_core
+X1 VDD1 0 ITRIM1 ICMP1 SENSE1 SENSE1 iref_core
 VM1 ITRIML1 ITRIM1 0
 XLT1 ITRIML1 ITRIML1 VDD1 VDD1 sky130_fd_pr__pfet_01v8 w=576 l=6 nf=72 ad=83.52 as=83.52 pd=1161 ps=1161
 XLC1 ICMP1 ICMP1 VDD1 VDD1 sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Case 2, node A held for 20% of final current
 V2 VDD2 0 PWL(0 1.6 {tramp} {vdd})
-X2 VDD2 0 ITRIM2 ICMP2 iref_core
+X2 VDD2 0 ITRIM2 ICMP2 SENSE2 SENSE2 iref_core
 VM2 ITRIML2 ITRIM2 0
 XLT2 ITRIML2 ITRIML2 VDD2 VDD2 sky130_fd_pr__pfet_01v8 w=576 l=6 nf=72 ad=83.52 as=83.52 pd=1161 ps=1161
 XLC2 ICMP2 ICMP2 VDD2 VDD2 sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -23,7 +23,7 @@ S2 HOLDA X2.A CTL 0 swclamp
 
 * Case 3, A1 output held at VDD
 V3 VDD3 0 PWL(0 1.6 {tramp} {vdd})
-X3 VDD3 0 ITRIM3 ICMP3 iref_core
+X3 VDD3 0 ITRIM3 ICMP3 SENSE3 SENSE3 iref_core
 VM3 ITRIML3 ITRIM3 0
 XLT3 ITRIML3 ITRIML3 VDD3 VDD3 sky130_fd_pr__pfet_01v8 w=576 l=6 nf=72 ad=83.52 as=83.52 pd=1161 ps=1161
 XLC3 ICMP3 ICMP3 VDD3 VDD3 sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -31,7 +31,7 @@ S3 VDD3 X3.G CTL 0 swclamp
 
 * Case 4, 10 ms ramp to 1.6 V, then on at 0.16 V/us
 V4 VDD4 0 PWL(0 0 10m 1.6 {10m + tramp} {vdd})
-X4 VDD4 0 ITRIM4 ICMP4 iref_core
+X4 VDD4 0 ITRIM4 ICMP4 SENSE4 SENSE4 iref_core
 VM4 ITRIML4 ITRIM4 0
 XLT4 ITRIML4 ITRIML4 VDD4 VDD4 sky130_fd_pr__pfet_01v8 w=576 l=6 nf=72 ad=83.52 as=83.52 pd=1161 ps=1161
 XLC4 ICMP4 ICMP4 VDD4 VDD4 sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -1,5 +1,5 @@
 * iref core
-.subckt iref_core VDD VSS ITRIM ICMP
+.subckt iref_core VDD VSS ITRIM ICMP D8 D8S
 
 * PMOS mirror, lvt for headroom at 1.6 V and -40 C
 XM7 D7 D7 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=15 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ diode on its own drain, so D7 is the bias that A1 holds D8 to
@@ -92,9 +92,6 @@ XMO1 XO1 A VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=
 XMO1C ITRIM A XO1 VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.6 ps=128.6
 XMO2 XO2 A VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMO2C ICMP A XO2 VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.6 ps=128.6
-
-* A1 sense wire, opened by the loop bench
-Rw_D8 D8 D8S 10
 
 * ITRIM slew assist
 * The trim mirror hangs about 15,000 um2 of gate on ITRIM, which 1 uA alone slews in

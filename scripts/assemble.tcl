@@ -19,7 +19,7 @@ set trim_ports [lmap bit $bits {string cat TRIM $bit}]
 lappend lines ".subckt iref_top VDD VSS IOUT RCAL VREF [join $trim_ports] CAL CMPO"
 
 # Analog blocks
-lappend lines "Xcore VDD VSS itrim icmp iref_core"
+lappend lines "Xcore VDD VSS itrim icmp sense sense iref_core"
 set leg_nodes [lmap bit $bits {string cat trim_drive $bit}]
 lappend lines "Xtrim VDD VSS itrim [join $leg_nodes] cal_drive calb_drive RCAL IOUT iref_trim"
 lappend lines "Xcomp VDD VSS RCAL VREF cal_drive calb_drive icmp cmpo_raw iref_comp"
