@@ -4,15 +4,16 @@ NGSPICE  ?= ngspice
 VLNGGEN  ?= /usr/local/share/ngspice/scripts/vlnggen
 TCLSH    ?= tclsh
 SIGNOFF  ?= signoff
+MAGIC    ?= magic
 CONFIG   := signoff/iref.toml
 
 COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/iref_sar_cosim.so
 RTL       := rtl/iref_sar_cosim.sv rtl/iref_sar.sv
 
-.PHONY: all netlists cosim test cal signoff clean
+.PHONY: all netlists cosim layout test cal signoff clean crossings
 
-all: netlists cosim
+all: netlists cosim layout
 
 netlists: circuits/iref_top.spice circuits/iref_trim.spice
 
@@ -31,6 +32,25 @@ $(COSIM_LIB): $(RTL)
 	cd $(COSIM_DIR) && $(NGSPICE) -b $(VLNGGEN) iref_sar_cosim.v iref_sar.v > vlnggen.log 2>&1
 	test -f $@ || { cat $(COSIM_DIR)/vlnggen.log; exit 1; }
 
+# Magic writes the generated device cells beside the top cell, so the layout
+# gets a folder of its own. Magic carries on after a script error, so the
+# recipe checks for the GDS, which the script writes last.
+LAYOUT_DIR := build/layout
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LAYOUT_DIR)/iref_core.gds build/lvs/iref_core.spice
+
+$(LAYOUT_DIR)/iref_core.gds: scripts/layout_core.tcl circuits/iref_core.spice
+	rm -rf $(LAYOUT_DIR) && mkdir -p $(LAYOUT_DIR)
+	cd $(LAYOUT_DIR) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \
+		../../scripts/layout_core.tcl < /dev/null > magic.log 2>&1; \
+		grep -E 'layout_core:|Error' magic.log | uniq; test -f iref_core.gds
+
+# The schematic for LVS, without the estimated wire loads
+build/lvs/iref_core.spice: circuits/iref_core.spice
+	mkdir -p build/lvs
+	grep -v '^Cw_' $< > $@
+
 test: all
 	$(TCLSH) tests/run.tcl
 
@@ -39,6 +59,9 @@ cal: all
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
+
+crossings: all
+	SIGNOFF=$(SIGNOFF) $(TCLSH) scripts/crossings.tcl
 
 clean:
 	rm -rf build

@@ -24,13 +24,10 @@ set num_threads=1
 * Operating point at the corner's own supply and temperature
 op
 let i6 = i(vmt) * 1e6
-let i5 = @m.xcore.xm8c.msky130_fd_pr__pfet_01v8_lvt[id] * 1e6
-let ratio = i5 / i6
 let icmp = i(vmc) * 1e6
 let idd = i(vmd) * 1e6
 let vitrim = v(itrim)
 echo "i6_ua = $&i6"
-echo "i5_over_i6 = $&ratio"
 echo "icmp_ua = $&icmp"
 echo "idd_ua = $&idd"
 echo "itrim_v = $&vitrim"

@@ -27,10 +27,16 @@ Vrcal_meter rcal rcal_meter 0
 Rrcal rcal_meter 0 600k
 Crcal rcal 0 2p
 
-* Load: NMOS mirror input held at 1.0 V by a bench servo on its source
+* Load: NMOS mirror input lifted to 1.0 V by a replica, as in the power-up bench
+* A replica of the load device at 1 uA with its drain at 1.0 V sets the lift, so IOUT
+* sits at 1.0 V at every corner, supply and temperature of the sweeps with no loop.
 Viout iout iout_meter 0
 Xload iout_meter iout_meter load_source 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Eservo load_source 0 vol = '0.5 + 50 * (1.0 - v(iout_meter))'
+Vlevel level 0 1.0
+Xreplica level level replica_source 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Ireplica replica_source 0 1u
+Elift lift 0 replica_source 0 1
+Rlift lift load_source 1k
 Xcmpo_load cmpo 0 0 vdd vdd cmpo_logic sky130_fd_sc_hd__buf_1
 
 Xiref vdd 0 iout rcal vref trim0 trim1 trim2 trim3 trim4 trim5 cal cmpo iref_top

@@ -62,7 +62,6 @@ alter vholda dc = $vhold
 
 * Use Gear, since trapezoidal integration rings on the ammeters over the long ramp
 option method=gear
-save all @m.x1.xm8c.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 20n 10.3m 0 1u
 let istart = i(vm2)[0]
 
@@ -121,9 +120,8 @@ echo "settle_us = $&worst"
 let trel = 0
 let irel = 0
 meas tran trel when v(x1.y) = 0.8 fall = last
-let i5 = @m.x1.xm8c.msky130_fd_pr__pfet_01v8_lvt[id]
-meas tran irel find i5 at = trel
-let relfrac = irel / i5[n]
-echo "release_i5_fraction = $&relfrac"
+meas tran irel find i(vm1) at = trel
+let relfrac = irel / f1
+echo "release_fraction = $&relfrac"
 .endc
 .end

@@ -41,11 +41,16 @@ Vmrc rcal rcal_r 0
 Rext rcal_r 0 600k
 Cext rcal 0 2p
 
-* IOUT load, diode-connected nfet with its source servoed so that IOUT sits at 1.0 V
+* IOUT load, diode-connected nfet lifted to 1.0 V by a replica, as in the power-up bench
+* A replica of the load device at 1 uA with its drain at 1.0 V sets the lift, so IOUT
+* sits at 1.0 V over the supply and temperature sweeps with no loop around the output.
 Vmio iout iout_l 0
 XNL iout_l iout_l nls 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Vset vset 0 1.0
-Elift nls 0 vset iout 1e4
+XNR vset vset nrs 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Ireplica nrs 0 1u
+Elift lift 0 nrs 0 1
+Rlift lift nls 1k
 
 .control
 set num_threads=1

@@ -38,10 +38,11 @@ proc cal_figures {folder} {
     set first_decision [measure::first_change $times $codes 32 $crossing]
     set untrimmed [measure::value_at $times [measure::column $table i(vrcal)] [expr {$first_decision - 0.2e-6}]]
 
-    # Take the trimmed output at the end of the run
+    # Take the trimmed output at the end of the run, and its error when done rises
     set final_output [lindex $output end]
     set last_out [measure::last_outside $times $output $final_output 0.02]
     set settled [expr {$last_out eq "" ? $done_time : max($done_time, $last_out)}]
+    set done_error [measure::error_at_pct $times $output $done_time]
 
     # Average the supply current less the output after done
     set start [expr {$done_time + 10e-6}]
@@ -55,6 +56,7 @@ proc cal_figures {folder} {
     print_figure iout_error_pct [expr {($final_output - $target_current) / $target_current * 100}]
     print_figure untrimmed_error_pct [expr {($untrimmed - $target_current) / $target_current * 100}]
     print_figure settle_us [expr {($settled - $crossing) * 1e6}]
+    print_figure done_error_pct $done_error
     print_figure idd_ua [expr {$idd * 1e6}]
     print_figure code [lindex $codes end]
     print_figure viout_v [lindex [measure::column $table v(iout)] end]

@@ -24,26 +24,32 @@ proc measure::read_table {path} {
             error "measure: $path has no header line"
         }
     }
-    set columns [lrepeat [llength $names] {}]
+    # Collect one list a column in place, because copying a column on every row is quadratic
+    set width [llength $names]
+    for {set index 0} {$index < $width} {incr index} {
+        set column($index) {}
+    }
     set row_number 1
     foreach line [lrange $lines 1 end] {
         incr row_number
         set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != [llength $names]} {
-            error "measure: $path line $row_number has [llength $fields] fields, expected [llength $names]"
+        if {[llength $fields] != $width} {
+            error "measure: $path line $row_number has [llength $fields] fields, expected $width"
         }
         set index 0
         foreach field $fields {
             if {![string is double -strict $field]} {
                 error "measure: $path line $row_number has a field that is not a number: $field"
             }
-            lset columns $index [linsert [lindex $columns $index] end $field]
+            lappend column($index) $field
             incr index
         }
     }
     set table [dict create]
-    foreach name $names column $columns {
-        dict set table $name $column
+    set index 0
+    foreach name $names {
+        dict set table $name $column($index)
+        incr index
     }
     return $table
 }
@@ -102,6 +108,15 @@ proc measure::last_outside {times values final tolerance} {
         if {abs($v - $final) > $band} {set last $t}
     }
     return $last
+}
+
+# Error of a waveform at one time against its final value, in percent
+proc measure::error_at_pct {times values time} {
+    set final [lindex $values end]
+    if {$final == 0} {
+        error "measure: the final value is zero"
+    }
+    return [expr {([measure::value_at $times $values $time] - $final) / $final * 100.0}]
 }
 
 # Average a waveform over a window, by the trapezoid rule

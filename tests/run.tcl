@@ -88,6 +88,14 @@ test last-outside-never {a waveform inside the band gives no time} -body {
     measure::last_outside {0 1 2} {1.0 1.01 1.0} 1.0 0.02
 } -result {}
 
+test error-at-ramp {a ramp 5.5% short of its final value at the given time} -body {
+    near [measure::error_at_pct {0 1 2 3} {0.9e-6 0.95e-6 1.0e-6 1.0e-6} 0.9] -5.5 1e-9
+} -result 1
+
+test error-at-zero-final {a final value of zero fails} -body {
+    measure::error_at_pct {0 1 2} {1e-6 0.5e-6 0} 1
+} -returnCodes error -match glob -result {*final value is zero*}
+
 test mean-ramp {the mean of a ramp over a window} -body {
     near [measure::mean_between $ramp_times $ramp_up 1 3] 0.8 1e-12
 } -result 1
@@ -174,8 +182,22 @@ test cal-figures {known crossing, done, untrimmed and trimmed figures} -body {
     file mkdir $scratch/cal
     synthetic_cal $scratch/cal/cal.dat
     lassign [run_figures cal $scratch/cal] status output
-    list $status [regexp -all -line {^(iout_ua = 1.01|iout_error_pct = 1|untrimmed_error_pct = -5|settle_us = 109.5|idd_ua = 4|code = 41)$} $output]
-} -result {0 6}
+    list $status [regexp -all -line {^(iout_ua = 1.01|iout_error_pct = 1|untrimmed_error_pct = -5|settle_us = 109.5|done_error_pct = 0|idd_ua = 4|code = 41)$} $output]
+} -result {0 7}
+
+test cal-figures-done-error {the output error at the rising edge of done} -body {
+    file mkdir $scratch/ramp
+    file copy -force $cases/cal_done_ramp.dat $scratch/ramp/cal.dat
+    lassign [run_figures cal $scratch/ramp] status output
+    list $status [regexp -line {^done_error_pct = -5.5$} $output]
+} -result {0 1}
+
+test cal-figures-no-done {a run in which done never rises fails the figures} -body {
+    file mkdir $scratch/no_done
+    file copy -force $cases/cal_no_done.dat $scratch/no_done/cal.dat
+    lassign [run_figures cal $scratch/no_done] status output
+    list $status [regexp -line {^done_error_pct} $output]
+} -result {1 0}
 
 test cal-figures-missing {a missing table fails the figures} -body {
     file mkdir $scratch/nothing
