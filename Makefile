@@ -38,18 +38,13 @@ $(COSIM_LIB): $(RTL)
 LAYOUT_DIR := build/layout
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: $(LAYOUT_DIR)/iref_core.gds build/lvs/iref_core.spice
+layout: $(LAYOUT_DIR)/iref_core.gds
 
 $(LAYOUT_DIR)/iref_core.gds: scripts/layout_core.tcl circuits/iref_core.spice
 	rm -rf $(LAYOUT_DIR) && mkdir -p $(LAYOUT_DIR)
 	cd $(LAYOUT_DIR) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \
 		../../scripts/layout_core.tcl < /dev/null > magic.log 2>&1; \
 		grep -E 'layout_core:|Error' magic.log | uniq; test -f iref_core.gds
-
-# The schematic for LVS, without the estimated wire loads
-build/lvs/iref_core.spice: circuits/iref_core.spice
-	mkdir -p build/lvs
-	grep -v '^Cw_' $< > $@
 
 test: all
 	$(TCLSH) tests/run.tcl

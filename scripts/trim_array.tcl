@@ -3,11 +3,13 @@
 
 # Set the base and reference sizes in units
 #
-# N0 is 109, not 111, because the output cascode's Vsg follows the output
-# current and trims about 0.3% off the window (N0 + 63) / N0, which must stay
-# above 1.567. Nref = N0 + 32 gives 1.00 uA at code 32 for I6 = 1.00 uA.
-set n0 109
-set nref 141
+# N0 = 103 gives a window (N0 + 63) / N0 of 1.612 and a largest step of 0.97%
+# at code 0. Nref = 129 centres the window on the core's untrimmed I6 over the
+# five corners (1.18 uA at ss_lowR_cold, 0.83 uA at ff_highR_hot), so I6 can span
+# 0.78 to 1.25 uA. The output cascode's Vsg follows the output current and trims
+# about 0.3% off the window.
+set n0 103
+set nref 129
 set out ""
 
 # Size the unit and the other devices, microns
