@@ -6,14 +6,14 @@ iref power-up calibration, whole circuit with the search logic in d_cosim
 .param ramp_time = 10u
 .param reset_delay = 0
 .param crossing = {ramp_time}
-.param vdd_start = {crossing + (vdd - 1.6) * ramp_time / 1.6 + 1n}
+.param vdd_start = {crossing + (vdd - 1.6) / 0.16e6 + 1n}
 .csparam stop_time = {crossing + reset_delay + 240u}
 
 * Integrate by Gear, because the trapezoidal rule rings from one time point to the
 * next on the stiff nodes that the logic edges and the 1 ohm supply leave behind.
 .option method=gear
 
-* Supply ramp, 0.16 V/us unless ramp_time is set
+* Supply ramp to 1.6 V in ramp_time, then on at 0.16 V/us
 Vsupply supply_source 0 pwl(0 0 {crossing} 1.6 {vdd_start} {vdd})
 Rsupply supply_source vdd_meter 1
 Vidd vdd_meter vdd 0

@@ -39,8 +39,11 @@ echo "ugf_khz = $&ugf_khz"
 echo "phase_margin_deg = $&pm"
 
 * Same loop with 10 mV of A1 input offset, both signs
+* Solve the operating point before each AC run, because the AC analysis alone
+* can settle on a low-gain solution that the closed loop never reaches.
 foreach off 0.01 -0.01
   alter voff dc = $off
+  op
   ac dec 20 0.01 100meg
   let tloop = -v(sense) / v(sense_in)
   let tdb = db(tloop)

@@ -58,7 +58,7 @@ First review
    * - DR9
      - A diode-connected load on a fixed lift moved IOUT from 1.08 V at -40 C to 0.91 V at 105 C.
      - low
-     - A bench servo lifts the load's source so that IOUT sits at 1.0 V, and the benches print V(IOUT).
+     - A replica of the load device at 1 uA and 1.0 V sets the lift of the load's source, so IOUT sits at 1.0 V with no loop around the output, and the benches print V(IOUT).
      - every bench that loads IOUT
    * - DR10
      - DONE rose on the edge that steered the output, while IOUT was still settling.
@@ -93,3 +93,48 @@ Second review
      - medium
      - The drawn core gets a configuration of kind analog that runs the drift bench on the extracted core at every process corner, limited to 250 ppm/C.
      - listed in signoff/pending until the core is drawn
+
+Review after the first cut
+--------------------------
+
+The first cut was measured at the pairings of MOS and resistor corners that the three first corners left out. The plan gained two corners and a process budget for the core, and one reader with no part in it read the changed parts against the specification and the locked limits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CR0
+     - The three corners hid the untrimmed spread, because ss with high R and ff with low R cancel in I6. I6 at 27 C read 1.41 uA at ss with low R and 0.74 uA at ff with high R, a spread of 1.92 to 1 against a window of 1.578 to 1, and the calibration railed at both ends.
+     - high
+     - The corners ss_lowR_cold and ff_highR_hot were added, and the core was changed so that its MOS share stays near +/-3% (see the review of the core change below).
+     - every locked row at the five corners, trim_range and after_trim_error there, and the row untrimmed_window over mismatch samples at ss_lowR_cold and ff_highR_hot
+   * - CR1
+     - The budget's product (1.597) did not fit the window that the plan kept (1.567 at a 0.9% step, 1.578 with N0 = 109).
+     - high
+     - N0 = 103 gives a window of 1.612 with a worst step of 0.97%, and Nref = 129 centres it on the spread measured at the five corners.
+     - trim_step and trim_range at the five corners
+   * - CR2
+     - The mismatch share ignored the loop's gain on a mirror error, about 2.0, so 1% mirrors gave about 2% in I6.
+     - high
+     - M7 and M8 are 800 um2 each, drawn as halves in an ABBA row, and the I6 sigma is measured as a row of its own.
+     - the row core_sigma (sigma over mean of I6 at tt over 30 samples), trimmed_sigma
+   * - CR3
+     - The drift share assumed about 100 ppm/C where the calibration temperatures move the window's ends, while the drift budget allowed 200.
+     - medium
+     - The window is placed on I6 at each corner's own calibration temperature, so the drift between 27 C and the two calibration temperatures is inside the measured spread.
+     - core bench i6_ua at ss_lowR_cold (-40 C) and ff_highR_hot (105 C), drift at the five corners, the row untrimmed_window
+   * - CR4
+     - The drawn core would fail LVS and three benches: the ideal loop-break resistor Rw_D8 fails LVS, the loop bench altered it by name, and benches probed a device current that an extracted netlist renumbers.
+     - medium
+     - The A1 sense wire leaves the core as the ports D8 and D8S, which the level above joins and the loop bench breaks. The core's schematic holds no ideal element and no estimated wire load, and benches read currents from bench ammeters and voltages from nets labelled in the layout's top cell.
+     - loop, startup and core benches on the extracted core, LVS in the configuration of kind analog
+   * - CR5
+     - At N0 = 100 a die three sigma above the highest corner sits at code 0 with a step of exactly 1%, and trim_step runs without mismatch.
+     - medium
+     - N0 = 103, so the code-0 step is 0.97% of the output with 3% left for unit mismatch.
+     - trim_step at the five corners; the step over mismatch samples at ss_lowR_cold is listed in signoff/pending

@@ -11,3 +11,6 @@ R9 is 20 and R1 is 2 segments of the same 27.1 um res_high_po_0p35 unit, so I9 a
 
 ## Speed of node T
 With 0.5 um long bottom devices, T settled over 60 us at ss and -40 C, where the divider carries 40 pA, and the start from zero took 60 us. The bottom devices are now 0.15 um long, which cuts the capacitance on T, and that start takes 27 us.
+
+## Divider current set by the lvt PMOS threshold
+The divider above carried node A less an lvt PMOS and an lvt NMOS threshold, so its current went from 1.4 nA at ss to 18 nA at ff, and I9/I5 from 0.12 to 0.24. With the resistor corner paired the other way, I6 read 1.39 uA at ss with low R and -40 C and 0.71 uA at ff with high R and 105 C (core bench, schematic), a spread of 1.94 to 1 that no 6-bit window holds. The kit moves the pfet_01v8_lvt threshold by about 90 mV at ss and ff and by 140 to 155 mV at sf and fs, and the two NMOS flavours by 15 to 27 mV and together. M12 is now the same flavour and length as M9, so the lvt PMOS threshold cancels in I9 R9 = Vsg12 - Vsg9, and the divider current comes from a standard-Vt sink (M13) on the gate of an lvt diode (M14) that carries I5 / 8. That ratio follows exp(-(Vth,std - Vth,lvt) / n Vt), which rises with temperature and barely moves at the corners. The spread over the five corners is now 1.41 to 1 (core bench, extracted, run 3 of this revision's sign-off).

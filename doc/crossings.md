@@ -1,0 +1,213 @@
+# Crossings
+
+The five locked corners of the sign-off leave some crossings of process, resistors, supply and temperature out, as well as a late reset and a slow supply. These runs take the shortest bench of each block and of the whole circuit once at each of those crossings, outside CI, and record what they gave, misses and failures included. Every figure comes from the schematic netlists (signoff sim with --schematic and no mismatch samples). Each figure is judged against the row of signoff/iref.toml that names it, where one exists. A row that the specification binds at tt alone is still judged at a crossing, and the status says so. The late reset and the slow supply are tt corners whose parameters reach the power-up bench: reset_delay releases RST_N that long after the 1.6 V crossing, and ramp_time is the time of the supply ramp from 0 to 1.6 V.
+
+This file was written by scripts/crossings.tcl (run by `make crossings`) from the runs under build/crossings/, one folder a case, on revision 100eb4ceb57d with uncommitted changes in crossings, scripts, signoff. The configuration is crossings/crossings.toml, and the 31 runs took 4 min 46 s at two at a time.
+
+The supply step bench (crossings/supply_step.sp) finds the trim word by the DC search at 1.6 V and the corner's temperature, holds it with CAL low through hd buffers on VDD, loads IOUT as the other benches do, and steps the supply from 1.6 to 2.0 V in 1 us through 1 Ohm at 20 us. It prints the peak deviation of IOUT from its level before the step (step_peak_pct) and the time from the start of the step until IOUT stays within 1% of its final level (step_recover_us).
+
+At ss_cold, with the word at code 48, IOUT moved by +13.0% at its peak and was back within 1% 9.9 us after the step began.
+
+You can run every case again with `make crossings`, or a few of them with `tclsh scripts/crossings.tcl CASE ...`, which writes this file for those cases alone.
+
+## Corners
+
+| Corner | Process | Resistors and capacitors | VDD (V) | Temperature (C) | Parameters |
+|---|---|---|---|---|---|
+| ss_cold | ss | high | 1.6 | -40 |  |
+| ss_cold_2v0 | ss | high | 2.0 | -40 |  |
+| ff_lowR_hot_1v6 | ff | low | 1.6 | 105 |  |
+| sf | sf | typical | 1.8 | 27 |  |
+| fs | fs | typical | 1.8 | 27 |  |
+| tt_reset_late | tt | typical | 1.8 | 27 | reset_delay = 30e-6 |
+| tt_ramp_10ms | tt | typical | 1.8 | 27 | ramp_time = 10e-3 |
+
+## Cases
+
+| Case | Bench | Corner | Outcome | Figures met | Figures missed | Run folder |
+|---|---|---|---|---|---|---|
+| core_ss_cold_2v0 | core | ss_cold_2v0 | ran | 0 | 0 | build/crossings/core_ss_cold_2v0 |
+| loop_ss_cold_2v0 | loop | ss_cold_2v0 | ran | 1 | 0 | build/crossings/loop_ss_cold_2v0 |
+| startup_ss_cold_2v0 | startup | ss_cold_2v0 | ran | 1 | 0 | build/crossings/startup_ss_cold_2v0 |
+| trimblock_ss_cold_2v0 | trimblock | ss_cold_2v0 | ran | 0 | 0 | build/crossings/trimblock_ss_cold_2v0 |
+| comp_ss_cold_2v0 | comp | ss_cold_2v0 | ran | 3 | 0 | build/crossings/comp_ss_cold_2v0 |
+| cal_ss_cold_2v0 | cal | ss_cold_2v0 | ran | 5 | 0 | build/crossings/cal_ss_cold_2v0 |
+| trim_ss_cold_2v0 | trim | ss_cold_2v0 | ran | 2 | 0 | build/crossings/trim_ss_cold_2v0 |
+| core_ff_lowR_hot_1v6 | core | ff_lowR_hot_1v6 | ran | 0 | 0 | build/crossings/core_ff_lowR_hot_1v6 |
+| loop_ff_lowR_hot_1v6 | loop | ff_lowR_hot_1v6 | ran | 1 | 0 | build/crossings/loop_ff_lowR_hot_1v6 |
+| startup_ff_lowR_hot_1v6 | startup | ff_lowR_hot_1v6 | ran | 1 | 0 | build/crossings/startup_ff_lowR_hot_1v6 |
+| trimblock_ff_lowR_hot_1v6 | trimblock | ff_lowR_hot_1v6 | ran | 0 | 0 | build/crossings/trimblock_ff_lowR_hot_1v6 |
+| comp_ff_lowR_hot_1v6 | comp | ff_lowR_hot_1v6 | ran | 3 | 0 | build/crossings/comp_ff_lowR_hot_1v6 |
+| cal_ff_lowR_hot_1v6 | cal | ff_lowR_hot_1v6 | ran | 5 | 0 | build/crossings/cal_ff_lowR_hot_1v6 |
+| trim_ff_lowR_hot_1v6 | trim | ff_lowR_hot_1v6 | ran | 2 | 0 | build/crossings/trim_ff_lowR_hot_1v6 |
+| core_sf | core | sf | ran | 0 | 0 | build/crossings/core_sf |
+| loop_sf | loop | sf | ran | 1 | 0 | build/crossings/loop_sf |
+| startup_sf | startup | sf | ran | 1 | 0 | build/crossings/startup_sf |
+| trimblock_sf | trimblock | sf | ran | 0 | 0 | build/crossings/trimblock_sf |
+| comp_sf | comp | sf | ran | 3 | 0 | build/crossings/comp_sf |
+| cal_sf | cal | sf | ran | 5 | 0 | build/crossings/cal_sf |
+| trim_sf | trim | sf | ran | 2 | 0 | build/crossings/trim_sf |
+| core_fs | core | fs | ran | 0 | 0 | build/crossings/core_fs |
+| loop_fs | loop | fs | ran | 1 | 0 | build/crossings/loop_fs |
+| startup_fs | startup | fs | ran | 1 | 0 | build/crossings/startup_fs |
+| trimblock_fs | trimblock | fs | ran | 0 | 0 | build/crossings/trimblock_fs |
+| comp_fs | comp | fs | ran | 3 | 0 | build/crossings/comp_fs |
+| cal_fs | cal | fs | ran | 5 | 0 | build/crossings/cal_fs |
+| trim_fs | trim | fs | ran | 2 | 0 | build/crossings/trim_fs |
+| cal_tt_reset_late | cal | tt_reset_late | ran | 5 | 0 | build/crossings/cal_tt_reset_late |
+| cal_tt_ramp_10ms | cal | tt_ramp_10ms | ran | 5 | 0 | build/crossings/cal_tt_ramp_10ms |
+| supply_step_ss_cold | supply_step | ss_cold | ran | 0 | 0 | build/crossings/supply_step_ss_cold |
+
+## Misses and failures
+
+Every figure with a row met it, and every run completed.
+
+## Figures
+
+### core
+
+| Figure | Row | Limit | ss_cold_2v0 | ff_lowR_hot_1v6 | sf | fs |
+|---|---|---|---|---|---|---|
+| i6_ua |  |  | 0.85623 | 1.1433 | 1.0034 | 0.97598 |
+| icmp_ua |  |  | 0.84913 | 1.134 | 0.99594 | 0.96733 |
+| idd_ua |  |  | 2.4633 | 3.8373 | 3.0406 | 3.0431 |
+| itrim_v |  |  | 0.95036 | 0.85473 | 0.85917 | 0.9337 |
+| icmp_off_shift_pct |  |  | -2.0325e-05 | -0.00022544 | 0.00020625 | -4.8913e-05 |
+| i6_27c_ua |  |  | 0.87559 | 1.1539 | 1.0034 | 0.97598 |
+| drift_ppm |  |  | 154.19 | 214.29 | 283.57 | 168 |
+| line_pct_per_v |  |  | -0.082971 | -0.030413 | -0.074717 | -0.021317 |
+
+### loop
+
+| Figure | Row | Limit | ss_cold_2v0 | ff_lowR_hot_1v6 | sf | fs |
+|---|---|---|---|---|---|---|
+| ugf_hz |  |  | 1.6087e+05 | 2.5156e+05 | 2.0511e+05 | 2.2059e+05 |
+| ph_ugf |  |  | 242.61 | -101.32 | -107.33 | -103.31 |
+| loop_dc_gain_db |  |  | 34.985 | 34.394 | 35.867 | 35.155 |
+| ugf_khz |  |  | 160.87 | 251.56 | 205.11 | 220.59 |
+| phase_margin_deg | loop_phase_margin | at least 45 deg | 62.612 (met) | 78.686 (met) | 72.674 (met) | 76.689 (met) |
+| ugf_off |  |  | 1.2082e+05..1.9166e+05 | 2.3515e+05..2.5322e+05 | 1.4696e+05..2.1787e+05 | 1.8045e+05..2.2528e+05 |
+| ph_off |  |  | -102.33..228.46 | -108.26..-99.398 | -100.29..233.25 | -99.889..242.4 |
+| phase_margin_pos_offset_deg |  |  | 48.458 | 71.743 | 53.255 | 62.408 |
+| phase_margin_neg_offset_deg |  |  | 77.677 | 80.606 | 79.715 | 80.115 |
+
+### startup
+
+| Figure | Row | Limit | ss_cold_2v0 | ff_lowR_hot_1v6 | sf | fs |
+|---|---|---|---|---|---|---|
+| tc1 |  |  | 1e-05 | 1e-05 | 1e-05 | 1e-05 |
+| tc4 |  |  | 0.01 | 0.01 | 0.01 | 0.01 |
+| ic20_start_fraction |  |  | 0.20003 | 0.20169 | 0.20011 | 0.20009 |
+| final_ua |  |  | 0.85623 | 1.1433 | 1.0034 | 0.97598 |
+| settle_zero_us |  |  | 21.577 | 15.818 | 15.363 | 18.69 |
+| settle_ic20_us |  |  | 7.9813 | 14.377 | 8.6221 | 14.334 |
+| settle_a1_high_us |  |  | 11.57 | 18.062 | 12.594 | 12.065 |
+| settle_slow_us |  |  | 6.3903 | 0 | 4.5365 | 5.7326 |
+| settle_us | core_startup | at most 40 us | 21.577 (met) | 18.062 (met) | 15.363 (met) | 18.69 (met) |
+| trel |  |  | 1.5013e-05 | 9.9606e-06 | 1.4811e-05 | 1.1628e-05 |
+| irel |  |  | -4.6363e-07 | 4.394e-09 | -1.0797e-07 | 3.5102e-08 |
+| release_fraction |  |  | -0.54148 | 0.0038432 | -0.10761 | 0.035966 |
+
+### trimblock
+
+| Figure | Row | Limit | ss_cold_2v0 | ff_lowR_hot_1v6 | sf | fs |
+|---|---|---|---|---|---|---|
+| i6_ua |  |  | 1.0001 | 1.0003 | 1.0002 | 1.0002 |
+| max_step_pct |  |  | 0.76769 | 0.77588 | 0.75893 | 0.78469 |
+| min_step_pct |  |  | 0.76408 | 0.77085 | 0.75443 | 0.78086 |
+| i_code0_ua |  |  | 0.79974 | 0.79974 | 0.79983 | 0.79978 |
+| i_code32_ua |  |  | 1.0451 | 1.0476 | 1.0423 | 1.0505 |
+| i_code63_ua |  |  | 1.2823 | 1.2873 | 1.2766 | 1.293 |
+| range_ratio |  |  | 1.6034 | 1.6096 | 1.5961 | 1.6167 |
+| carry_step_lsb |  |  | 0.99871 | 0.99611 | 0.99831 | 0.99769 |
+| unit_err_pct |  |  | 0.23111 | 0.26153 | 0.29039 | 0.23299 |
+| msb_err_pct |  |  | 0.098084 | 0.089466 | 0.12863 | 0.093817 |
+| i6_ua_080 |  |  | 0.80012 | 0.8002 | 0.80014 | 0.80014 |
+| max_step_pct_080 |  |  | 0.61431 | 0.62101 | 0.60722 | 0.62802 |
+| min_step_pct_080 |  |  | 0.61163 | 0.617 | 0.60397 | 0.62518 |
+| i_code0_ua_080 |  |  | 0.63978 | 0.63976 | 0.63984 | 0.6398 |
+| i_code32_ua_080 |  |  | 0.83612 | 0.83814 | 0.83386 | 0.8405 |
+| i_code63_ua_080 |  |  | 1.026 | 1.03 | 1.0214 | 1.0346 |
+| i6_ua_125 |  |  | 1.2502 | 1.2503 | 1.2502 | 1.2502 |
+| max_step_pct_125 |  |  | 0.95935 | 0.9694 | 0.94848 | 0.98046 |
+| min_step_pct_125 |  |  | 0.95441 | 0.96284 | 0.9421 | 0.97523 |
+| i_code0_ua_125 |  |  | 0.99969 | 0.99974 | 0.99984 | 0.99977 |
+| i_code32_ua_125 |  |  | 1.3062 | 1.3094 | 1.3028 | 1.313 |
+| i_code63_ua_125 |  |  | 1.6026 | 1.6087 | 1.5955 | 1.6159 |
+| v_rcal_v |  |  | 0.62704 | 0.62856 | 0.62538 | 0.63032 |
+| v_iout_v |  |  | 1.0035 | 1.0044 | 1.0036 | 1.0041 |
+| v_itrim_v |  |  | 0.96721 | 0.89749 | 0.88972 | 0.96386 |
+| vsd_leg_cal_v |  |  | 0.28246 | 0.35905 | 0.22582 | 0.41569 |
+| vsd_casc_cal_v |  |  | 1.089 | 0.60866 | 0.94639 | 0.75145 |
+| vsd_leg_run_v |  |  | 0.28175 | 0.35746 | 0.22509 | 0.41491 |
+| vsd_casc_run_v |  |  | 0.7055 | 0.2342 | 0.56378 | 0.37721 |
+| steer_error_pct |  |  | -0.0075308 | -0.011927 | -0.0076053 | -0.006196 |
+| rcal_leak_pa |  |  | 2.0002 | 20.94 | 2.1859 | 1.8622 |
+| idd_ua |  |  | 1.2411 | 1.2435 | 1.2386 | 1.2463 |
+| line_pct_per_v |  |  | 0.045488 | 0.03474 | 0.033328 | 0.064104 |
+| drift_ppm |  |  | 2.1358 | 1.071 | 6.5035 | 5.6148 |
+
+### comp
+
+| Figure | Row | Limit | ss_cold_2v0 | ff_lowR_hot_1v6 | sf | fs |
+|---|---|---|---|---|---|---|
+| trip |  |  | 0.60005 | 0.59989 | 0.59999 | 0.60007 |
+| out_lo |  |  | 6.7805e-09 | 1.772e-08 | 5.3013e-09 | 5.7568e-09 |
+| out_hi |  |  | 2 | 1.6 | 1.8 | 1.8 |
+| offset_mv |  |  | 0.05 | -0.1099 | -0.0098 | 0.07 |
+| polarity_ok |  |  | 1 | 1 | 1 | 1 |
+| ibias_v |  |  | 1.0663 | 0.83787 | 0.9556 | 0.92288 |
+| bp_v |  |  | 1.1653 | 1.1292 | 1.0136 | 1.2653 |
+| tail_vsd_v |  |  | 0.73471 | 0.77142 | 0.61334 | 0.8851 |
+| pair_vsd_v |  |  | 0.54764 | 0.20385 | 0.54331 | 0.21598 |
+| cin_ff | comp_input_capacitance | at most 500 fF | 125.35 (met) | 76.57 (met) | 139.93 (met) | 78.549 (met) |
+| t_in_rise |  |  | 2.0222e-05 | 2.0345e-05 | 2.0279e-05 | 2.0294e-05 |
+| t_out_rise |  |  | 2.0986e-05 | 2.1041e-05 | 2.1183e-05 | 2.0958e-05 |
+| t_in_fall |  |  | 5.991e-05 | 5.9888e-05 | 5.9908e-05 | 5.9885e-05 |
+| t_out_fall |  |  | 6.0845e-05 | 6.0447e-05 | 6.0967e-05 | 6.0451e-05 |
+| idd_on |  |  | -4.0277e-06 | -4.0533e-06 | -4.0167e-06 | -4.0515e-06 |
+| idd_off |  |  | -1.7876e-11 | -3.7219e-09 | -1.7946e-11 | -3.1356e-10 |
+| out_off |  |  | 2.947e-07 | -2.5848e-08 | 2.5463e-07 | 1.1343e-07 |
+| decision_rise_us | comp_decision_rise | at most 2 us | 0.76412 (met) | 0.69554 (met) | 0.90421 (met) | 0.66387 (met) |
+| decision_fall_us | comp_decision_fall | at most 2 us | 0.9349 (met) | 0.55866 (met) | 1.0584 (met) | 0.56581 (met) |
+| idd_on_ua |  |  | 4.0278 | 4.0533 | 4.0167 | 4.0515 |
+| idd_off_na |  |  | 0.017876 | 3.7219 | 0.017946 | 0.31356 |
+| out_off_v |  |  | 2.947e-07 | -2.5848e-08 | 2.5463e-07 | 1.1343e-07 |
+
+### cal
+
+| Figure | Row | Limit | ss_cold_2v0 | ff_lowR_hot_1v6 | sf | fs | tt_reset_late | tt_ramp_10ms |
+|---|---|---|---|---|---|---|---|---|
+| iout_ua | function_typical | 0.97 to 1.03 uA | 0.99956 (met, row at tt only) | 0.99379 (met, row at tt only) | 0.99245 (met, row at tt only) | 0.99455 (met, row at tt only) | 0.99718 (met, row at tt only) | 0.99745 (met, row at tt only) |
+| iout_error_pct | after_trim_error | -3 to 3 % | -0.043849 (met) | -0.62087 (met) | -0.75528 (met) | -0.54543 (met) | -0.28221 (met) | -0.2552 (met) |
+| untrimmed_error_pct | untrimmed_error | none | -10.524 (reported) | 19.741 (reported) | 4.5676 (reported) | 2.5161 (reported) | 3.5336 (reported) | 3.5629 (reported) |
+| settle_us | settle_time | at most 150 us | 110.01 (met) | 110.01 (met) | 110.01 (met) | 110.01 (met) | 142.01 (met) | 112.01 (met) |
+| done_error_pct | done_output_error | -2 to 2 % | -0.42524 (met) | -0.42835 (met) | -0.39608 (met) | -0.44266 (met) | -0.41869 (met) | -0.41216 (met) |
+| idd_ua | supply_current | at most 12 uA | 3.4199 (met, row at tt only) | 5.4701 (met, row at tt only) | 4.337 (met, row at tt only) | 4.2905 (met, row at tt only) | 4.3102 (met, row at tt only) | 4.2828 (met, row at tt only) |
+| code |  |  | 48 | 9 | 25 | 28 | 27 | 27 |
+| viout_v |  |  | 1.0012 | 1.0008 | 1.0008 | 1.0009 | 1.001 | 1.001 |
+
+### trim
+
+| Figure | Row | Limit | ss_cold_2v0 | ff_lowR_hot_1v6 | sf | fs |
+|---|---|---|---|---|---|---|
+| max_step_pct | trim_step | at most 1 % | 0.6573 (met) | 0.8866 (met) | 0.7614 (met) | 0.7657 (met) |
+| min_step_pct |  |  | 0.654 | 0.88 | 0.756 | 0.762 |
+| range_margin_pct | trim_range | at least 0 % | 9.789 (met) | 8.5815 (met) | 19.758 (met) | 21.955 (met) |
+| code0_ua |  |  | 0.68467 | 0.91419 | 0.80242 | 0.78045 |
+| code32_ua |  |  | 0.89476 | 1.1974 | 1.0457 | 1.0252 |
+| code63_ua |  |  | 1.0979 | 1.4712 | 1.2807 | 1.2618 |
+
+### supply_step
+
+| Figure | Row | Limit | ss_cold |
+|---|---|---|---|
+| iout_before_a |  |  | 9.9949e-07 |
+| iout_before_ua |  |  | 0.9995 |
+| iout_after_ua |  |  | 0.99956 |
+| step_peak_pct |  |  | 12.999 |
+| step_recover_us |  |  | 9.95 |
+| step_shift_pct |  |  | 0.0065515 |
+| vdd_after_v |  |  | 2 |
+| viout_v |  |  | 1.0012 |
+| step_code |  |  | 48 |
