@@ -22,6 +22,8 @@ foreach corner $crossing_corners {
 lappend cases {cal_tt_reset_late cal tt_reset_late}
 lappend cases {cal_tt_ramp_10ms cal tt_ramp_10ms}
 lappend cases {supply_step_ss_cold supply_step ss_cold}
+lappend cases {startup_sf_cold startup sf_cold}
+lappend cases {loop_sf_cold loop sf_cold}
 
 # Run only the cases named on the command line, if any
 if {[llength $argv] > 0} {
