@@ -45,7 +45,7 @@ XR9_7 R9_7 R9_8 VSS sky130_fd_pr__res_high_po_0p35 l=26.49
 XR9_8 R9_8 R9_9 VSS sky130_fd_pr__res_high_po_0p35 l=26.49
 XR9_9 R9_9 R9_10 VSS sky130_fd_pr__res_high_po_0p35 l=26.49
 XR9_10 R9_10 S9 VSS sky130_fd_pr__res_high_po_0p35 l=26.49
-XM9 D9 T S9 T sky130_fd_pr__pfet_01v8_lvt w=400 l=2 nf=20 ad=116 as=116 pd=800.6 ps=800.6  $ replica of M12 at a lower density; well on its gate, as M12's
+XM9 D9 T S9 T sky130_fd_pr__pfet_01v8_lvt w=400 l=2 nf=20 ad=116 as=127.6 pd=11.6 ps=12.8  $ replica of M12 at a lower density; well on its gate, as M12's
 XM10 D9 D9 E VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ shields M11
 XM11 E D9 VSS VSS sky130_fd_pr__nfet_01v8 w=18.6 l=4 ad=5.394 as=5.394 pd=37.78 ps=37.78  $ holds M9's drain one to two Vt below S9
 
@@ -53,8 +53,26 @@ XM11 E D9 VSS VSS sky130_fd_pr__nfet_01v8 w=18.6 l=4 ad=5.394 as=5.394 pd=37.78 
 * M12 and M9 share one n-well tied to T. The forward-biased wells lower the lvt
 * threshold by about 0.1 V, which keeps T above the sink's saturation at sf and -40 C.
 XM12 T T A T sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ same flavour and length as M9, so their threshold drops out of I9 R9
-XM13 T Q VSS VSS sky130_fd_pr__nfet_01v8 w=8.64 l=2 ad=2.506 as=2.506 pd=17.86 ps=17.86  $ standard-Vt sink on an lvt gate: I12 / I5 rises with temperature
-XM14 Q Q VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.1 l=4 ad=0.899 as=0.899 pd=6.78 ps=6.78  $ both NMOS flavours move together at the corners
+XM13_00 T Q T0A VSS sky130_fd_pr__nfet_01v8 w=8.64 l=2 ad=2.506 as=2.506 pd=17.86 ps=17.86  $ standard-Vt sink on an lvt gate: I12 / I5 rises with temperature
+XM13_01 T0A Q VSS VSS sky130_fd_pr__nfet_01v8 w=8.64 l=2 ad=2.506 as=2.506 pd=17.86 ps=17.86  $ 2 x 2 units at the unit's W/L, which also flattens the curve's top
+XM13_10 T Q T1A VSS sky130_fd_pr__nfet_01v8 w=8.64 l=2 ad=2.506 as=2.506 pd=17.86 ps=17.86
+XM13_11 T1A Q VSS VSS sky130_fd_pr__nfet_01v8 w=8.64 l=2 ad=2.506 as=2.506 pd=17.86 ps=17.86
+XM14_00 Q Q Q0A VSS sky130_fd_pr__nfet_01v8_lvt w=3.1 l=4 ad=0.899 as=0.899 pd=6.78 ps=6.78  $ lvt diode, 4 x 4 units at the unit's W/L, for 0.2% in I6
+XM14_01 Q0A Q Q0B VSS sky130_fd_pr__nfet_01v8_lvt w=3.1 l=4 ad=0.899 as=0.899 pd=6.78 ps=6.78  $ both NMOS flavours move together at the corners
+XM14_02 Q0B Q Q0C VSS sky130_fd_pr__nfet_01v8_lvt w=3.1 l=4 ad=0.899 as=0.899 pd=6.78 ps=6.78
+XM14_03 Q0C Q VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.1 l=4 ad=0.899 as=0.899 pd=6.78 ps=6.78
+XM14_10 Q Q Q1A VSS sky130_fd_pr__nfet_01v8_lvt w=3.1 l=4 ad=0.899 as=0.899 pd=6.78 ps=6.78
+XM14_11 Q1A Q Q1B VSS sky130_fd_pr__nfet_01v8_lvt w=3.1 l=4 ad=0.899 as=0.899 pd=6.78 ps=6.78
+XM14_12 Q1B Q Q1C VSS sky130_fd_pr__nfet_01v8_lvt w=3.1 l=4 ad=0.899 as=0.899 pd=6.78 ps=6.78
+XM14_13 Q1C Q VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.1 l=4 ad=0.899 as=0.899 pd=6.78 ps=6.78
+XM14_20 Q Q Q2A VSS sky130_fd_pr__nfet_01v8_lvt w=3.1 l=4 ad=0.899 as=0.899 pd=6.78 ps=6.78
+XM14_21 Q2A Q Q2B VSS sky130_fd_pr__nfet_01v8_lvt w=3.1 l=4 ad=0.899 as=0.899 pd=6.78 ps=6.78
+XM14_22 Q2B Q Q2C VSS sky130_fd_pr__nfet_01v8_lvt w=3.1 l=4 ad=0.899 as=0.899 pd=6.78 ps=6.78
+XM14_23 Q2C Q VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.1 l=4 ad=0.899 as=0.899 pd=6.78 ps=6.78
+XM14_30 Q Q Q3A VSS sky130_fd_pr__nfet_01v8_lvt w=3.1 l=4 ad=0.899 as=0.899 pd=6.78 ps=6.78
+XM14_31 Q3A Q Q3B VSS sky130_fd_pr__nfet_01v8_lvt w=3.1 l=4 ad=0.899 as=0.899 pd=6.78 ps=6.78
+XM14_32 Q3B Q Q3C VSS sky130_fd_pr__nfet_01v8_lvt w=3.1 l=4 ad=0.899 as=0.899 pd=6.78 ps=6.78
+XM14_33 Q3C Q VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.1 l=4 ad=0.899 as=0.899 pd=6.78 ps=6.78
 XM15 Q D7 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ I5 / 8
 
 * A1, PMOS pair at D7 level, output on the cascode gates
