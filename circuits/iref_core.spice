@@ -45,7 +45,7 @@ XR9_7 R9_7 R9_8 VSS sky130_fd_pr__res_high_po_0p35 l=26.49
 XR9_8 R9_8 R9_9 VSS sky130_fd_pr__res_high_po_0p35 l=26.49
 XR9_9 R9_9 R9_10 VSS sky130_fd_pr__res_high_po_0p35 l=26.49
 XR9_10 R9_10 S9 VSS sky130_fd_pr__res_high_po_0p35 l=26.49
-XM9 D9 T S9 T sky130_fd_pr__pfet_01v8_lvt w=400 l=2 nf=20 ad=116 as=127.6 pd=11.6 ps=12.8  $ replica of M12 at a lower density; well on its gate, as M12's
+XM9 D9 T S9 T sky130_fd_pr__pfet_01v8_lvt w=400 l=2 nf=20 ad=58 as=58 pd=406 ps=406  $ replica of M12 at a lower density; well on its gate, as M12's; junctions as Magic extracts the fingers
 XM10 D9 D9 E VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ shields M11
 XM11 E D9 VSS VSS sky130_fd_pr__nfet_01v8 w=18.6 l=4 ad=5.394 as=5.394 pd=37.78 ps=37.78  $ holds M9's drain one to two Vt below S9
 

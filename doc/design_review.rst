@@ -138,3 +138,43 @@ The first cut was measured at the pairings of MOS and resistor corners that the 
      - medium
      - N0 = 103, so the code-0 step is 0.97% of the output with 3% left for unit mismatch.
      - trim_step at the five corners; the step over mismatch samples at ss_lowR_cold is listed in signoff/pending
+
+Review of the core change
+-------------------------
+
+The core's compensator was changed to bring its process spread inside the trim window (M12 as a replica of M9, the divider current from an NMOS flavour pair, M9 and M12 on a forward-biased well, a six-device lvt start-up pull-up, a smaller ICMP cascode, N0 = 103 and Nref = 129). One reader with no part in the change worked cases through it on the extracted core, by single-bench runs and hand decks. Its findings and what became of them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV1
+     - I6 against temperature is a hump, so the extreme pairings bound the window away from their locked calibration temperatures. At ss with low R, 1.6 V and 35 C I6 was 1.202 uA (range margin 3.9%), and at ff with high R, 1.6 V and -40 C it was 0.817 uA. Over 30 samples there, one sample fell below the window (0.774 against 0.777 uA).
+     - high
+     - The divider's sink and lvt diode were stacked as unit arrays, which flattened the top of the curve. The extremes are now 1.191 uA at ss, low R and 35 C and 0.822 uA at ff, high R and -40 C (core bench, extracted), a ratio of 1.449 that leaves 5.2% and 5.8% to the window's ends with Nref = 129.
+     - the crossings record (core at ss_lowR_35 and ff_highR_cold); the row untrimmed_window runs at the locked pairings only
+   * - RV2
+     - Core mismatch is about 1.8% against the 1% budget, and the new divider took about 0.9% of it (M14 alone 0.72%).
+     - medium
+     - M14 is now 4 x 4 and M13 2 x 2 units at their W/L. The sigma is 1.75% at tt (30 samples, extracted). The rest comes from M6, M7, M8 and the ITRIM mirror.
+     - the row core_sigma, listed in signoff/pending with its attempts
+   * - RV3
+     - Mismatch spreads the drift at ff with high R from 146 to 253 ppm/C over 30 samples (nominal 207), so one sample passed the 250 ppm/C limit.
+     - medium
+     - Nominal drift there is now 153 ppm/C after the divider change. The drift rows are judged at the nominal corners, as the specification sets them, and the spread over samples is listed in signoff/pending.
+     - drift at the five corners; core_drift_mismatch in signoff/pending
+   * - RV4
+     - The start-up lets go on node A's voltage before the PMOS mirror conducts, so at ss_cold the core falls back to 4% and the start-up fires a second time. Start-up still takes 16 to 28 us at every corner and over 12 mismatch samples at ss_cold.
+     - medium
+     - No change yet. A release that also requires current on the PMOS side is the candidate.
+     - core_startup and core_startup_mismatch; core_startup_release in signoff/pending
+   * - RV5
+     - I6 at the hot corners depends on the forward-biased well's junction current, which the schematic overstated and the kit's corners do not vary.
+     - low
+     - M9's junctions in the schematic now follow Magic's extraction of its 20 fingers, and every sign-off row runs on the extracted core. The spread of junction current is not modelled by the kit and is not covered.
+     - drift and core bench on the extracted core
