@@ -6,8 +6,8 @@ XM7_0 D7 D7 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58
 XM7_1 D7 D7 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ halves for an ABBA row with M8
 XM8_0 D8 D7 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 800 um2 a side for about 0.45% pair sigma
 XM8_1 D8 D7 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM7C B G D7 D7 sky130_fd_pr__pfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6  $ 25% wider than M8C, so B rises and M5C stays saturated
-XM8C A G D8 D8 sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ wide, so its gate stays above A1's output floor
+XM7C B G D7 D7 sky130_fd_pr__pfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6  $ 25% wider than M8C, so B rises and M5C stays saturated
+XM8C A G D8 D8 sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6  $ wide, so G stays above A1's output floor, with 49 deg of margin at +10 mV, sf and -40 C
 
 * NMOS pair, M5 is K = 8 units of M6
 XM5_0 X5 A R VSS sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ weak inversion at 0.15 uA a unit
