@@ -156,18 +156,18 @@ The core's compensator was changed to bring its process spread inside the trim w
    * - RV1
      - I6 against temperature is a hump, so the extreme pairings bound the window away from their locked calibration temperatures. At ss with low R, 1.6 V and 35 C I6 was 1.202 uA (range margin 3.9%), and at ff with high R, 1.6 V and -40 C it was 0.817 uA. Over 30 samples there, one sample fell below the window (0.774 against 0.777 uA).
      - high
-     - The divider's sink and lvt diode were stacked as unit arrays, which flattened the top of the curve. The extremes are now 1.191 uA at ss, low R and 35 C and 0.822 uA at ff, high R and -40 C (core bench, extracted), a ratio of 1.449 that leaves 5.2% and 5.8% to the window's ends with Nref = 129.
+     - The divider's sink and lvt diode were stacked as unit arrays, which flattened the top of the curve. The extremes are now 1.192 uA at ss, low R and 35 C and 0.822 uA at ff, high R and -40 C (core bench, schematic, crossings record), a ratio of 1.450 that leaves 5.0% and 5.8% to the window's ends with Nref = 129.
      - the crossings record (core at ss_lowR_35 and ff_highR_cold); the row untrimmed_window runs at the locked pairings only
    * - RV2
      - Core mismatch is about 1.8% against the 1% budget, and the new divider took about 0.9% of it (M14 alone 0.72%).
      - medium
-     - M14 is now 4 x 4 and M13 2 x 2 units at their W/L. The sigma is 1.75% at tt (30 samples, extracted). The rest comes from M6, M7, M8 and the ITRIM mirror.
+     - M14 is now 4 x 4 and M13 2 x 2 units at their W/L. The sigma is 1.70% at tt (30 samples, extracted). The rest comes from M6, M7, M8 and the ITRIM mirror.
      - the row core_sigma, listed in signoff/pending with its attempts
    * - RV3
      - Mismatch spreads the drift at ff with high R from 146 to 253 ppm/C over 30 samples (nominal 207), so one sample passed the 250 ppm/C limit.
      - medium
-     - Nominal drift there is now 153 ppm/C after the divider change. The drift rows are judged at the nominal corners, as the specification sets them, and the spread over samples is listed in signoff/pending.
-     - drift at the five corners; core_drift_mismatch in signoff/pending
+     - Nominal drift there is now 152 ppm/C after the divider change. The row drift_mismatch holds every one of 20 samples within 250 ppm/C at both extreme pairings (at most 187.7 ppm/C at ff with high R and 238.9 ppm/C at ss with low R, extracted). The sigma at ss with low R (18.7 ppm/C) leaves a three-sigma die near 261 ppm/C, which signoff/pending records under the core's drift budget.
+     - drift at the five corners and drift_mismatch
    * - RV4
      - The start-up lets go on node A's voltage before the PMOS mirror conducts, so at ss_cold the core falls back to 4% and the start-up fires a second time. Start-up still takes 16 to 28 us at every corner and over 12 mismatch samples at ss_cold.
      - medium

@@ -24,6 +24,14 @@ lappend cases {cal_tt_ramp_10ms cal tt_ramp_10ms}
 lappend cases {supply_step_ss_cold supply_step ss_cold}
 lappend cases {startup_sf_cold startup sf_cold}
 lappend cases {loop_sf_cold loop sf_cold}
+# The MOS share of the core's spread at typical resistors
+lappend cases {core_ss_typ core ss_typ}
+lappend cases {core_ff_typ core ff_typ}
+# The extreme pairings at the temperatures where I6 peaks and dips
+foreach corner {ss_lowR_35 ff_highR_cold} {
+    lappend cases [list core_$corner core $corner]
+    lappend cases [list trim_$corner trim $corner]
+}
 
 # Run only the cases named on the command line, if any
 if {[llength $argv] > 0} {

@@ -29,52 +29,67 @@ gotcal-iref is a 1.00 uA self-calibrating current reference for a SKY130 power-m
 
 | Block | Source | Contents |
 |---|---|---|
-| iref_core | circuits/iref_core.spice | M5 to M8 with cascodes, R1 in res_high_po, error amplifier A1 with MOS capacitors, start-up, PTAT-subtracting compensator M9 to M11 with the divider M12 to M16, cascoded outputs ITRIM and ICMP, ITRIM slew assist |
-| iref_trim | circuits/iref_trim.spice, typed out by scripts/trim_array.tcl | reference diode, base leg of 109 units and binary legs of 1 to 32 units (Nref = 141), common cascode, steering into RCAL or IOUT |
+| iref_core | circuits/iref_core.spice, drawn by scripts/layout_core.tcl | M5 to M8 with cascodes, R1 in res_high_po, error amplifier A1 with MOS capacitors, start-up, PTAT-subtracting compensator M9 to M11 with the divider M12 to M16, cascoded outputs ITRIM and ICMP, ITRIM slew assist |
+| iref_trim | circuits/iref_trim.spice, typed out by scripts/trim_array.tcl | reference diode (Nref = 129 units), base leg of 103 units and binary legs of 1 to 32 units, common cascode, steering into RCAL or IOUT |
 | iref_comp | circuits/iref_comp.spice | uncompensated two-stage comparator with an lvt PMOS input pair, off state with no current and a low output |
 | iref_top | circuits/iref_top.spice, written by scripts/assemble.tcl | the three blocks and the sky130_fd_sc_hd buffers on the trim word, CAL and CMPO |
 | iref_sar | rtl/iref_sar.sv, rtl/iref_sar_cosim.sv | search logic and its d_cosim wrapper |
 
-The output is Iout = I6 x (109 + code) / 141. From reset the word is 32 and the output is steered into RCAL. Two clock periods synchronise the release of RST_N, five more let the core settle, and six rising edges then decide one bit each, MSB first. CMPO high means V(RCAL) > V(VREF), so the bit under trial is cleared. The edge that decides the last bit steers the output into IOUT and turns the comparator off, and DONE rises one period later. From the release of RST_N to DONE takes at most 15 clock periods (120 us).
+The output is Iout = I6 x (103 + code) / 129, so a core current I6 from 0.777 to 1.252 uA can be trimmed to 1.00 uA. From reset the word is 32 and the output is steered into RCAL. Two clock periods synchronise the release of RST_N, five more let the core settle, and six rising edges then decide one bit each, MSB first. CMPO high means V(RCAL) > V(VREF), so the bit under trial is cleared. The edge that decides the last bit steers the output into IOUT and turns the comparator off, and DONE rises one period later. From the release of RST_N to DONE takes at most 15 clock periods (120 us).
+
+## Core
+
+The core's output I6 is set by I5 R1 = n Vt ln(K I6 / I5) with K = 8, where I5 is the PTAT current of the left arm and I6 = I5 - I9 - I12 is what M6 keeps after the compensator. M9 takes I9 out of node A through R9, which is 5.5 times R1 and drawn from the same res_high_po unit. M12 is a diode of M9's flavour and length from node A to M9's gate, so the lvt PMOS threshold, which the kit moves by 90 mV at ss and ff and by 150 mV at sf and fs, cancels in I9 R9 = Vsg12 - Vsg9. The divider's current I12 comes from a standard-Vt sink (M13) on the gate of an lvt diode (M14) that carries I5 / 8, so I12 / I5 follows exp(-(Vth,std - Vth,lvt) / n Vt). That ratio rises with temperature, which gives the subtraction its slope, and the two NMOS flavours move together at the corners. M9 and M12 sit in one n-well tied to their gates, whose forward bias lowers the lvt threshold by about 0.1 V and keeps the sink saturated at sf and -40 C. The core keeps the MOS corners within +/-2% of tt at 27 C with typical resistors (ss +1.7%, ff -1.9%, sf +1.1%, fs -1.2%, core bench on the schematic, crossings record), and the resistor corners (-15% and +14%) move I6 by 1.40 to 1.
+
+The core is drawn in Magic by scripts/layout_core.tcl, which reads the schematic and places the kit's device generators in rows, with M5 and M6 in one common-centroid row with dummies, M7 and M8 as ABBA halves, and R1 and R9 in one resistor array. It routes every terminal on a metal2 strap to a metal3 track and joins channels by metal4. The cell measures 198.6 by 191.7 um (38,100 um2 by the sign-off's area figure). A1's sense wire leaves the cell as the ports D8 and D8S, which iref_top joins and the loop bench breaks.
+
+![iref_core layout](doc/core_layout.png)
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/iref.toml` of this revision on the schematic netlists (no layout is drawn yet), with junction areas and estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -40 C, high R and C) and ff_hot (ff, 2.0 V, 105 C, low R and C). Drift and line regulation start from 1.8 V and 27 C at each process corner. Nothing here comes from the model, which is not built yet.
+Every figure below comes from one `signoff run signoff/iref.toml` of this revision (run 4 of the session), with iref_core extracted from its layout (capacitance only) and iref_trim, iref_comp and the hd buffers simulated from their schematics with junction areas and estimated wire loads. The five corners are tt (1.8 V, 27 C), ss_cold (ss, high R and C, 1.6 V, -40 C), ff_hot (ff, low R and C, 2.0 V, 105 C), ss_lowR_cold (ss, low R and C, 1.6 V, -40 C) and ff_highR_hot (ff, high R and C, 1.6 V, 105 C). Drift and line regulation start from 1.8 V and 27 C at each corner. Nothing here comes from the model, which is not built yet.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| Trimmed output, whole circuit (uA) | 0.97 to 1.03 | 0.9997 | | | met |
-| After-trim error (%) | -3 to 3 | -0.03 | -0.54 | -0.25 | met |
-| Before-trim error, code 32 (%) | reported | -0.03 | -0.36 | +1.92 | reported |
-| 1.6 V crossing to DONE, output within 2% (us) | at most 150 | 107.3 | 106.0 | 108.5 | met |
-| Supply current after calibration, output excluded (uA) | at most 12 | 4.04 | | | met |
-| Drift, box method, -40 to 105 C (ppm/C) | at most 250 (stretch 150) | 95.6 | 101.9 | 104.9 | met, stretch met |
-| Line regulation, 1.6 to 2.0 V (%/V) | at most 1 (stretch 0.3) | 0.270 | 0.259 | 0.287 | met, stretch met |
-| After-trim sigma/mean, 50 mismatch samples | at most 0.01 | 0.0030 | | | met |
-| Largest trim step (% of 1 uA) | at most 1 | 0.706 | 0.700 | 0.723 | met |
-| Trim range margin around 1 uA (%) | at least 0 | 21.8 | 21.1 | 21.2 | met |
-| A1 loop phase margin (deg) | at least 45 | 71.8 | 65.0 | 76.2 | met |
-| Core start-up to 1% (us) | at most 40 | 16.9 | 28.6 | 15.8 | met |
-| Model against transistors (%) | at most 1 | | | | pending, model not built |
-| Logic bench failures | 0 | | | | pending, model not built |
-| Logic reset test, unknown outputs | 0 | 0 (Icarus) | | | met |
-| Logic routing violations, setup and hold slack | 0, at least 0 | | | | pending, flow script not built |
+| Row | Limit | tt | ss_cold | ff_hot | ss_lowR_cold | ff_highR_hot | Status |
+|---|---|---|---|---|---|---|---|
+| Trimmed output, whole circuit (uA) | 0.97 to 1.03 | 0.9928 | | | | | met |
+| After-trim error (%) | -3 to 3 | -0.72 | -0.47 | -0.30 | -0.58 | -0.40 | met |
+| Before-trim error, code 32 (%) | reported | +3.1 | -10.3 | +18.0 | +22.8 | -13.8 | reported |
+| 1.6 V crossing to DONE, output within 2% (us) | at most 150 | 110.0 | 110.0 | 110.0 | 110.0 | 110.0 | met |
+| Supply current after calibration, output excluded (uA) | at most 12 | 4.30 | | | | | met |
+| Drift, box method, -40 to 105 C (ppm/C) | at most 250 (stretch 150) | 163 | 204 | 148 | 205 | 152 | met, stretch missed at four corners |
+| Line regulation, 1.6 to 2.0 V (%/V) | at most 1 (stretch 0.3) | 0.040 | 0.065 | 0.015 | 0.064 | 0.014 | met, stretch met |
+| After-trim sigma/mean, 50 mismatch samples | at most 0.01 | 0.0027 | | | | | met |
+| Largest trim step (% of 1 uA) | at most 1 | 0.760 | 0.659 | 0.874 | 0.902 | 0.639 | met |
+| Trim range margin around 1 uA (%) | at least 0 | 21.2 | 10.0 | 9.9 | 6.0 | 6.0 | met |
+| A1 loop phase margin (deg) | at least 45 | 72.5 | 66.6 | 77.0 | 68.7 | 77.7 | met |
+| Core start-up to 1% (us) | at most 40 | 19.8 | 27.2 | 18.3 | 22.8 | 23.4 | met |
+| Model against transistors (%) | at most 1 | | | | | | pending, model not built |
+| Logic bench failures | 0 | | | | | | pending, model not built |
+| Logic reset test, unknown outputs | 0 | 0 (Icarus) | | | | | met |
+| Logic routing violations, setup and hold slack | 0, at least 0 | | | | | | pending, flow script not built |
 
 The project's own rows from the same run:
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| A1 phase margin, 30 mismatch samples (deg) | at least 45 | 59.8 worst | | | met |
-| Core start-up, 30 mismatch samples (us) | at most 40 | 21.0 worst | | | met |
-| Comparator decision at 2.1 mV, rising / falling (us) | at most 2 | 0.88 / 0.89 | 0.76 / 0.94 | 0.71 / 0.58 | met |
-| Comparator offset, sigma of 30 samples (mV) | at most 1.5 | 1.15 | | | met |
-| Comparator capacitance on RCAL (fF) | at most 500 | 137 | 133 | 80 | met |
+| Row | Limit | tt | ss_cold | ff_hot | ss_lowR_cold | ff_highR_hot | Status |
+|---|---|---|---|---|---|---|---|
+| Output error at the rising edge of DONE (%) | -2 to 2 | -0.45 | -0.44 | -0.48 | -0.15 | -0.80 | met |
+| A1 phase margin with +10 mV / -10 mV at A1's input (deg) | at least 45 | 54.6 / 78.5 | 48.3 / 78.2 | 68.4 / 79.3 | 48.4 / 79.0 | 70.2 / 79.8 | met |
+| A1 phase margin, 30 mismatch samples (deg) | at least 45 | 64.8 worst | | | 57.6 worst | | met |
+| Core start-up, 30 mismatch samples (us) | at most 40 | 20.2 worst | | | | | met |
+| Untrimmed I6 inside the window, 30 samples (uA) | 0.777 to 1.252 | | | | 1.119 to 1.210 | 0.790 to 0.844 | met |
+| I6 sigma/mean, 30 samples | at most 0.01 | 0.0170 | | | | | missed, listed in signoff/pending |
+| Largest trim step, 20 mismatch samples (% of 1 uA) | at most 1 | | | | 1.208 worst, 6 of 20 outside | | missed, listed in signoff/pending |
+| Comparator decision at 2.1 mV, rising / falling (us) | at most 2 | 0.88 / 0.89 | 0.76 / 0.94 | 0.71 / 0.58 | 0.76 / 0.94 | 0.70 / 0.56 | met |
+| Comparator offset, sigma of 30 samples (mV) | at most 1.5 | 1.15 | | | | | met |
+| Comparator capacitance on RCAL (fF) | at most 500 | 137 | 133 | 80 | 133 | 77 | met |
 
-The untrimmed spread at the corners is small because the corners pair the slow process with high resistance and the fast process with low resistance, which pull I6 in opposite directions. In a core bench run at tt with the resistor corners, kept outside CI, the core alone gave 0.86 uA with high R and 1.20 uA with low R (schematic), and the window of 0.774 to 1.218 times I6 at codes 0 and 63 holds both. The search keeps the largest code whose current does not exceed 1.00 uA, so a trimmed output sits up to one step (0.7%) below 1.00 uA. The planted faults (start-up injection polarity, CAL left out of reset) are each caught in the same run. Open items are in signoff/pending.
+`signoff run signoff/core.toml` judges the drawn core alone: zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, and its drift on the extracted netlist at the five corners (core bench, at most 250 ppm/C). The planted faults (start-up injection polarity and CAL left out of reset in the first configuration, a missing strap via in the layout script in the second) are each caught.
+
+The untrimmed current is highest at ss with low R near 35 C (1.192 uA) and lowest at ff with high R at -40 C (0.822 uA), and the window of 0.777 to 1.252 uA holds both with 5.0% and 5.8% to spare (core bench on the schematic, recorded in doc/crossings.md). The search keeps the largest code whose current does not exceed 1.00 uA, so a trimmed output sits up to one step (0.9%) below 1.00 uA. The crossings that the five corners leave out (ss at 2.0 V, ff at 1.6 V with low R, sf and fs, sf at 1.6 V and -40 C, the extreme pairings at the temperatures where I6 peaks and dips, RST_N released 30 us late, a 10 ms supply ramp and a supply step) are recorded in doc/crossings.md by `make crossings`, on the schematic, outside CI. Open items are in signoff/pending.
 
 ## Setting up and running
 
-The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with d_cosim, Verilator, Icarus Verilog, Tcl and `signoff`, the sign-off command installed on the design machines. `signoff` is the project's sign-off, and only a run whose last line reads SIGNOFF PASS is signed off. `.ci/run` installs the Debian packages it needs, builds everything and runs the whole check.
+The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with d_cosim, Verilator, Icarus Verilog, Magic, Netgen, KLayout, Tcl and `signoff`, the sign-off command installed on the design machines. `signoff` is the project's sign-off, and only a run whose last line reads SIGNOFF PASS is signed off. `.ci/run` installs the Debian packages it needs, builds everything and runs the whole check.
 
 Run the power-up calibration at tt and print the trimmed current:
 
@@ -88,24 +103,24 @@ Run the tests:
 make test
 ```
 
-`make` builds the netlists that scripts type out and the d_cosim library of the search logic. `make signoff` runs `signoff run signoff/iref.toml`, which takes a few minutes. While you work, `signoff sim signoff/iref.toml BENCH --corner ss_cold` runs one bench at one corner.
+`make` builds the netlists that scripts type out, the d_cosim library of the search logic and the core's layout (`make layout`, in build/layout/). `make signoff` runs `signoff run signoff/iref.toml`, which takes about 15 minutes on 7 cores, and `signoff run signoff/core.toml` checks the drawn core in about a minute. `make crossings` records the crossings in doc/crossings.md in about 6 minutes. While you work, `signoff sim signoff/iref.toml BENCH --corner ss_cold` runs one bench at one corner.
 
 ## Benches
 
 | Bench | Deck | What it does |
 |---|---|---|
-| cal | benches/cal.sp | whole circuit with the logic in d_cosim, 250 us transient from a 0.16 V/us supply ramp, RST_N released at the 1.6 V crossing |
+| cal | benches/cal.sp | whole circuit with the logic in d_cosim, transient from a 0.16 V/us supply ramp to 240 us after RST_N is released at the 1.6 V crossing, the clock running from time zero |
 | drift | benches/drift.sp | DC search at 27 C, then the word frozen and temperature swept from -40 to 105 C |
 | line | benches/line.sp | DC search at 1.8 V, then the supply swept from 1.6 to 2.0 V |
 | mismatch | benches/mismatch.sp | DC search with mismatch, one sample a run, and the 31 to 32 carry step |
 | trim | benches/trim.sp | all 64 codes into RCAL at DC |
-| loop | benches/loop.sp | A1 loop gain with the loop broken by a large inductor, so the DC point is kept |
+| loop | benches/loop.sp | A1 loop gain with the loop broken at the core's ports D8 and D8S by a large inductor, so the DC point is kept, also with +10 and -10 mV at A1's input |
 | startup | benches/startup.sp | core from zero, from 20% of final current and with A1's output at VDD, on the 10 us ramp and a 10 ms ramp |
 | core, trimblock, comp | benches/ | block benches with bench mirrors and loads |
 | sar_reset | scripts/sar_reset.tcl | Icarus reset test of the search logic |
 
-The DC searches use benches/search.ngs, which repeats the bit order and decision of iref_sar with bench sources on TRIM and CAL. Every bench source has a real edge and a source impedance (1 kOhm on CLK, RST_N, VREF and the trim word). IOUT drives a diode-connected nfet_01v8 whose source a bench servo lifts so that IOUT sits at 1.0 V, and the benches print V(IOUT). Figures that need more than one reading are computed by scripts/figures.tcl from the tables the decks write, and tests/run.tcl tests those procedures.
+The DC searches use benches/search.ngs, which repeats the bit order and decision of iref_sar with bench sources on TRIM and CAL. Every bench source has a real edge and a source impedance (1 kOhm on CLK, RST_N, VREF and the trim word). IOUT drives a diode-connected nfet_01v8 whose source is lifted by a replica of the load at 1 uA and 1.0 V, so IOUT sits at 1.0 V with no loop around the output, and the benches print V(IOUT). Benches read currents from bench ammeters and inner voltages from nets labelled in the layout's top cell, because the extracted netlist renumbers devices. Figures that need more than one reading are computed by scripts/figures.tcl from the tables the decks write, and tests/run.tcl tests those procedures.
 
 ## Documents
 
-doc/design_review.rst lists the faults found in the plan before design, with the test or run that covers each. doc/notes/ keeps a short note on each design failure met, with its cause and fix. Open rows are listed in signoff/pending, which CI prints.
+doc/design_review.rst lists the faults found in the plan before design, after the first cut and in the change of the core, with the test or run that covers each. doc/crossings.md records the crossings. doc/notes/ keeps a short note on each design failure met, with its cause and fix. Open rows are listed in signoff/pending, which CI prints.

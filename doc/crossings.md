@@ -2,11 +2,13 @@
 
 The five locked corners of the sign-off leave some crossings of process, resistors, supply and temperature out, as well as a late reset and a slow supply. These runs take the shortest bench of each block and of the whole circuit once at each of those crossings, outside CI, and record what they gave, misses and failures included. Every figure comes from the schematic netlists (signoff sim with --schematic and no mismatch samples). Each figure is judged against the row of signoff/iref.toml that names it, where one exists. A row that the specification binds at tt alone is still judged at a crossing, and the status says so. The late reset and the slow supply are tt corners whose parameters reach the power-up bench: reset_delay releases RST_N that long after the 1.6 V crossing, and ramp_time is the time of the supply ramp from 0 to 1.6 V.
 
-This file was written by scripts/crossings.tcl (run by `make crossings`) from the runs under build/crossings/, one folder a case, on revision 100eb4ceb57d with uncommitted changes in crossings, scripts, signoff. The configuration is crossings/crossings.toml, and the 31 runs took 4 min 46 s at two at a time.
+This file was written by scripts/crossings.tcl (run by `make crossings`) from the runs under build/crossings/, one folder a case, on revision 4075f74d4019 with uncommitted changes in scripts, signoff. The configuration is crossings/crossings.toml, and the 39 runs took 9 min 23 s at two at a time.
+
+Note that circuits, benches, rows or the figure scripts changed while the cases ran, so the runs do not all come from one netlist. Run `make crossings` again on a quiet tree for a consistent record.
 
 The supply step bench (crossings/supply_step.sp) finds the trim word by the DC search at 1.6 V and the corner's temperature, holds it with CAL low through hd buffers on VDD, loads IOUT as the other benches do, and steps the supply from 1.6 to 2.0 V in 1 us through 1 Ohm at 20 us. It prints the peak deviation of IOUT from its level before the step (step_peak_pct) and the time from the start of the step until IOUT stays within 1% of its final level (step_recover_us).
 
-At ss_cold, with the word at code 48, IOUT moved by +13.0% at its peak and was back within 1% 9.9 us after the step began.
+At ss_cold, with the word at code 47, IOUT moved by +13.0% at its peak and was back within 1% 9.7 us after the step began.
 
 You can run every case again with `make crossings`, or a few of them with `tclsh scripts/crossings.tcl CASE ...`, which writes this file for those cases alone.
 
@@ -18,7 +20,12 @@ You can run every case again with `make crossings`, or a few of them with `tclsh
 | ss_cold_2v0 | ss | high | 2.0 | -40 |  |
 | ff_lowR_hot_1v6 | ff | low | 1.6 | 105 |  |
 | sf | sf | typical | 1.8 | 27 |  |
+| ss_lowR_35 | ss | low | 1.6 | 35 |  |
+| ff_highR_cold | ff | high | 1.6 | -40 |  |
+| sf_cold | sf | typical | 1.6 | -40 |  |
 | fs | fs | typical | 1.8 | 27 |  |
+| ss_typ | ss | typical | 1.8 | 27 |  |
+| ff_typ | ff | typical | 1.8 | 27 |  |
 | tt_reset_late | tt | typical | 1.8 | 27 | reset_delay = 30e-6 |
 | tt_ramp_10ms | tt | typical | 1.8 | 27 | ramp_time = 10e-3 |
 
@@ -27,28 +34,28 @@ You can run every case again with `make crossings`, or a few of them with `tclsh
 | Case | Bench | Corner | Outcome | Figures met | Figures missed | Run folder |
 |---|---|---|---|---|---|---|
 | core_ss_cold_2v0 | core | ss_cold_2v0 | ran | 0 | 0 | build/crossings/core_ss_cold_2v0 |
-| loop_ss_cold_2v0 | loop | ss_cold_2v0 | ran | 1 | 0 | build/crossings/loop_ss_cold_2v0 |
+| loop_ss_cold_2v0 | loop | ss_cold_2v0 | ran | 3 | 0 | build/crossings/loop_ss_cold_2v0 |
 | startup_ss_cold_2v0 | startup | ss_cold_2v0 | ran | 1 | 0 | build/crossings/startup_ss_cold_2v0 |
 | trimblock_ss_cold_2v0 | trimblock | ss_cold_2v0 | ran | 0 | 0 | build/crossings/trimblock_ss_cold_2v0 |
 | comp_ss_cold_2v0 | comp | ss_cold_2v0 | ran | 3 | 0 | build/crossings/comp_ss_cold_2v0 |
 | cal_ss_cold_2v0 | cal | ss_cold_2v0 | ran | 5 | 0 | build/crossings/cal_ss_cold_2v0 |
 | trim_ss_cold_2v0 | trim | ss_cold_2v0 | ran | 2 | 0 | build/crossings/trim_ss_cold_2v0 |
 | core_ff_lowR_hot_1v6 | core | ff_lowR_hot_1v6 | ran | 0 | 0 | build/crossings/core_ff_lowR_hot_1v6 |
-| loop_ff_lowR_hot_1v6 | loop | ff_lowR_hot_1v6 | ran | 1 | 0 | build/crossings/loop_ff_lowR_hot_1v6 |
+| loop_ff_lowR_hot_1v6 | loop | ff_lowR_hot_1v6 | ran | 3 | 0 | build/crossings/loop_ff_lowR_hot_1v6 |
 | startup_ff_lowR_hot_1v6 | startup | ff_lowR_hot_1v6 | ran | 1 | 0 | build/crossings/startup_ff_lowR_hot_1v6 |
 | trimblock_ff_lowR_hot_1v6 | trimblock | ff_lowR_hot_1v6 | ran | 0 | 0 | build/crossings/trimblock_ff_lowR_hot_1v6 |
 | comp_ff_lowR_hot_1v6 | comp | ff_lowR_hot_1v6 | ran | 3 | 0 | build/crossings/comp_ff_lowR_hot_1v6 |
 | cal_ff_lowR_hot_1v6 | cal | ff_lowR_hot_1v6 | ran | 5 | 0 | build/crossings/cal_ff_lowR_hot_1v6 |
 | trim_ff_lowR_hot_1v6 | trim | ff_lowR_hot_1v6 | ran | 2 | 0 | build/crossings/trim_ff_lowR_hot_1v6 |
 | core_sf | core | sf | ran | 0 | 0 | build/crossings/core_sf |
-| loop_sf | loop | sf | ran | 1 | 0 | build/crossings/loop_sf |
+| loop_sf | loop | sf | ran | 3 | 0 | build/crossings/loop_sf |
 | startup_sf | startup | sf | ran | 1 | 0 | build/crossings/startup_sf |
 | trimblock_sf | trimblock | sf | ran | 0 | 0 | build/crossings/trimblock_sf |
 | comp_sf | comp | sf | ran | 3 | 0 | build/crossings/comp_sf |
 | cal_sf | cal | sf | ran | 5 | 0 | build/crossings/cal_sf |
 | trim_sf | trim | sf | ran | 2 | 0 | build/crossings/trim_sf |
 | core_fs | core | fs | ran | 0 | 0 | build/crossings/core_fs |
-| loop_fs | loop | fs | ran | 1 | 0 | build/crossings/loop_fs |
+| loop_fs | loop | fs | ran | 3 | 0 | build/crossings/loop_fs |
 | startup_fs | startup | fs | ran | 1 | 0 | build/crossings/startup_fs |
 | trimblock_fs | trimblock | fs | ran | 0 | 0 | build/crossings/trimblock_fs |
 | comp_fs | comp | fs | ran | 3 | 0 | build/crossings/comp_fs |
@@ -57,6 +64,14 @@ You can run every case again with `make crossings`, or a few of them with `tclsh
 | cal_tt_reset_late | cal | tt_reset_late | ran | 5 | 0 | build/crossings/cal_tt_reset_late |
 | cal_tt_ramp_10ms | cal | tt_ramp_10ms | ran | 5 | 0 | build/crossings/cal_tt_ramp_10ms |
 | supply_step_ss_cold | supply_step | ss_cold | ran | 0 | 0 | build/crossings/supply_step_ss_cold |
+| startup_sf_cold | startup | sf_cold | ran | 1 | 0 | build/crossings/startup_sf_cold |
+| loop_sf_cold | loop | sf_cold | ran | 3 | 0 | build/crossings/loop_sf_cold |
+| core_ss_typ | core | ss_typ | ran | 0 | 0 | build/crossings/core_ss_typ |
+| core_ff_typ | core | ff_typ | ran | 0 | 0 | build/crossings/core_ff_typ |
+| core_ss_lowR_35 | core | ss_lowR_35 | ran | 0 | 0 | build/crossings/core_ss_lowR_35 |
+| trim_ss_lowR_35 | trim | ss_lowR_35 | ran | 2 | 0 | build/crossings/trim_ss_lowR_35 |
+| core_ff_highR_cold | core | ff_highR_cold | ran | 0 | 0 | build/crossings/core_ff_highR_cold |
+| trim_ff_highR_cold | trim | ff_highR_cold | ran | 2 | 0 | build/crossings/trim_ff_highR_cold |
 
 ## Misses and failures
 
@@ -66,47 +81,47 @@ Every figure with a row met it, and every run completed.
 
 ### core
 
-| Figure | Row | Limit | ss_cold_2v0 | ff_lowR_hot_1v6 | sf | fs |
-|---|---|---|---|---|---|---|
-| i6_ua |  |  | 0.85623 | 1.1433 | 1.0034 | 0.97598 |
-| icmp_ua |  |  | 0.84913 | 1.134 | 0.99594 | 0.96733 |
-| idd_ua |  |  | 2.4633 | 3.8373 | 3.0406 | 3.0431 |
-| itrim_v |  |  | 0.95036 | 0.85473 | 0.85917 | 0.9337 |
-| icmp_off_shift_pct |  |  | -2.0325e-05 | -0.00022544 | 0.00020625 | -4.8913e-05 |
-| i6_27c_ua |  |  | 0.87559 | 1.1539 | 1.0034 | 0.97598 |
-| drift_ppm |  |  | 154.19 | 214.29 | 283.57 | 168 |
-| line_pct_per_v |  |  | -0.082971 | -0.030413 | -0.074717 | -0.021317 |
+| Figure | Row | Limit | ss_cold_2v0 | ff_lowR_hot_1v6 | sf | fs | ss_typ | ff_typ | ss_lowR_35 | ff_highR_cold |
+|---|---|---|---|---|---|---|---|---|---|---|
+| i6_ua |  |  | 0.85896 | 1.129 | 0.99698 | 0.97404 | 1.0021 | 0.96704 | 1.1918 | 0.82242 |
+| icmp_ua |  |  | 0.85183 | 1.1199 | 0.9896 | 0.96541 | 0.99213 | 0.96067 | 1.1782 | 0.81715 |
+| idd_ua |  |  | 2.4663 | 3.8182 | 3.0332 | 3.0408 | 3.0999 | 2.9762 | 3.6957 | 2.2894 |
+| itrim_v |  |  | 0.95021 | 0.85552 | 0.85954 | 0.93381 | 0.88547 | 0.90803 | 0.69203 | 0.5725 |
+| icmp_off_shift_pct |  |  | 7.7674e-06 | -0.00031301 | -3.9779e-05 | 1.271e-06 | 8.6489e-05 | 3.5635e-05 | -4.7826e-05 | 1.8356e-05 |
+| i6_27c_ua |  |  | 0.87108 | 1.1504 | 0.99698 | 0.97404 | 1.0021 | 0.96704 | 1.1926 | 0.84082 |
+| drift_ppm |  |  | 192.71 | 147.52 | 132.51 | 212.14 | 194.63 | 150.01 | 198.98 | 152.42 |
+| line_pct_per_v |  |  | -0.10191 | -0.045628 | -0.094771 | -0.035411 | -0.096101 | -0.049762 | -0.089656 | -0.053492 |
 
 ### loop
 
-| Figure | Row | Limit | ss_cold_2v0 | ff_lowR_hot_1v6 | sf | fs |
-|---|---|---|---|---|---|---|
-| ugf_hz |  |  | 1.6087e+05 | 2.5156e+05 | 2.0511e+05 | 2.2059e+05 |
-| ph_ugf |  |  | 242.61 | -101.32 | -107.33 | -103.31 |
-| loop_dc_gain_db |  |  | 34.985 | 34.394 | 35.867 | 35.155 |
-| ugf_khz |  |  | 160.87 | 251.56 | 205.11 | 220.59 |
-| phase_margin_deg | loop_phase_margin | at least 45 deg | 62.612 (met) | 78.686 (met) | 72.674 (met) | 76.689 (met) |
-| ugf_off |  |  | 1.2082e+05..1.9166e+05 | 2.3515e+05..2.5322e+05 | 1.4696e+05..2.1787e+05 | 1.8045e+05..2.2528e+05 |
-| ph_off |  |  | -102.33..228.46 | -108.26..-99.398 | -100.29..233.25 | -99.889..242.4 |
-| phase_margin_pos_offset_deg |  |  | 48.458 | 71.743 | 53.255 | 62.408 |
-| phase_margin_neg_offset_deg |  |  | 77.677 | 80.606 | 79.715 | 80.115 |
+| Figure | Row | Limit | ss_cold_2v0 | ff_lowR_hot_1v6 | sf | fs | sf_cold |
+|---|---|---|---|---|---|---|---|
+| ugf_hz |  |  | 1.5067e+05 | 2.3401e+05 | 1.9064e+05 | 2.0629e+05 | 1.6537e+05 |
+| ph_ugf |  |  | -117.31 | -101.06 | -107.53 | -103.5 | -109.88 |
+| loop_dc_gain_db |  |  | 34.969 | 32.736 | 35.863 | 34.982 | 29.24 |
+| ugf_khz |  |  | 150.67 | 234.01 | 190.64 | 206.29 | 165.37 |
+| phase_margin_deg | loop_phase_margin | at least 45 deg | 62.697 (met) | 78.948 (met) | 72.477 (met) | 76.499 (met) | 70.116 (met) |
+| ugf_off |  |  | 1.1787e+05..1.7831e+05 | 2.199e+05..2.3488e+05 | 1.4073e+05..2.0189e+05 | 1.6861e+05..2.1033e+05 | 1.1721e+05..1.7788e+05 |
+| ph_off |  |  | -102.42..230.07 | -108.15..-99.176 | -100.26..234.17 | -99.897..241.51 | -98.631..229.15 |
+| phase_margin_pos_offset_deg | loop_offset_positive | at least 45 deg | 50.076 (met) | 71.854 (met) | 54.175 (met) | 61.513 (met) | 49.151 (met) |
+| phase_margin_neg_offset_deg | loop_offset_negative | at least 45 deg | 77.584 (met) | 80.827 (met) | 79.739 (met) | 80.107 (met) | 81.37 (met) |
 
 ### startup
 
-| Figure | Row | Limit | ss_cold_2v0 | ff_lowR_hot_1v6 | sf | fs |
-|---|---|---|---|---|---|---|
-| tc1 |  |  | 1e-05 | 1e-05 | 1e-05 | 1e-05 |
-| tc4 |  |  | 0.01 | 0.01 | 0.01 | 0.01 |
-| ic20_start_fraction |  |  | 0.20003 | 0.20169 | 0.20011 | 0.20009 |
-| final_ua |  |  | 0.85623 | 1.1433 | 1.0034 | 0.97598 |
-| settle_zero_us |  |  | 21.577 | 15.818 | 15.363 | 18.69 |
-| settle_ic20_us |  |  | 7.9813 | 14.377 | 8.6221 | 14.334 |
-| settle_a1_high_us |  |  | 11.57 | 18.062 | 12.594 | 12.065 |
-| settle_slow_us |  |  | 6.3903 | 0 | 4.5365 | 5.7326 |
-| settle_us | core_startup | at most 40 us | 21.577 (met) | 18.062 (met) | 15.363 (met) | 18.69 (met) |
-| trel |  |  | 1.5013e-05 | 9.9606e-06 | 1.4811e-05 | 1.1628e-05 |
-| irel |  |  | -4.6363e-07 | 4.394e-09 | -1.0797e-07 | 3.5102e-08 |
-| release_fraction |  |  | -0.54148 | 0.0038432 | -0.10761 | 0.035966 |
+| Figure | Row | Limit | ss_cold_2v0 | ff_lowR_hot_1v6 | sf | fs | sf_cold |
+|---|---|---|---|---|---|---|---|
+| tc1 |  |  | 1e-05 | 1e-05 | 1e-05 | 1e-05 | 1e-05 |
+| tc4 |  |  | 0.01 | 0.01 | 0.01 | 0.01 | 0.01 |
+| ic20_start_fraction |  |  | 0.20003 | 0.20167 | 0.20012 | 0.20009 | 0.21373 |
+| final_ua |  |  | 0.85896 | 1.129 | 0.99698 | 0.97404 | 0.97786 |
+| settle_zero_us |  |  | 23.768 | 17.263 | 17.693 | 20.644 | 25.27 |
+| settle_ic20_us |  |  | 9.6959 | 16.809 | 9.2353 | 17.733 | 6.9361 |
+| settle_a1_high_us |  |  | 10.56 | 16.809 | 12.648 | 11.993 | 11.7 |
+| settle_slow_us |  |  | 6.1377 | 0 | 5.1537 | 5.3418 | 0 |
+| settle_us | core_startup | at most 40 us | 23.768 (met) | 17.263 (met) | 17.693 (met) | 20.644 (met) | 25.27 (met) |
+| trel |  |  | 1.4815e-05 | 1.0155e-05 | 1.1529e-05 | 1.1825e-05 | 1.9841e-05 |
+| irel |  |  | -3.2056e-07 | 9.4153e-08 | -3.8023e-07 | 1.3412e-07 | -1.1707e-07 |
+| release_fraction |  |  | -0.3732 | 0.083396 | -0.38138 | 0.13769 | -0.11973 |
 
 ### trimblock
 
@@ -178,36 +193,36 @@ Every figure with a row met it, and every run completed.
 
 | Figure | Row | Limit | ss_cold_2v0 | ff_lowR_hot_1v6 | sf | fs | tt_reset_late | tt_ramp_10ms |
 |---|---|---|---|---|---|---|---|---|
-| iout_ua | function_typical | 0.97 to 1.03 uA | 0.99956 (met, row at tt only) | 0.99379 (met, row at tt only) | 0.99245 (met, row at tt only) | 0.99455 (met, row at tt only) | 0.99718 (met, row at tt only) | 0.99745 (met, row at tt only) |
-| iout_error_pct | after_trim_error | -3 to 3 % | -0.043849 (met) | -0.62087 (met) | -0.75528 (met) | -0.54543 (met) | -0.28221 (met) | -0.2552 (met) |
-| untrimmed_error_pct | untrimmed_error | none | -10.524 (reported) | 19.741 (reported) | 4.5676 (reported) | 2.5161 (reported) | 3.5336 (reported) | 3.5629 (reported) |
+| iout_ua | function_typical | 0.97 to 1.03 uA | 0.99618 (met, row at tt only) | 0.99883 (met, row at tt only) | 0.99366 (met, row at tt only) | 0.99257 (met, row at tt only) | 0.99341 (met, row at tt only) | 0.99341 (met, row at tt only) |
+| iout_error_pct | after_trim_error | -3 to 3 % | -0.38212 (met) | -0.1173 (met) | -0.63368 (met) | -0.74343 (met) | -0.65923 (met) | -0.65923 (met) |
+| untrimmed_error_pct | untrimmed_error | none | -10.239 (reported) | 18.241 (reported) | 3.9005 (reported) | 2.312 (reported) | 3.1422 (reported) | 3.1422 (reported) |
 | settle_us | settle_time | at most 150 us | 110.01 (met) | 110.01 (met) | 110.01 (met) | 110.01 (met) | 142.01 (met) | 112.01 (met) |
-| done_error_pct | done_output_error | -2 to 2 % | -0.42524 (met) | -0.42835 (met) | -0.39608 (met) | -0.44266 (met) | -0.41869 (met) | -0.41216 (met) |
-| idd_ua | supply_current | at most 12 uA | 3.4199 (met, row at tt only) | 5.4701 (met, row at tt only) | 4.337 (met, row at tt only) | 4.2905 (met, row at tt only) | 4.3102 (met, row at tt only) | 4.2828 (met, row at tt only) |
-| code |  |  | 48 | 9 | 25 | 28 | 27 | 27 |
-| viout_v |  |  | 1.0012 | 1.0008 | 1.0008 | 1.0009 | 1.001 | 1.001 |
+| done_error_pct | done_output_error | -2 to 2 % | -0.42609 (met) | -0.43035 (met) | -0.39731 (met) | -0.43858 (met) | -0.41604 (met) | -0.41628 (met) |
+| idd_ua | supply_current | at most 12 uA | 3.4326 (met, row at tt only) | 5.413 (met, row at tt only) | 4.3137 (met, row at tt only) | 4.2857 (met, row at tt only) | 4.301 (met, row at tt only) | 4.301 (met, row at tt only) |
+| code |  |  | 47 | 11 | 26 | 28 | 27 | 27 |
+| viout_v |  |  | 1.001 | 1.0011 | 1.0008 | 1.0008 | 1.0008 | 1.0008 |
 
 ### trim
 
-| Figure | Row | Limit | ss_cold_2v0 | ff_lowR_hot_1v6 | sf | fs |
-|---|---|---|---|---|---|---|
-| max_step_pct | trim_step | at most 1 % | 0.6573 (met) | 0.8866 (met) | 0.7614 (met) | 0.7657 (met) |
-| min_step_pct |  |  | 0.654 | 0.88 | 0.756 | 0.762 |
-| range_margin_pct | trim_range | at least 0 % | 9.789 (met) | 8.5815 (met) | 19.758 (met) | 21.955 (met) |
-| code0_ua |  |  | 0.68467 | 0.91419 | 0.80242 | 0.78045 |
-| code32_ua |  |  | 0.89476 | 1.1974 | 1.0457 | 1.0252 |
-| code63_ua |  |  | 1.0979 | 1.4712 | 1.2807 | 1.2618 |
+| Figure | Row | Limit | ss_cold_2v0 | ff_lowR_hot_1v6 | sf | fs | ss_lowR_35 | ff_highR_cold |
+|---|---|---|---|---|---|---|---|---|
+| max_step_pct | trim_step | at most 1 % | 0.6594 (met) | 0.8756 (met) | 0.7566 (met) | 0.7643 (met) | 0.9153 (met) | 0.6382 (met) |
+| min_step_pct |  |  | 0.656 | 0.869 | 0.752 | 0.761 | 0.91 | 0.6249 |
+| range_margin_pct | trim_range | at least 0 % | 10.139 (met) | 9.7277 (met) | 20.27 (met) | 22.11 (met) | 4.6933 (met) | 5.854 (met) |
+| code0_ua |  |  | 0.68685 | 0.90272 | 0.7973 | 0.7789 | 0.95307 | 0.65758 |
+| code32_ua |  |  | 0.89761 | 1.1824 | 1.039 | 1.0231 | 1.2454 | 0.86134 |
+| code63_ua |  |  | 1.1014 | 1.4528 | 1.2725 | 1.2593 | 1.5279 | 1.0585 |
 
 ### supply_step
 
 | Figure | Row | Limit | ss_cold |
 |---|---|---|---|
-| iout_before_a |  |  | 9.9949e-07 |
-| iout_before_ua |  |  | 0.9995 |
-| iout_after_ua |  |  | 0.99956 |
-| step_peak_pct |  |  | 12.999 |
-| step_recover_us |  |  | 9.95 |
-| step_shift_pct |  |  | 0.0065515 |
+| iout_before_a |  |  | 9.9616e-07 |
+| iout_before_ua |  |  | 0.99616 |
+| iout_after_ua |  |  | 0.99618 |
+| step_peak_pct |  |  | 13.022 |
+| step_recover_us |  |  | 9.65 |
+| step_shift_pct |  |  | 0.0017664 |
 | vdd_after_v |  |  | 2 |
-| viout_v |  |  | 1.0012 |
-| step_code |  |  | 48 |
+| viout_v |  |  | 1.001 |
+| step_code |  |  | 47 |
