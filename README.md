@@ -47,7 +47,7 @@ The core is drawn in Magic by scripts/layout_core.tcl, which reads the schematic
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/iref.toml` of this revision (run 4 of the session), with iref_core extracted from its layout (capacitance only) and iref_trim, iref_comp and the hd buffers simulated from their schematics with junction areas and estimated wire loads. The five corners are tt (1.8 V, 27 C), ss_cold (ss, high R and C, 1.6 V, -40 C), ff_hot (ff, low R and C, 2.0 V, 105 C), ss_lowR_cold (ss, low R and C, 1.6 V, -40 C) and ff_highR_hot (ff, high R and C, 1.6 V, 105 C). Drift and line regulation start from 1.8 V and 27 C at each corner. Nothing here comes from the model, which is not built yet.
+Every figure below comes from the `signoff run signoff/iref.toml` of 25 December 2026 on revision 0e5075f, with iref_core extracted from its layout (capacitance only) and iref_trim, iref_comp and the hd buffers simulated from their schematics with junction areas and estimated wire loads. The five corners are tt (1.8 V, 27 C), ss_cold (ss, high R and C, 1.6 V, -40 C), ff_hot (ff, low R and C, 2.0 V, 105 C), ss_lowR_cold (ss, low R and C, 1.6 V, -40 C) and ff_highR_hot (ff, high R and C, 1.6 V, 105 C). Drift and line regulation start from 1.8 V and 27 C at each corner. Nothing here comes from the model, which is not built yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_lowR_cold | ff_highR_hot | Status |
 |---|---|---|---|---|---|---|---|
@@ -73,17 +73,20 @@ The project's own rows from the same run:
 | Row | Limit | tt | ss_cold | ff_hot | ss_lowR_cold | ff_highR_hot | Status |
 |---|---|---|---|---|---|---|---|
 | Output error at the rising edge of DONE (%) | -2 to 2 | -0.45 | -0.44 | -0.48 | -0.15 | -0.80 | met |
-| A1 phase margin with +10 mV / -10 mV at A1's input (deg) | at least 45 | 54.6 / 78.5 | 48.3 / 78.2 | 68.4 / 79.3 | 48.4 / 79.0 | 70.2 / 79.8 | met |
+| A1 phase margin with +10 mV / -10 mV at A1's input (deg) | at least 45 | 53.9 / 78.5 | 48.3 / 78.2 | 68.4 / 79.3 | 48.4 / 79.0 | 70.2 / 79.8 | met |
 | A1 phase margin, 30 mismatch samples (deg) | at least 45 | 64.8 worst | | | 57.6 worst | | met |
 | Core start-up, 30 mismatch samples (us) | at most 40 | 20.2 worst | | | | | met |
 | Untrimmed I6 inside the window, 30 samples (uA) | 0.777 to 1.252 | | | | 1.119 to 1.210 | 0.790 to 0.844 | met |
-| I6 sigma/mean, 30 samples | at most 0.01 | 0.0170 | | | | | missed, listed in signoff/pending |
-| Largest trim step, 20 mismatch samples (% of 1 uA) | at most 1 | | | | 1.208 worst, 6 of 20 outside | | missed, listed in signoff/pending |
+| I6 sigma/mean, 30 samples | at most 0.01 | 0.0170 | | | | | missed, out of reach after three recorded attempts, listed in signoff/pending |
+| Largest trim step, 20 mismatch samples (% of 1 uA) | at most 1 | | | | 1.208 worst, 6 of 20 outside | | missed, out of reach after three recorded attempts, listed in signoff/pending |
+| Drift, 20 mismatch samples (ppm/C) | at most 250 | | | | 177.4 to 240.0 | 144.6 to 185.7 | met |
 | Comparator decision at 2.1 mV, rising / falling (us) | at most 2 | 0.88 / 0.89 | 0.76 / 0.94 | 0.71 / 0.58 | 0.76 / 0.94 | 0.70 / 0.56 | met |
 | Comparator offset, sigma of 30 samples (mV) | at most 1.5 | 1.15 | | | | | met |
 | Comparator capacitance on RCAL (fF) | at most 500 | 137 | 133 | 80 | 133 | 77 | met |
 
-`signoff run signoff/core.toml` judges the drawn core alone: zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, and its drift on the extracted netlist at the five corners (core bench, at most 250 ppm/C). The planted faults (start-up injection polarity and CAL left out of reset in the first configuration, a missing strap via in the layout script in the second) are each caught.
+`signoff run signoff/core.toml` judges the drawn core alone: zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, and its drift on the extracted netlist at the five corners (core bench, at most 250 ppm/C). Its run of 25 December 2026 on revision 36892b8 ended SIGNOFF PASS, with the extracted core's drift at 163.4, 204.4, 148.8, 206.7 and 153.5 ppm/C at tt, ss_cold, ff_hot, ss_lowR_cold and ff_highR_hot and an area of 38,103 um2. The planted faults (start-up injection polarity and CAL left out of reset in the first configuration, a missing strap via in the layout script in the second) are each caught.
+
+The two rows that miss, the core's sigma and the trim step over mismatch, each name three recorded attempts in doc/attempts/, and the sign-off reports them as out of reach. The design note on the trim step with mismatch gives the analysis behind the second.
 
 The untrimmed current is highest at ss with low R near 35 C (1.192 uA) and lowest at ff with high R at -40 C (0.822 uA), and the window of 0.777 to 1.252 uA holds both with 5.0% and 5.8% to spare (core bench on the schematic, recorded in doc/crossings.md). The search keeps the largest code whose current does not exceed 1.00 uA, so a trimmed output sits up to one step (0.9%) below 1.00 uA. The crossings that the five corners leave out (ss at 2.0 V, ff at 1.6 V with low R, sf and fs, sf at 1.6 V and -40 C, the extreme pairings at the temperatures where I6 peaks and dips, RST_N released 30 us late, a 10 ms supply ramp and a supply step) are recorded in doc/crossings.md by `make crossings`, on the schematic, outside CI. Open items are in signoff/pending.
 

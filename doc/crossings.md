@@ -2,9 +2,7 @@
 
 The five locked corners of the sign-off leave some crossings of process, resistors, supply and temperature out, as well as a late reset and a slow supply. These runs take the shortest bench of each block and of the whole circuit once at each of those crossings, outside CI, and record what they gave, misses and failures included. Every figure comes from the schematic netlists (signoff sim with --schematic and no mismatch samples). Each figure is judged against the row of signoff/iref.toml that names it, where one exists. A row that the specification binds at tt alone is still judged at a crossing, and the status says so. The late reset and the slow supply are tt corners whose parameters reach the power-up bench: reset_delay releases RST_N that long after the 1.6 V crossing, and ramp_time is the time of the supply ramp from 0 to 1.6 V.
 
-This file was written by scripts/crossings.tcl (run by `make crossings`) from the runs under build/crossings/, one folder a case, on revision 4075f74d4019 with uncommitted changes in scripts, signoff. The configuration is crossings/crossings.toml, and the 39 runs took 9 min 23 s at two at a time.
-
-Note that circuits, benches, rows or the figure scripts changed while the cases ran, so the runs do not all come from one netlist. Run `make crossings` again on a quiet tree for a consistent record.
+This file was written by scripts/crossings.tcl (run by `make crossings`) from the runs under build/crossings/, one folder a case, on revision 36892b836fe0 with no uncommitted changes to the circuits, benches, logic, scripts or sign-off configuration. The configuration is crossings/crossings.toml, and the 39 runs took 5 min 45 s at two at a time.
 
 The supply step bench (crossings/supply_step.sp) finds the trim word by the DC search at 1.6 V and the corner's temperature, holds it with CAL low through hd buffers on VDD, loads IOUT as the other benches do, and steps the supply from 1.6 to 2.0 V in 1 us through 1 Ohm at 20 us. It prints the peak deviation of IOUT from its level before the step (step_peak_pct) and the time from the start of the step until IOUT stays within 1% of its final level (step_recover_us).
 
