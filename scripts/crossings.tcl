@@ -22,6 +22,8 @@ foreach corner $crossing_corners {
 lappend cases {cal_tt_reset_late cal tt_reset_late}
 lappend cases {cal_tt_ramp_10ms cal tt_ramp_10ms}
 lappend cases {supply_step_ss_cold supply_step ss_cold}
+lappend cases {compliance_tt compliance tt}
+lappend cases {compliance_ss_cold compliance ss_cold}
 lappend cases {startup_sf_cold startup sf_cold}
 lappend cases {loop_sf_cold loop sf_cold}
 # The MOS share of the core's spread at typical resistors
@@ -568,6 +570,8 @@ if {$step_case ne ""} {
     }
     lappend text ""
 }
+lappend text "The compliance bench (crossings/compliance.sp) finds the trim word by the DC search at the corner's supply, steers the output into the load and moves the load's level from 0.2 to 1.4 V in 0.1 V steps. It prints the change of IOUT from its value at 1.0 V at 0.8 and 1.2 V (shift_0v8_pct, shift_1v2_pct) the lowest and highest levels swept at which IOUT is within 1% (bottom_within_1pct_v, top_within_1pct_v), and how many levels swept fall outside 1% (outside_1pct_levels)."
+lappend text ""
 lappend text "You can run every case again with `make crossings`, or a few of them with `tclsh scripts/crossings.tcl CASE ...`, which writes this file for those cases alone."
 lappend text ""
 lappend text "## Corners" ""

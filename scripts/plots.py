@@ -1,0 +1,135 @@
+"""Datasheet plots of gotcal-iref"""
+import csv
+import os
+import re
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+CORNERS = ["tt", "ss_cold", "ff_hot", "ss_lowR_cold", "ff_highR_hot"]
+IREF_RUN = "build/signoff/iref/spec"
+CORE_RUN = "build/signoff/core/spec"
+OUT = "doc"
+
+
+def fail(message):
+    print(f"plots: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def read_table(path):
+    if not os.path.isfile(path):
+        fail(f"there is no file {path}")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    header, rows = lines[0], lines[1:]
+    try:
+        columns = list(zip(*[[float(value) for value in row] for row in rows]))
+    except ValueError:
+        fail(f"{path} holds a line that is not numbers")
+    return dict(zip(header, columns))
+
+
+def read_sweep(path):
+    """The temperature table that the core bench prints into its log"""
+    if not os.path.isfile(path):
+        fail(f"there is no file {path}")
+    temps, currents = [], []
+    with open(path) as handle:
+        for line in handle:
+            match = re.match(r"^\d+\s+(\S+)\s+(\S+)\s*$", line)
+            if match:
+                temps.append(float(match.group(1)))
+                currents.append(float(match.group(2)))
+    if len(temps) < 2:
+        fail(f"{path} holds no temperature sweep")
+    return temps, currents
+
+
+def save(figure, name):
+    path = os.path.join(OUT, name)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+    print(f"plots: wrote {path}, {os.path.getsize(path) // 1024} kB")
+
+
+# Plot I6 against temperature
+figure, axis = plt.subplots(figsize=(6, 3.8))
+for corner in CORNERS:
+    temps, currents = read_sweep(os.path.join(CORE_RUN, "core", f"{corner}_temp_27_vdd_1.8", "run.log"))
+    axis.plot(temps, currents, label=corner)
+axis.set_xlabel("Temperature (C)")
+axis.set_ylabel("I6 (uA)")
+axis.set_title("Untrimmed core output, extracted core, 1.8 V")
+axis.grid(True, alpha=0.3)
+axis.legend(fontsize=8)
+save(figure, "i6_temperature.png")
+
+# Plot the trimmed output against temperature
+figure, axis = plt.subplots(figsize=(6, 3.8))
+for corner in CORNERS:
+    table = read_table(os.path.join(IREF_RUN, "drift", f"{corner}_temp_27_vdd_1.8", "drift.dat"))
+    axis.plot(table["temp"], [value * 1e6 for value in table["iout"]], label=corner)
+axis.set_xlabel("Temperature (C)")
+axis.set_ylabel("IOUT (uA)")
+axis.set_title("Output with the word found at 27 C and 1.8 V")
+axis.grid(True, alpha=0.3)
+axis.legend(fontsize=8)
+save(figure, "iout_temperature.png")
+
+# Plot the trim transfer
+figure, axis = plt.subplots(figsize=(6, 3.8))
+for corner in CORNERS:
+    table = read_table(os.path.join(IREF_RUN, "trim", corner, "trim.dat"))
+    axis.plot(table["code"], [value * 1e6 for value in table["iout"]], marker=".", markersize=3, label=corner)
+axis.axhline(1.0, color="black", linewidth=0.8, linestyle="--")
+axis.set_xlabel("Trim code")
+axis.set_ylabel("Current into RCAL (uA)")
+axis.set_title("Trim transfer at each corner")
+axis.grid(True, alpha=0.3)
+axis.legend(fontsize=8)
+save(figure, "trim_transfer.png")
+
+# Plot the power-up transient at tt
+table = read_table(os.path.join(IREF_RUN, "cal", "tt", "cal.dat"))
+time_us = [value * 1e6 for value in table["time"]]
+figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.6), sharex=True)
+top.plot(time_us, table["v(vdd)"], label="VDD")
+top.plot(time_us, table["v(done)"], label="DONE")
+top.set_ylabel("V")
+top.legend(fontsize=8)
+top.grid(True, alpha=0.3)
+bottom.plot(time_us, [value * 1e6 for value in table["i(vrcal)"]], label="into RCAL")
+bottom.plot(time_us, [value * 1e6 for value in table["i(viout)"]], label="into IOUT")
+bottom.set_ylim(-0.1, 1.6)
+bottom.set_xlabel("Time (us)")
+bottom.set_ylabel("uA")
+bottom.legend(fontsize=8)
+bottom.grid(True, alpha=0.3)
+top.set_title("Power-up calibration at tt")
+save(figure, "powerup.png")
+
+# Plot the calibration yield from the model, where it was recorded
+yield_table = os.path.join(OUT, "yield.csv")
+if os.path.isfile(yield_table):
+    with open(yield_table) as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows or "error_pct" not in rows[0] or "corner" not in rows[0]:
+        fail(f"{yield_table} has no corner and error_pct columns")
+    figure, axis = plt.subplots(figsize=(6, 3.8))
+    for corner in CORNERS:
+        errors = [float(row["error_pct"]) for row in rows if row["corner"] == corner]
+        if errors:
+            axis.hist(errors, bins=40, histtype="step", label=corner)
+    axis.set_xlabel("After-trim error (%)")
+    axis.set_ylabel("Draws")
+    axis.set_title("After-trim error over model draws")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8)
+    save(figure, "yield.png")
+else:
+    print(f"plots: no {yield_table}, so no yield plot")
