@@ -1,0 +1,31 @@
+# Search logic constraints
+
+current_design iref_sar
+
+# Clock at 125 kHz
+set period 8000.0
+create_clock -name clk -period $period [get_ports clk]
+set_clock_uncertainty -setup 0.20 [get_clocks clk]
+set_clock_uncertainty -hold  0.05 [get_clocks clk]
+set_clock_transition 0.15 [get_clocks clk]
+
+# Derate cells and nets by 5%
+set_timing_derate -early 0.95
+set_timing_derate -late  1.05
+
+# Drive inputs from hd buffers
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
+
+# Load outputs with the hd buffers and wire of iref_top
+set_load 0.010 [all_outputs]
+
+# Budget half the period outside for inputs and a quarter for outputs
+set data_inputs [all_inputs -no_clocks]
+set_input_delay  -clock clk -max [expr {0.50 * $period}] $data_inputs
+set_input_delay  -clock clk -min 0.0 $data_inputs
+set_output_delay -clock clk -max [expr {0.25 * $period}] [all_outputs]
+set_output_delay -clock clk -min 0.0 [all_outputs]
+
+# Limit slew and fanout
+set_max_transition 1.5 [current_design]
+set_max_fanout 10 [current_design]

@@ -1,0 +1,32 @@
+# Final check of the routed search logic
+
+set results $::env(FLOW_RESULTS)
+set check_dir $::env(FLOW_CHECK_DIR)
+set lib_dir $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+# Load the final layout at both corners
+read_db $results/6_final.odb
+define_corners slow fast
+read_liberty -corner slow $lib_dir/sky130_fd_sc_hd__ss_n40C_1v60.lib
+read_liberty -corner fast $lib_dir/sky130_fd_sc_hd__ff_n40C_1v95.lib
+read_sdc $::env(FLOW_SDC)
+set_propagated_clock [all_clocks]
+read_spef $results/6_final.spef
+
+# Check that every endpoint and port is constrained
+check_setup -verbose > $check_dir/check_setup.rpt
+puts "figure unconstrained_lines [llength [split [string trim [read [set f [open $check_dir/check_setup.rpt]]]] \n]]"
+close $f
+
+# Report the worst slack at each corner
+foreach corner {slow fast} {
+    puts "figure setup_$corner [worst_slack -max -corner $corner]"
+    puts "figure hold_$corner [worst_slack -min -corner $corner]"
+    report_checks -path_delay max -corner $corner -format full_clock_expanded > $check_dir/setup_$corner.rpt
+    report_checks -path_delay min -corner $corner -format full_clock_expanded > $check_dir/hold_$corner.rpt
+}
+
+# Check antennas and design rules on the final layout
+puts "figure antenna_nets [check_antennas -report_file $check_dir/antennas.rpt]"
+drt::check_drc -output_file $check_dir/final_drc.rpt
+puts "figure final_check_done 1"
