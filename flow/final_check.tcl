@@ -15,8 +15,10 @@ read_spef $results/6_final.spef
 
 # Check that every endpoint and port is constrained
 check_setup -verbose > $check_dir/check_setup.rpt
-puts "figure unconstrained_lines [llength [split [string trim [read [set f [open $check_dir/check_setup.rpt]]]] \n]]"
-close $f
+set channel [open $check_dir/check_setup.rpt]
+set warnings [string trim [read $channel]]
+close $channel
+puts "figure unconstrained_lines [expr {$warnings eq "" ? 0 : [llength [split $warnings \n]]}]"
 
 # Report the worst slack at each corner
 foreach corner {slow fast} {

@@ -66,7 +66,7 @@ Every figure below comes from the `signoff run signoff/iref.toml` of 25 December
 | Model against transistors (%) | at most 1 | | | | | | pending, model not built |
 | Logic bench failures | 0 | | | | | | pending, model not built |
 | Logic reset test, unknown outputs | 0 | 0 (Icarus) | | | | | met |
-| Logic routing violations, setup and hold slack | 0, at least 0 | | | | | | pending, flow script not built |
+| Logic routing violations, setup and hold slack (ns) | 0, at least 0 | 0, 3997.3, 0.152 | | | | | met in `signoff sim`, not yet in a sign-off run |
 
 The project's own rows from the same run:
 
@@ -92,7 +92,7 @@ The untrimmed current is highest at ss with low R near 35 C (1.192 uA) and lowes
 
 ## Setting up and running
 
-The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with d_cosim, Verilator, Icarus Verilog, Magic, Netgen, KLayout, Tcl and `signoff`, the sign-off command installed on the design machines. `signoff` is the project's sign-off, and only a run whose last line reads SIGNOFF PASS is signed off. `.ci/run` installs the Debian packages it needs, builds everything and runs the whole check.
+The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with d_cosim, Verilator, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys and OpenROAD, Tcl and `signoff`, the sign-off command installed on the design machines. `signoff` is the project's sign-off, and only a run whose last line reads SIGNOFF PASS is signed off. `.ci/run` installs the Debian packages it needs, builds everything and runs the whole check.
 
 Run the power-up calibration at tt and print the trimmed current:
 
@@ -121,8 +121,45 @@ make test
 | startup | benches/startup.sp | core from zero, from 20% of final current and with A1's output at VDD, on the 10 us ramp and a 10 ms ramp |
 | core, trimblock, comp | benches/ | block benches with bench mirrors and loads |
 | sar_reset | scripts/sar_reset.tcl | Icarus reset test of the search logic |
+| sar_flow | scripts/sar_flow.tcl | stock OpenROAD flow of the search logic on sky130_fd_sc_hd, then timing, antenna and DRC checks of the final layout |
 
 The DC searches use benches/search.ngs, which repeats the bit order and decision of iref_sar with bench sources on TRIM and CAL. Every bench source has a real edge and a source impedance (1 kOhm on CLK, RST_N, VREF and the trim word). IOUT drives a diode-connected nfet_01v8 whose source is lifted by a replica of the load at 1 uA and 1.0 V, so IOUT sits at 1.0 V with no loop around the output, and the benches print V(IOUT). Benches read currents from bench ammeters and inner voltages from nets labelled in the layout's top cell, because the extracted netlist renumbers devices. Figures that need more than one reading are computed by scripts/figures.tcl from the tables the decks write, and tests/run.tcl tests those procedures.
+
+## Search logic layout
+
+scripts/sar_flow.tcl takes iref_sar from rtl/iref_sar.sv through the stock OpenROAD-flow-scripts flow on sky130hd, with flow/config.mk and flow/constraint.sdc. Yosys reads the RTL with read_slang. The block is placed on a 60 by 60 um die and has about 70 cells before clock tree and repair. The flow runs in $SIGNOFF_DIR, or in build/sar_flow when you run the script alone, and takes about 75 s on 2 cores:
+
+```
+tclsh scripts/sar_flow.tcl
+signoff sim signoff/iref.toml sar_flow --samples 0 --out build/sar_flow_try
+```
+
+The flow times and repairs both corners in one session, with a hold margin of 0.1 ns:
+
+| Corner | Liberty | Covers |
+|---|---|---|
+| slow | sky130_fd_sc_hd__ss_n40C_1v60 | setup at the lowest supply |
+| fast | sky130_fd_sc_hd__ff_n40C_1v95 | hold at the highest supply (the kit has no 2.0 V view) |
+
+The constraints are written against the place of the logic in iref_top:
+
+| Constraint | Value | Reason |
+|---|---|---|
+| Clock | 8000 ns (125 kHz), uncertainty 0.2 ns setup and 0.05 ns hold | calibration clock |
+| Derate | 0.95 early, 1.05 late, on cells and nets | sign-off rule |
+| Input delay | 0 to 4000 ns on every input but the clock | CMPO must settle within half a period of the trim change |
+| Output delay | 0 to 2000 ns on every output | the trim word must reach the mirror early in the period |
+| Driver and load | sky130_fd_sc_hd__buf_2 on inputs, 10 fF on outputs | hd buffers between the logic and the analog blocks |
+
+The delays and loads are set on all_inputs and all_outputs, so a new port is constrained without an edit. After the flow, flow/final_check.tcl loads 6_final.odb in OpenROAD with both Liberty views, the committed SDC and the flow's extracted SPEF, and reports the worst setup and hold slack (recovery and removal included) at each corner, the antenna check and a DRC check of the final layout. The script stops with an error when check_setup finds an unconstrained endpoint or a port without a delay, or when a report is missing or cannot be parsed. It prints these figures:
+
+| Figure | Meaning |
+|---|---|
+| violations | the larger of the router's DRC count (5_route_drc.rpt, checked against its log) and the final DRC check, plus the nets that break the antenna rule |
+| setup_slack_ns | worst setup or recovery slack over both corners |
+| hold_slack_ns | worst hold or removal slack over both corners |
+
+The last run printed `violations = 0`, `setup_slack_ns = 3997.268` and `hold_slack_ns = 0.152`, with the hold limited by the fast corner. The run took 73 s. The KLayout DRC deck and LVS are not run on this layout.
 
 ## Documents
 
