@@ -31,10 +31,13 @@ Vclock clock_source 0 pulse(0 {vdd} 0 10n 10n 3.99u 8u)
 Rclock clock_source clock_logic 1k
 
 * External reference and precision resistor
+* A fault run replaces the resistor by a very large one (pin open) or a very small one
+* (pin shorted), and the stray stays.
+.param rcal_resistance = 600k
 Vref vref_source 0 0.6
 Rref vref_source vref 1k
 Vrcal rcal rcal_meter 0
-Rcal rcal_meter 0 600k
+Rcal rcal_meter 0 {rcal_resistance}
 Ccal rcal 0 2p
 
 * Load: NMOS mirror input lifted to 1.0 V by a replica
@@ -56,9 +59,9 @@ Xiref vdd 0 iout rcal vref trim0 trim1 trim2 trim3 trim4 trim5 cal cmpo iref_top
 * Search logic
 Abridge_in [cmpo reset_logic clock_logic] [cmpo_d reset_d clock_d] logic_in
 .model logic_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1n fall_delay=1n
-Asearch [cmpo_d reset_d clock_d] [done_d cal_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d] search
+Asearch [cmpo_d reset_d clock_d] [railed_d done_d cal_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d] search
 .model search d_cosim simulation="$ROOT/build/cosim/iref_sar_cosim.so"
-Abridge_out [done_d cal_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d] [done cal_logic trim5_logic trim4_logic trim3_logic trim2_logic trim1_logic trim0_logic] logic_out
+Abridge_out [railed_d done_d cal_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d] [railed done cal_logic trim5_logic trim4_logic trim3_logic trim2_logic trim1_logic trim0_logic] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=5n t_fall=5n
 
 * Drive the word and CAL from VDD, as the logic's own output cells do
@@ -72,10 +75,10 @@ Xtrim0_driver trim0_logic 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_1
 
 .control
 set num_threads=1
-save v(supply_source) v(vdd) v(done) v(iout) i(viout) i(vrcal) i(vidd) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
+save v(supply_source) v(vdd) v(done) v(railed) v(iout) i(viout) i(vrcal) i(vidd) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 tran 100n $&stop_time
 set wr_singlescale
 set wr_vecnames
-wrdata cal.dat v(supply_source) v(vdd) v(done) v(iout) i(viout) i(vrcal) i(vidd) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
+wrdata cal.dat v(supply_source) v(vdd) v(done) v(railed) v(iout) i(viout) i(vrcal) i(vidd) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 .endc
 .end

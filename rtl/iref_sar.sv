@@ -6,7 +6,8 @@ module iref_sar (
   input  logic       cmpo,
   output logic [5:0] trim,
   output logic       cal,
-  output logic       done
+  output logic       done,
+  output logic       railed
 );
 
   localparam logic [2:0] WaitPeriods = 3'd5;
@@ -34,6 +35,7 @@ module iref_sar (
       trim       <= ResetCode;
       cal        <= 1'b1;
       done       <= 1'b0;
+      railed     <= 1'b0;
     end else if (running) begin
       if (wait_count != WaitPeriods) begin
         wait_count <= wait_count + 3'd1;
@@ -43,6 +45,9 @@ module iref_sar (
         if (trial == 6'b000001) cal <= 1'b0;
       end else begin
         done <= 1'b1;
+
+        // Flag a word at either end, which only six equal decisions give
+        railed <= (&trim) | ~(|trim);
       end
     end
   end

@@ -140,14 +140,20 @@ proc csv_fields {line} {
 }
 
 # Collect the rows that judge one figure in a single nominal run
+# Rows that set a deck parameter (the fault cases of the cal bench) are left out.
 set tables [read_configuration $config]
 set rows_of_figure [dict create]
 set corner_params [dict create]
 set bench_decks [dict create]
+set conditioned_rows {}
 foreach table $tables {
     switch -- [dict get $table kind] {
         spec {
             if {[dict exists $table samples] || ![dict exists $table figure]} continue
+            if {[dict exists $table at] && [llength [lsearch -all -inline -not -regexp [dict keys [dict get $table at]] {^(vdd|temp)$}]] > 0} {
+                lappend conditioned_rows [dict get $table name]
+                continue
+            }
             dict lappend rows_of_figure [dict get $table figure] $table
         }
         corner {
@@ -259,7 +265,7 @@ proc limit_text {row} {
 
 # Read figures, rows and failures of one run
 proc read_results {name run} {
-    global run_root rows_of_figure corner_params bench_decks
+    global run_root rows_of_figure corner_params bench_decks conditioned_rows
     lassign [dict get $run case] name bench corner
     set folder [file join $run_root $name]
     set output [dict get $run output]
@@ -308,8 +314,13 @@ proc read_results {name run} {
 
     # Read the verdict that signoff gives each row
     set verdicts [dict create]
+    set conditioned_missed 0
     foreach line [split $output \n] {
         if {[regexp {^row (\w+), (met|missed|measured|not measured)\M} $line -> row verdict]} {
+            if {$row in $conditioned_rows} {
+                if {$verdict eq "missed"} {set conditioned_missed 1}
+                continue
+            }
             dict set verdicts $row $verdict
         }
     }
@@ -326,7 +337,7 @@ proc read_results {name run} {
             lappend failures "row $row was not measured"
         }
     }
-    set explained [expr {"missed" in [dict values $verdicts]}]
+    set explained [expr {"missed" in [dict values $verdicts] || $conditioned_missed}]
     if {[dict get $run status] != 0 && !$explained} {
         lappend failures "signoff sim exited with status [dict get $run status]"
     }
@@ -340,6 +351,7 @@ proc read_results {name run} {
         close $channel
         foreach line $lines {
             lassign [csv_fields $line] row where value unit netlist
+            if {$row in $conditioned_rows} continue
             dict set row_values $row $value
             if {$netlist ne "schematic"} {
                 lappend failures "row $row came from the $netlist netlist"

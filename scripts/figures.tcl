@@ -23,6 +23,7 @@ proc cal_figures {folder} {
     set source [measure::column $table v(supply_source)]
     set supply [measure::column $table v(vdd)]
     set done [measure::column $table v(done)]
+    set railed [measure::column $table v(railed)]
     set output [measure::column $table i(viout)]
     set supply_current [measure::column $table i(vidd)]
     set final_supply [lindex $supply end]
@@ -44,6 +45,14 @@ proc cal_figures {folder} {
     set settled [expr {$last_out eq "" ? $done_time : max($done_time, $last_out)}]
     set done_error [measure::error_at_pct $times $output $done_time]
 
+    # Read the railed flag half a clock period after done, since both rise on one edge
+    set flag_time [expr {$done_time + 4e-6}]
+    if {$flag_time >= $end_time} {
+        error "figures: the run ends before the railed flag can be read"
+    }
+    set railed_level [measure::value_at $times $railed $flag_time]
+    set railed_flag [expr {$railed_level > $final_supply / 2 ? 1 : 0}]
+
     # Average the supply current less the output after done
     set start [expr {$done_time + 10e-6}]
     if {$start >= $end_time} {
@@ -59,6 +68,7 @@ proc cal_figures {folder} {
     print_figure done_error_pct $done_error
     print_figure idd_ua [expr {$idd * 1e6}]
     print_figure code [lindex $codes end]
+    print_figure railed $railed_flag
     print_figure viout_v [lindex [measure::column $table v(iout)] end]
 }
 

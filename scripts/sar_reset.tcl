@@ -22,7 +22,9 @@ if {[catch {exec vvp -n $image 2>@1} output]} {
     exit 1
 }
 puts $output
-if {![regexp -line {^unknown_outputs = \d+$} $output]} {
-    puts stderr "sar_reset: no unknown_outputs figure"
-    exit 1
+foreach figure {unknown_outputs wrong_reset_values railed_errors} {
+    if {![regexp -line "^$figure = \\d+\$" $output]} {
+        puts stderr "sar_reset: no $figure figure"
+        exit 1
+    }
 }

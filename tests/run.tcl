@@ -162,18 +162,19 @@ test codes-from-bits {bit waveforms give the code, MSB trim5} -body {
 } -result {34 17}
 
 # Power-up figures on a synthetic run
-proc synthetic_cal {path} {
-    set lines [list "time v(supply_source) v(vdd) v(done) v(iout) i(viout) i(vrcal) i(vidd) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)"]
+proc synthetic_cal {path {final_code 41}} {
+    set lines [list "time v(supply_source) v(vdd) v(done) v(railed) v(iout) i(viout) i(vrcal) i(vidd) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)"]
     for {set step 0} {$step <= 250} {incr step} {
         set time [expr {$step * 1e-6}]
         set vdd [expr {min(1.8, $time * 0.16e6)}]
-        set code [expr {$step < 70 ? 32 : ($step < 110 ? 40 : 41)}]
+        set code [expr {$step < 70 ? 32 : ($step < 110 ? 40 : $final_code)}]
         set done [expr {$step >= 120 ? 1.8 : 0}]
+        set railed [expr {$done > 0 && $code in {0 63} ? 1.8 : 0}]
         set output [expr {$step < 110 ? 0 : ($step < 115 ? 0.9e-6 : 1.01e-6)}]
         set rcal [expr {$step < 110 ? 0.95e-6 : 0}]
         set supply [expr {$output + 4e-6}]
         set bits [lmap bit {0 1 2 3 4 5} {expr {($code >> $bit) & 1 ? 1.8 : 0}}]
-        lappend lines "$time $vdd $vdd $done 1.0 $output $rcal $supply [join $bits]"
+        lappend lines "$time $vdd $vdd $done $railed 1.0 $output $rcal $supply [join $bits]"
     }
     write_file $path [join $lines \n]\n
 }
@@ -182,8 +183,15 @@ test cal-figures {known crossing, done, untrimmed and trimmed figures} -body {
     file mkdir $scratch/cal
     synthetic_cal $scratch/cal/cal.dat
     lassign [run_figures cal $scratch/cal] status output
-    list $status [regexp -all -line {^(iout_ua = 1.01|iout_error_pct = 1|untrimmed_error_pct = -5|settle_us = 109.5|done_error_pct = 0|idd_ua = 4|code = 41)$} $output]
-} -result {0 7}
+    list $status [regexp -all -line {^(iout_ua = 1.01|iout_error_pct = 1|untrimmed_error_pct = -5|settle_us = 109.5|done_error_pct = 0|idd_ua = 4|code = 41|railed = 0)$} $output]
+} -result {0 8}
+
+test cal-figures-railed {a search that ends at code 63 raises the railed flag} -body {
+    file mkdir $scratch/railed
+    synthetic_cal $scratch/railed/cal.dat 63
+    lassign [run_figures cal $scratch/railed] status output
+    list $status [regexp -line {^code = 63$} $output] [regexp -line {^railed = 1$} $output]
+} -result {0 1 1}
 
 test cal-figures-done-error {the output error at the rising edge of done} -body {
     file mkdir $scratch/ramp

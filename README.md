@@ -10,7 +10,7 @@ gotcal-iref is a 1.00 uA self-calibrating current reference for a SKY130 power-m
            |   A1, start-up    --ICMP--> iref_comp (+ RCAL, - VREF) --> CMPO        |
            |                             hd buffers on TRIM[5:0], CAL, CMPO         |
            +-----------------------------------------------------------------------+
- CLK, RST_N --> iref_sar (SystemVerilog) --> TRIM[5:0], CAL, DONE ; CMPO --> iref_sar
+ CLK, RST_N --> iref_sar (SystemVerilog) --> TRIM[5:0], CAL, DONE, RAILED ; CMPO --> iref_sar
 ```
 
 ## Ports
@@ -24,6 +24,7 @@ gotcal-iref is a 1.00 uA self-calibrating current reference for a SKY130 power-m
 | CLK | input | 125 kHz calibration clock |
 | RST_N | input | active-low reset. It must stay low until VDD has reached 1.6 V, because the flip-flops cannot hold a reset state without supply. Its release starts a calibration. |
 | DONE | output | high once the trim word is held and IOUT has carried the trimmed current for one clock period |
+| RAILED | output | rises with DONE when the search ended at code 0 or 63, which an open or shorted RCAL gives. Low from reset. |
 
 ## Blocks
 
@@ -36,6 +37,8 @@ gotcal-iref is a 1.00 uA self-calibrating current reference for a SKY130 power-m
 | iref_sar | rtl/iref_sar.sv, rtl/iref_sar_cosim.sv | search logic and its d_cosim wrapper |
 
 The output is Iout = I6 x (103 + code) / 129, so a core current I6 from 0.777 to 1.252 uA can be trimmed to 1.00 uA. From reset the word is 32 and the output is steered into RCAL. Two clock periods synchronise the release of RST_N, five more let the core settle, and six rising edges then decide one bit each, MSB first. CMPO high means V(RCAL) > V(VREF), so the bit under trial is cleared. The edge that decides the last bit steers the output into IOUT and turns the comparator off, and DONE rises one period later. From the release of RST_N to DONE takes at most 15 clock periods (120 us).
+
+The search reaches code 0 only if all six decisions cleared their bit, and code 63 only if all six kept it. RAILED is registered on the edge that raises DONE and is high when the final word is 0 or 63. It tells the chip that the calibration failed, because with RCAL open the search ends at code 0 and IOUT sits about 21% low, and with RCAL shorted it ends at code 63 and IOUT sits about 27% high, with DONE high in both cases. A die whose untrimmed current lay outside the trim window would raise it too, and the row untrimmed_window keeps every corner and mismatch sample inside the window. Reset clears RAILED with the other flip-flops.
 
 ## Core
 
@@ -86,6 +89,8 @@ The project's own rows from the same run:
 
 `signoff run signoff/core.toml` judges the drawn core alone: zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, and its drift on the extracted netlist at the five corners (core bench, at most 250 ppm/C). Its run of 25 December 2026 on revision 36892b8 ended SIGNOFF PASS, with the extracted core's drift at 163.4, 204.4, 148.8, 206.7 and 153.5 ppm/C at tt, ss_cold, ff_hot, ss_lowR_cold and ff_highR_hot and an area of 38,103 um2. The planted faults (start-up injection polarity and CAL left out of reset in the first configuration, a missing strap via in the layout script in the second) are each caught.
 
+The railed flag and its rows came after that run. With the 600 kOhm resistor, the cal bench at tt ends at code 27 with RAILED low. With RCAL open (1 GOhm beside the 2 pF stray) it ends at code 0 with IOUT at 0.788 uA and RAILED high, and with RCAL shorted (1 ohm) at code 63 with IOUT at 1.266 uA and RAILED high (`signoff sim signoff/iref.toml cal --corner tt --at rcal_resistance=1e9`, and `=1`). The rows cal_railed_open and cal_railed_short hold these two cases at tt, and cal_railed_normal asks for RAILED low at every corner, of which only tt has been run so far. A fourth planted fault (trim_legs_swapped) swaps the gate bits of legs 3 and 4 in the trim mirror's port list, so code bit 3 switches 16 units and bit 4 switches 8. On a patched copy the trim bench reads a largest step of 6.84% at tt and 8.11% at ss_lowR_cold, where the clean design reads 0.76% at tt, so the row trim_step catches it. It has not yet been part of a sign-off run.
+
 The two rows that miss, the core's sigma and the trim step over mismatch, each name three recorded attempts in doc/attempts/, and the sign-off reports them as out of reach. The design note on the trim step with mismatch gives the analysis behind the second.
 
 The untrimmed current is highest at ss with low R near 35 C (1.192 uA) and lowest at ff with high R at -40 C (0.822 uA), and the window of 0.777 to 1.252 uA holds both with 5.0% and 5.8% to spare (core bench on the schematic, recorded in doc/crossings.md). The search keeps the largest code whose current does not exceed 1.00 uA, so a trimmed output sits up to one step (0.9%) below 1.00 uA. The crossings that the five corners leave out (ss at 2.0 V, ff at 1.6 V with low R, sf and fs, sf at 1.6 V and -40 C, the extreme pairings at the temperatures where I6 peaks and dips, RST_N released 30 us late, a 10 ms supply ramp and a supply step) are recorded in doc/crossings.md by `make crossings`, on the schematic, outside CI. Open items are in signoff/pending.
@@ -112,7 +117,7 @@ make test
 
 | Bench | Deck | What it does |
 |---|---|---|
-| cal | benches/cal.sp | whole circuit with the logic in d_cosim, transient from a 0.16 V/us supply ramp to 240 us after RST_N is released at the 1.6 V crossing, the clock running from time zero |
+| cal | benches/cal.sp | whole circuit with the logic in d_cosim, transient from a 0.16 V/us supply ramp to 240 us after RST_N is released at the 1.6 V crossing, the clock running from time zero. The parameter rcal_resistance (600 kOhm) replaces the external resistor in the fault cases. |
 | drift | benches/drift.sp | DC search at 27 C, then the word frozen and temperature swept from -40 to 105 C |
 | line | benches/line.sp | DC search at 1.8 V, then the supply swept from 1.6 to 2.0 V |
 | mismatch | benches/mismatch.sp | DC search with mismatch, one sample a run, and the 31 to 32 carry step |
@@ -120,7 +125,7 @@ make test
 | loop | benches/loop.sp | A1 loop gain with the loop broken at the core's ports D8 and D8S by a large inductor, so the DC point is kept, also with +10 and -10 mV at A1's input |
 | startup | benches/startup.sp | core from zero, from 20% of final current and with A1's output at VDD, on the 10 us ramp and a 10 ms ramp |
 | core, trimblock, comp | benches/ | block benches with bench mirrors and loads |
-| sar_reset | scripts/sar_reset.tcl | Icarus reset test of the search logic |
+| sar_reset | scripts/sar_reset.tcl | Icarus reset test of the search logic, with runs that end railed at code 0 and 63 |
 | sar_flow | scripts/sar_flow.tcl | stock OpenROAD flow of the search logic on sky130_fd_sc_hd, then timing, antenna and DRC checks of the final layout |
 
 The DC searches use benches/search.ngs, which repeats the bit order and decision of iref_sar with bench sources on TRIM and CAL. Every bench source has a real edge and a source impedance (1 kOhm on CLK, RST_N, VREF and the trim word). IOUT drives a diode-connected nfet_01v8 whose source is lifted by a replica of the load at 1 uA and 1.0 V, so IOUT sits at 1.0 V with no loop around the output, and the benches print V(IOUT). Benches read currents from bench ammeters and inner voltages from nets labelled in the layout's top cell, because the extracted netlist renumbers devices. Figures that need more than one reading are computed by scripts/figures.tcl from the tables the decks write, and tests/run.tcl tests those procedures.
