@@ -218,6 +218,131 @@ test drift-figures-garbled {a garbled drift table fails the figures} -body {
     lindex [run_figures drift $scratch/garbled] 0
 } -result 1
 
+# Model parameters and agreement
+source [file join $root scripts model_figures.tcl]
+
+proc near_list {values expected tolerance} {
+    foreach value $values target $expected {
+        if {abs($value - $target) > $tolerance} {
+            return 0
+        }
+    }
+    return 1
+}
+
+test model-figure-read {a printed figure is read by its name} -body {
+    model::figure "i6_a = 9.8e-07\nother = 2\n" i6_a
+} -result 9.8e-07
+
+test model-figure-missing {a missing figure fails} -body {
+    model::figure "other = 2\n" i6_a
+} -returnCodes error -match glob -result {*no figure i6_a*}
+
+test model-figure-garbled {a figure that is not a number fails} -body {
+    model::figure "i6_a = nan(ind)\n" i6_a
+} -returnCodes error -match glob -result {*not a number*}
+
+test model-fit-quadratic {a quadratic in temperature is recovered about its centre} -body {
+    set temperatures {-40 -20 0 27 50 80 105}
+    set values [lmap t $temperatures {expr {2.0 + 0.5 * ($t - 27) - 0.01 * ($t - 27) ** 2}}]
+    near_list [model::fit_quadratic $temperatures $values 27] {2.0 0.5 -0.01} 1e-9
+} -result 1
+
+test model-fit-slope {a falling line gives a negative slope} -body {
+    format %.6f [model::fit_slope {1.6 1.8 2.0} {3.0 2.4 1.8}]
+} -result -3.000000
+
+test model-core-parameters {slopes are relative to the current at the corner} -body {
+    set temperatures {-40 0 27 60 105}
+    set currents [lmap t $temperatures {expr {1e-6 * (1 + 200e-6 * ($t + 40))}}]
+    set parameters [model::core_parameters $temperatures $currents -40 {1.6 2.0} {1.0e-6 1.002e-6} 1.6 1.0e-6]
+    near_list [lmap name {I6_UA I6_TC1_PPM I6_TC2_PPM I6_LINE_PCT} {dict get $parameters $name}] {1.0 200 0 0.5} 1e-6
+} -result 1
+
+test model-leg-weights {leg weights come back in reference units} -body {
+    set reference 0.9e-6
+    set units {103.2 1.01 1.98 4.03 7.9 16.1 31.7}
+    set outputs [dict create 0 [expr {$reference * 103.2 / 129}]]
+    foreach bit {0 1 2 3 4 5} {
+        dict set outputs [expr {1 << $bit}] [expr {$reference * (103.2 + [lindex $units [expr {$bit + 1}]]) / 129}]
+    }
+    set weights [model::leg_weights $outputs $reference 129]
+    near_list [lmap name {BASE_UNITS WEIGHT0 WEIGHT1 WEIGHT2 WEIGHT3 WEIGHT4 WEIGHT5} {dict get $weights $name}] $units 1e-9
+} -result 1
+
+test model-leg-weights-missing {a missing code fails the weights} -body {
+    model::leg_weights [dict create 0 1e-6 1 1.01e-6] 1e-6 129
+} -returnCodes error -match glob -result {*no trim output at code 2*}
+
+test model-word-current {the word's current adds its legs to the base} -body {
+    set weights [dict create BASE_UNITS 103 WEIGHT0 1 WEIGHT1 2 WEIGHT2 4 WEIGHT3 8 WEIGHT4 16 WEIGHT5 32]
+    lmap code {0 33} {format %.6f [model::word_current $weights 1.29 129 $code]}
+} -result {1.030000 1.360000}
+
+test model-error-sign {the error is the model against the transistors, in both orders} -body {
+    list [format %.4f [model::error_pct 1.01 1.0]] [format %.4f [model::error_pct 1.0 1.01]]
+} -result {1.0000 -0.9901}
+
+test model-error-zero {a transistor current of zero fails} -body {
+    model::error_pct 1.0 0
+} -returnCodes error -match glob -result {*not positive*}
+
+proc decision_text {prefix cmpos} {
+    set codes {32 16 24 28 26 27}
+    set text ""
+    set index 0
+    foreach cmpo $cmpos code $codes {
+        incr index
+        append text "$prefix $index code $code rcal_ua 1.0 rcal_minus_vref_mv -1.5 offset_mv 0 cmpo $cmpo\n"
+    }
+    return $text
+}
+
+test model-first-difference {the first differing decision is named, whichever comes later} -body {
+    set model [model::read_decisions [decision_text decision {1 0 1 1 0 0}] decision]
+    set transistor [model::read_decisions [decision_text transistor {1 1 1 0 0 0}] transistor]
+    list [dict get [model::first_difference $model $transistor] model index] \
+        [dict get [model::first_difference $transistor $model] model index]
+} -result {2 2}
+
+test model-first-difference-none {equal searches give no difference} -body {
+    set model [model::read_decisions [decision_text decision {1 0 0 1 0 0}] decision]
+    dict size [model::first_difference $model $model]
+} -result 0
+
+test model-decisions-short {a search with five decisions fails} -body {
+    set model [model::read_decisions [decision_text decision {1 0 0 1 0}] decision]
+    model::first_difference $model $model
+} -returnCodes error -match glob -result {*six decisions*}
+
+test model-decisions-garbled {a garbled decision line fails} -body {
+    model::read_decisions "transistor 1 code 32 rcal_ua 1.0 rcal_minus_vref_mv abc offset_mv 0 cmpo 1\n" transistor
+} -returnCodes error -match glob -result {*unreadable decision*}
+
+# Model calibration in Icarus, against codes worked by hand
+proc run_model {overrides} {
+    global root scratch
+    set image [file join $scratch model_cal.vvp]
+    exec iverilog -g2012 -o $image -s iref_model_cal \
+        {*}[lmap {name value} $overrides {format -Piref_model_cal.%s=%s $name $value}] \
+        [file join $root model iref_model.sv] [file join $root model iref_model_cal.sv] \
+        [file join $root rtl iref_sar.sv] 2>@1
+    set output [exec vvp -n $image]
+    list [model::figure $output code] [format %.5f [model::figure $output iout_ua]] [model::figure $output dc_code]
+}
+
+test model-cal-window {a core at 0.85 uA with 1.5 mV of offset trims to code 49} -body {
+    run_model {I6_UA 0.85 OFFSET_MV 1.5}
+} -result {49 1.00155 49}
+
+test model-cal-low {a core below the window ends at code 63} -body {
+    lrange [run_model {I6_UA 0.70}] 0 0
+} -result 63
+
+test model-cal-high {a core above the window ends at code 0} -body {
+    lrange [run_model {I6_UA 1.30}] 0 0
+} -result 0
+
 set failed $tcltest::numTests(Failed)
 set passed $tcltest::numTests(Passed)
 cleanupTests
