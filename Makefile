@@ -11,7 +11,7 @@ COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/iref_sar_cosim.so
 RTL       := rtl/iref_sar_cosim.sv rtl/iref_sar.sv
 
-.PHONY: all netlists cosim layout test cal signoff clean crossings
+.PHONY: all netlists cosim layout test cal signoff clean crossings yield caltemp
 
 all: netlists cosim layout
 
@@ -57,6 +57,13 @@ signoff: all
 
 crossings: all
 	SIGNOFF=$(SIGNOFF) $(TCLSH) scripts/crossings.tcl
+
+# Records on the real-number model, too long for CI
+yield: all
+	SIGNOFF=$(SIGNOFF) $(TCLSH) scripts/model_records.tcl yield
+
+caltemp: all
+	SIGNOFF=$(SIGNOFF) $(TCLSH) scripts/model_records.tcl caltemp
 
 clean:
 	rm -rf build

@@ -31,7 +31,11 @@ module iref_model_cal #(
   // Bench timing, as in the power-up bench
   parameter real CLOCK_PERIOD_US = 8.0,
   parameter real RESET_RELEASE_US = 10.0,
-  parameter int  TIMEOUT_PERIODS = 40
+  parameter int  TIMEOUT_PERIODS = 40,
+
+  // Operating point at which the held word is read again
+  parameter real HOLD_TEMP_C = 27.0,
+  parameter real HOLD_VDD_V = 1.8
 ) ();
 
   logic       clk = 1'b0;
@@ -124,6 +128,8 @@ module iref_model_cal #(
     $display("dc_code = %0d", analog.dc_code(analog.i6_ua, OFFSET_MV));
     $display("i6_ua = %.6f", analog.i6_ua);
     $display("iout_ua = %.6f", i_out_ua);
+    $display("hold_iout_ua = %.6f",
+             analog.mirror_ua(analog.core_ua(HOLD_TEMP_C, HOLD_VDD_V), trim) * STEER_RATIO);
     $display("done_found = 1");
     $finish;
   end

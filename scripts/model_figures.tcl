@@ -168,3 +168,36 @@ proc model::first_difference {model_decisions transistor_decisions} {
     }
     return {}
 }
+
+proc model::mean {values} {
+    if {[llength $values] < 1} {
+        error "model: a mean needs values"
+    }
+    expr {[tcl::mathop::+ {*}$values] / double([llength $values])}
+}
+
+# Sample standard deviation
+proc model::sigma {values} {
+    if {[llength $values] < 2} {
+        error "model: a sigma needs two or more values"
+    }
+    set average [mean $values]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $average) ** 2}]
+    }
+    expr {sqrt($sum / ([llength $values] - 1))}
+}
+
+# Counts in the bins between rising edges, with an open bin at each end
+proc model::histogram {values edges} {
+    set counts [lrepeat [expr {[llength $edges] + 1}] 0]
+    foreach value $values {
+        set bin 0
+        while {$bin < [llength $edges] && $value >= [lindex $edges $bin]} {
+            incr bin
+        }
+        lset counts $bin [expr {[lindex $counts $bin] + 1}]
+    }
+    return $counts
+}

@@ -319,6 +319,18 @@ test model-decisions-garbled {a garbled decision line fails} -body {
     model::read_decisions "transistor 1 code 32 rcal_ua 1.0 rcal_minus_vref_mv abc offset_mv 0 cmpo 1\n" transistor
 } -returnCodes error -match glob -result {*unreadable decision*}
 
+test model-sigma {the sample sigma of a known set} -body {
+    list [model::mean {2 4 4 4 5 5 7 9}] [format %.6f [model::sigma {2 4 4 4 5 5 7 9}]]
+} -result {5.0 2.138090}
+
+test model-sigma-short {a sigma of one value fails} -body {
+    model::sigma {1.0}
+} -returnCodes error -match glob -result {*two or more*}
+
+test model-histogram {values fall in their bins, the ends open, in either order} -body {
+    list [model::histogram {-5 -0.1 0 0.2 0.9 7} {-1 0 1}] [model::histogram {7 0.9 0.2 0 -0.1 -5} {-1 0 1}]
+} -result {{1 1 3 1} {1 1 3 1}}
+
 # Model calibration in Icarus, against codes worked by hand
 proc run_model {overrides} {
     global root scratch

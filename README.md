@@ -50,7 +50,7 @@ The core is drawn in Magic by scripts/layout_core.tcl, which reads the schematic
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/iref.toml` of 25 December 2026 on revision 0e5075f, with iref_core extracted from its layout (capacitance only) and iref_trim, iref_comp and the hd buffers simulated from their schematics with junction areas and estimated wire loads. The five corners are tt (1.8 V, 27 C), ss_cold (ss, high R and C, 1.6 V, -40 C), ff_hot (ff, low R and C, 2.0 V, 105 C), ss_lowR_cold (ss, low R and C, 1.6 V, -40 C) and ff_highR_hot (ff, high R and C, 1.6 V, 105 C). Drift and line regulation start from 1.8 V and 27 C at each corner. Nothing here comes from the model, which is not built yet.
+Every figure below comes from the `signoff run signoff/iref.toml` of 25 December 2026 on revision 0e5075f, with iref_core extracted from its layout (capacitance only) and iref_trim, iref_comp and the hd buffers simulated from their schematics with junction areas and estimated wire loads. The five corners are tt (1.8 V, 27 C), ss_cold (ss, high R and C, 1.6 V, -40 C), ff_hot (ff, low R and C, 2.0 V, 105 C), ss_lowR_cold (ss, low R and C, 1.6 V, -40 C) and ff_highR_hot (ff, high R and C, 1.6 V, 105 C). Drift and line regulation start from 1.8 V and 27 C at each corner. Nothing here comes from the model except its agreement row, which was measured after that run by `signoff sim signoff/iref.toml model` at the five corners and is not yet part of a whole sign-off run.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_lowR_cold | ff_highR_hot | Status |
 |---|---|---|---|---|---|---|---|
@@ -66,8 +66,8 @@ Every figure below comes from the `signoff run signoff/iref.toml` of 25 December
 | Trim range margin around 1 uA (%) | at least 0 | 21.2 | 10.0 | 9.9 | 6.0 | 6.0 | met |
 | A1 loop phase margin (deg) | at least 45 | 72.5 | 66.6 | 77.0 | 68.7 | 77.7 | met |
 | Core start-up to 1% (us) | at most 40 | 19.8 | 27.2 | 18.3 | 22.8 | 23.4 | met |
-| Model against transistors (%) | at most 1 | | | | | | pending, model not built |
-| Logic bench failures | 0 | | | | | | pending, model not built |
+| Model against transistors (%) | at most 1 | 0.011 | 0.022 | 0.003 | 0.004 | 0.028 | met in `signoff sim`, codes equal at every corner |
+| Logic bench failures | 0 | | | | | | pending, bench not built |
 | Logic reset test, unknown outputs | 0 | 0 (Icarus) | | | | | met |
 | Logic routing violations, setup and hold slack (ns) | 0, at least 0 | 0, 3997.3, 0.152 | | | | | met in `signoff sim`, not yet in a sign-off run |
 
@@ -125,6 +125,7 @@ make test
 | loop | benches/loop.sp | A1 loop gain with the loop broken at the core's ports D8 and D8S by a large inductor, so the DC point is kept, also with +10 and -10 mV at A1's input |
 | startup | benches/startup.sp | core from zero, from 20% of final current and with A1's output at VDD, on the 10 us ramp and a 10 ms ramp |
 | core, trimblock, comp | benches/ | block benches with bench mirrors and loads |
+| model | scripts/model_bench.tcl | command: the core, trim mirror and comparator at the corner give the model's parameters, then the model's calibration in Icarus against a DC search on the whole circuit |
 | sar_reset | scripts/sar_reset.tcl | Icarus reset test of the search logic, with runs that end railed at code 0 and 63 |
 | sar_flow | scripts/sar_flow.tcl | stock OpenROAD flow of the search logic on sky130_fd_sc_hd, then timing, antenna and DRC checks of the final layout |
 
@@ -168,4 +169,4 @@ The last run printed `violations = 0`, `setup_slack_ns = 3997.268` and `hold_sla
 
 ## Documents
 
-doc/design_review.rst lists the faults found in the plan before design, after the first cut and in the change of the core, with the test or run that covers each. doc/crossings.md records the crossings. doc/notes/ keeps a short note on each design failure met, with its cause and fix. Open rows are listed in signoff/pending, which CI prints.
+doc/design_review.rst lists the faults found in the plan before design, after the first cut and in the change of the core, with the test or run that covers each. doc/crossings.md records the crossings. doc/model.md describes the real-number model, its parameters and its bench, and `make yield` and `make caltemp` write its records to doc/yield.txt, doc/yield_histogram.txt and doc/caltemp.txt. doc/notes/ keeps a short note on each design failure met, with its cause and fix. Open rows are listed in signoff/pending, which CI prints.
