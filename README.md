@@ -87,7 +87,7 @@ The project's own rows from the same run:
 | Comparator offset, sigma of 30 samples (mV) | at most 1.5 | 1.15 | | | | | met |
 | Comparator capacitance on RCAL (fF) | at most 500 | 137 | 133 | 80 | 133 | 77 | met |
 
-`signoff run signoff/core.toml` judges the drawn core alone: zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, and its drift on the extracted netlist at the five corners (core bench, at most 250 ppm/C). Its run of 25 December 2026 on revision 36892b8 ended SIGNOFF PASS, with the extracted core's drift at 163.4, 204.4, 148.8, 206.7 and 153.5 ppm/C at tt, ss_cold, ff_hot, ss_lowR_cold and ff_highR_hot and an area of 38,103 um2. The planted faults (start-up injection polarity and CAL left out of reset in the first configuration, a missing strap via in the layout script in the second) are each caught.
+`signoff run signoff/core.toml` judges the drawn core alone: zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, and its drift on the extracted netlist at the five corners (core bench, at most 250 ppm/C). Its run of 25 December 2026 on revision 36892b8 ended SIGNOFF PASS, with the extracted core's drift at 163.4, 204.4, 148.8, 206.7 and 153.5 ppm/C at tt, ss_cold, ff_hot, ss_lowR_cold and ff_highR_hot and an area of 38,103 um2. The planted faults (start-up injection polarity and CAL left out of reset in the first configuration, a missing strap via in the layout script in the second) are each caught. A fourth fault, the trim word wired to the mirror in reverse bit order, was added later for the model's row and has not yet been through a whole sign-off run.
 
 The railed flag and its rows came after that run. With the 600 kOhm resistor, the cal bench at tt ends at code 27 with RAILED low. With RCAL open (1 GOhm beside the 2 pF stray) it ends at code 0 with IOUT at 0.788 uA and RAILED high, and with RCAL shorted (1 ohm) at code 63 with IOUT at 1.266 uA and RAILED high (`signoff sim signoff/iref.toml cal --corner tt --at rcal_resistance=1e9`, and `=1`). The rows cal_railed_open and cal_railed_short hold these two cases at tt, and cal_railed_normal asks for RAILED low at every corner, of which only tt has been run so far. A fourth planted fault (trim_legs_swapped) swaps the gate bits of legs 3 and 4 in the trim mirror's port list, so code bit 3 switches 16 units and bit 4 switches 8. On a patched copy the trim bench reads a largest step of 6.84, 5.92, 7.85, 8.11 and 5.74% at tt, ss_cold, ff_hot, ss_lowR_cold and ff_highR_hot, where the clean design reads 0.76% at tt, so the row trim_step catches it at every corner. It has not yet been part of a sign-off run.
 

@@ -16,7 +16,7 @@ With the ideal weights (103, 1, 2, 4, 8, 16, 32 and 129) this is Iout = I6 x (10
 
 ## Parameters
 
-Every parameter is a `real` parameter of both modules, and `iref_model_cal` passes its own values down. You set them on the Icarus command line with `-Piref_model_cal.NAME=VALUE`.
+Each parameter in the table below is a `real` parameter of both modules, and `iref_model_cal` passes its own values down. You set them on the Icarus command line with `-Piref_model_cal.NAME=VALUE`.
 
 | Parameter | Default | Meaning | Taken by the model bench from |
 |---|---|---|---|
@@ -57,6 +57,8 @@ The bench `model` (scripts/model_bench.tcl) is a command bench that runs once at
 ```
 signoff sim signoff/iref.toml model --corner ss_cold --samples 0 -j 1
 ```
+
+The planted fault `trim_word_reversed` wires the trim word to the mirror in reverse bit order in scripts/assemble.tcl. The block benches do not see it, because they drive the mirror's own pins, while the whole circuit's search goes astray from its first decision. In a copy with the fault applied, the bench read error_pct = 10.1 at tt, with code 60 on the transistors against 27 in the model.
 
 ## Results
 
