@@ -44,6 +44,7 @@ module iref_model_cal #(
   logic [5:0] trim;
   logic       cal;
   logic       done;
+  logic       railed;
   real        v_rcal;
   real        i_rcal_ua;
   real        i_out_ua;
@@ -56,7 +57,7 @@ module iref_model_cal #(
   int         decisions;
   int         periods;
 
-  iref_sar sar (.clk, .rst_n, .cmpo, .trim, .cal, .done);
+  iref_sar sar (.clk, .rst_n, .cmpo, .trim, .cal, .done, .railed);
 
   iref_model #(
     .I6_UA(I6_UA), .I6_TC1_PPM(I6_TC1_PPM), .I6_TC2_PPM(I6_TC2_PPM),
@@ -125,6 +126,7 @@ module iref_model_cal #(
     #(CLOCK_PERIOD_US * 0.25e3);
     $display("decisions = %0d", decisions);
     $display("code = %0d", trim);
+    $display("railed = %0d", railed);
     $display("dc_code = %0d", analog.dc_code(analog.i6_ua, OFFSET_MV));
     $display("i6_ua = %.6f", analog.i6_ua);
     $display("iout_ua = %.6f", i_out_ua);
