@@ -1,5 +1,4 @@
 """Datasheet plots of gotcal-iref"""
-import csv
 import os
 import re
 import sys
@@ -113,23 +112,51 @@ bottom.grid(True, alpha=0.3)
 top.set_title("Power-up calibration at tt")
 save(figure, "powerup.png")
 
-# Plot the calibration yield from the model, where it was recorded
-yield_table = os.path.join(OUT, "yield.csv")
-if os.path.isfile(yield_table):
-    with open(yield_table) as handle:
-        rows = list(csv.DictReader(handle))
-    if not rows or "error_pct" not in rows[0] or "corner" not in rows[0]:
-        fail(f"{yield_table} has no corner and error_pct columns")
-    figure, axis = plt.subplots(figsize=(6, 3.8))
-    for corner in CORNERS:
-        errors = [float(row["error_pct"]) for row in rows if row["corner"] == corner]
-        if errors:
-            axis.hist(errors, bins=40, histtype="step", label=corner)
-    axis.set_xlabel("After-trim error (%)")
-    axis.set_ylabel("Draws")
-    axis.set_title("After-trim error over model draws")
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=8)
-    save(figure, "yield.png")
-else:
-    print(f"plots: no {yield_table}, so no yield plot")
+# Read a record of the model, whose comment lines start with #
+def read_record(path):
+    if not os.path.isfile(path):
+        fail(f"there is no file {path}")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip() and not line.startswith("#")]
+    if len(lines) < 2:
+        fail(f"{path} holds no table")
+    return lines[0], lines[1:]
+
+
+# Plot the after-trim error over the model's draws
+header, rows = read_record(os.path.join(OUT, "yield_histogram.txt"))
+if header[:2] != ["low_pct", "high_pct"] or header[2:] != CORNERS:
+    fail("yield_histogram.txt has columns " + " ".join(header))
+figure, axis = plt.subplots(figsize=(6, 3.8))
+centres = []
+for row in rows:
+    low, high = float(row[0]), float(row[1])
+    centres.append(low + 0.125 if high == float("inf") else high - 0.125)
+for column, corner in enumerate(CORNERS, start=2):
+    axis.step(centres, [int(row[column]) for row in rows], where="mid", label=corner)
+axis.axvline(-3.0, color="black", linewidth=0.8, linestyle="--")
+axis.axvline(3.0, color="black", linewidth=0.8, linestyle="--")
+axis.set_xlabel("After-trim error (%)")
+axis.set_ylabel("Draws in 0.25% bins")
+axis.set_title("Model, 1000 draws a corner of I6, offset and unit mismatch")
+axis.grid(True, alpha=0.3)
+axis.legend(fontsize=8)
+save(figure, "yield.png")
+
+# Plot the after-trim error against calibration temperature
+header, rows = read_record(os.path.join(OUT, "caltemp.txt"))
+if header[:2] != ["corner", "cal_temp"] or "error_pct" not in header:
+    fail("caltemp.txt has columns " + " ".join(header))
+error_column = header.index("error_pct")
+figure, axis = plt.subplots(figsize=(6, 3.8))
+for corner in CORNERS:
+    points = [(float(row[1]), float(row[error_column])) for row in rows if row[0] == corner]
+    if not points:
+        fail(f"caltemp.txt has no rows at {corner}")
+    axis.plot(*zip(*points), marker="o", markersize=3, label=corner)
+axis.set_xlabel("Calibration temperature (C)")
+axis.set_ylabel("After-trim error (%)")
+axis.set_title("Model, nominal die, error at the calibration temperature")
+axis.grid(True, alpha=0.3)
+axis.legend(fontsize=8)
+save(figure, "caltemp.png")
