@@ -48,7 +48,7 @@ iverilog -g2012 -s iref_model_cal -o build/model.vvp model/iref_model.sv model/i
 vvp -n build/model.vvp
 ```
 
-It prints one line for each decision (`decision N code C rcal_ua I rcal_minus_vref_mv D offset_mv O cmpo B`) and then its figures as `name = value`: `done_us`, `decisions`, `code`, `dc_code`, `i6_ua`, `iout_ua`, `hold_iout_ua` and `done_found`. The modules also pass `verilator --lint-only --timing -Wall`.
+It prints one line for each decision (`decision N code C rcal_ua I rcal_minus_vref_mv D offset_mv O cmpo B`) and then its figures as `name = value`: `done_us`, `decisions`, `code`, `railed`, `dc_code`, `i6_ua`, `iout_ua`, `hold_iout_ua` and `done_found`. The modules also pass `verilator --lint-only --timing -Wall`.
 
 ## Model bench
 
