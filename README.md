@@ -50,7 +50,7 @@ The core is drawn in Magic by scripts/layout_core.tcl, which reads the schematic
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/iref.toml` of 25 December 2026 on revision 0e5075f, with iref_core extracted from its layout (capacitance only) and iref_trim, iref_comp and the hd buffers simulated from their schematics with junction areas and estimated wire loads. The five corners are tt (1.8 V, 27 C), ss_cold (ss, high R and C, 1.6 V, -40 C), ff_hot (ff, low R and C, 2.0 V, 105 C), ss_lowR_cold (ss, low R and C, 1.6 V, -40 C) and ff_highR_hot (ff, high R and C, 1.6 V, 105 C). Drift and line regulation start from 1.8 V and 27 C at each corner. Nothing here comes from the model except its agreement row, which was measured after that run by `signoff sim signoff/iref.toml model` at the five corners and is not yet part of a whole sign-off run.
+Every figure below comes from the `signoff run signoff/iref.toml` of 25 December 2026 on revision 4435d51, which ended SIGNOFF OPEN with only the two rows that are out of reach, with iref_core extracted from its layout (capacitance only) and iref_trim, iref_comp and the hd buffers simulated from their schematics with junction areas and estimated wire loads. The five corners are tt (1.8 V, 27 C), ss_cold (ss, high R and C, 1.6 V, -40 C), ff_hot (ff, low R and C, 2.0 V, 105 C), ss_lowR_cold (ss, low R and C, 1.6 V, -40 C) and ff_highR_hot (ff, high R and C, 1.6 V, 105 C). Drift and line regulation start from 1.8 V and 27 C at each corner. Only the agreement row compares the model with the transistors, and the logic rows come from RTL simulation and the OpenROAD flow.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_lowR_cold | ff_highR_hot | Status |
 |---|---|---|---|---|---|---|---|
@@ -66,16 +66,19 @@ Every figure below comes from the `signoff run signoff/iref.toml` of 25 December
 | Trim range margin around 1 uA (%) | at least 0 | 21.2 | 10.0 | 9.9 | 6.0 | 6.0 | met |
 | A1 loop phase margin (deg) | at least 45 | 72.5 | 66.6 | 77.0 | 68.7 | 77.7 | met |
 | Core start-up to 1% (us) | at most 40 | 19.8 | 27.2 | 18.3 | 22.8 | 23.4 | met |
-| Model against transistors (%) | at most 1 | 0.011 | 0.022 | 0.003 | 0.004 | 0.028 | met in `signoff sim`, codes equal at every corner |
-| Logic bench failures | 0 | | | | | | pending, bench not built |
+| Model against transistors (%) | at most 1 | 0.011 | 0.022 | 0.003 | 0.004 | 0.028 | met, codes equal at every corner |
+| Logic bench failures, 200 cases | 0 | 0 (Icarus) | | | | | met |
 | Logic reset test, unknown outputs | 0 | 0 (Icarus) | | | | | met |
-| Logic routing violations, setup and hold slack (ns) | 0, at least 0 | 0, 3997.3, 0.152 | | | | | met in `signoff sim`, not yet in a sign-off run |
+| Logic routing violations, setup and hold slack (ns) | 0, at least 0 | 0, 3997.26, 0.13 | | | | | met |
 
 The project's own rows from the same run:
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_lowR_cold | ff_highR_hot | Status |
 |---|---|---|---|---|---|---|---|
 | Output error at the rising edge of DONE (%) | -2 to 2 | -0.45 | -0.44 | -0.48 | -0.15 | -0.80 | met |
+| RAILED at DONE with the 600 kOhm resistor | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| RAILED at DONE with RCAL open (1 GOhm) / shorted (1 ohm) | 1 | 1 / 1 | | | | | met |
+| RAILED errors in the reset test | 0 | 0 (Icarus) | | | | | met |
 | A1 phase margin with +10 mV / -10 mV at A1's input (deg) | at least 45 | 53.9 / 78.5 | 48.3 / 78.2 | 68.4 / 79.3 | 48.4 / 79.0 | 70.2 / 79.8 | met |
 | A1 phase margin, 30 mismatch samples (deg) | at least 45 | 64.8 worst | | | 57.6 worst | | met |
 | Core start-up, 30 mismatch samples (us) | at most 40 | 20.2 worst | | | | | met |
@@ -87,13 +90,15 @@ The project's own rows from the same run:
 | Comparator offset, sigma of 30 samples (mV) | at most 1.5 | 1.15 | | | | | met |
 | Comparator capacitance on RCAL (fF) | at most 500 | 137 | 133 | 80 | 133 | 77 | met |
 
-`signoff run signoff/core.toml` judges the drawn core alone: zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, and its drift on the extracted netlist at the five corners (core bench, at most 250 ppm/C). Its run of 25 December 2026 on revision 36892b8 ended SIGNOFF PASS, with the extracted core's drift at 163.4, 204.4, 148.8, 206.7 and 153.5 ppm/C at tt, ss_cold, ff_hot, ss_lowR_cold and ff_highR_hot and an area of 38,103 um2. The planted faults (start-up injection polarity and CAL left out of reset in the first configuration, a missing strap via in the layout script in the second) are each caught. A fourth fault, the trim word wired to the mirror in reverse bit order, was added later for the model's row and has not yet been through a whole sign-off run.
+`signoff run signoff/core.toml` judges the drawn core alone: zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, and its drift on the extracted netlist at the five corners (core bench, at most 250 ppm/C). Its run of 25 December 2026 on revision 4435d51 ended SIGNOFF PASS, with the extracted core's drift at 163.4, 204.4, 148.8, 206.7 and 153.5 ppm/C at tt, ss_cold, ff_hot, ss_lowR_cold and ff_highR_hot and an area of 38,103 um2.
 
-The railed flag and its rows came after that run. With the 600 kOhm resistor, the cal bench at tt ends at code 27 with RAILED low. With RCAL open (1 GOhm beside the 2 pF stray) it ends at code 0 with IOUT at 0.788 uA and RAILED high, and with RCAL shorted (1 ohm) at code 63 with IOUT at 1.266 uA and RAILED high (`signoff sim signoff/iref.toml cal --corner tt --at rcal_resistance=1e9`, and `=1`). The rows cal_railed_open and cal_railed_short hold these two cases at tt, and cal_railed_normal asks for RAILED low at every corner, of which only tt has been run so far. A fourth planted fault (trim_legs_swapped) swaps the gate bits of legs 3 and 4 in the trim mirror's port list, so code bit 3 switches 16 units and bit 4 switches 8. On a patched copy the trim bench reads a largest step of 6.84, 5.92, 7.85, 8.11 and 5.74% at tt, ss_cold, ff_hot, ss_lowR_cold and ff_highR_hot, where the clean design reads 0.76% at tt, so the row trim_step catches it at every corner. It has not yet been part of a sign-off run.
+The planted faults are each caught in those runs: the start-up's injection polarity reversed (core_startup), CAL left out of reset (logic_reset), the gate bits of trim legs 3 and 4 swapped in the mirror's port list (trim_step), the trim word wired to the mirror in reverse bit order (model_agreement, since the block benches drive the mirror's own pins) and, in the second configuration, a missing strap via in the layout script.
+
+With RCAL open the cal bench at tt ends at code 0 with IOUT at 0.788 uA, and with RCAL shorted at code 63 with IOUT at 1.266 uA, RAILED high in both (`signoff sim signoff/iref.toml cal --corner tt --at rcal_resistance=1e9`, and `=1`).
 
 The two rows that miss, the core's sigma and the trim step over mismatch, each name three recorded attempts in doc/attempts/, and the sign-off reports them as out of reach. The design note on the trim step with mismatch gives the analysis behind the second.
 
-The untrimmed current is highest at ss with low R near 35 C (1.192 uA) and lowest at ff with high R at -40 C (0.822 uA), and the window of 0.777 to 1.252 uA holds both with 5.0% and 5.8% to spare (core bench on the schematic, recorded in doc/crossings.md). The search keeps the largest code whose current does not exceed 1.00 uA, so a trimmed output sits up to one step (0.9%) below 1.00 uA. The crossings that the five corners leave out (ss at 2.0 V, ff at 1.6 V with low R, sf and fs, sf at 1.6 V and -40 C, the extreme pairings at the temperatures where I6 peaks and dips, RST_N released 30 us late, a 10 ms supply ramp and a supply step) are recorded in doc/crossings.md by `make crossings`, on the schematic, outside CI. Open items are in signoff/pending.
+The untrimmed current is highest at ss with low R near 35 C (1.192 uA) and lowest at ff with high R at -40 C (0.822 uA), and the window of 0.777 to 1.252 uA holds both with 5.0% and 5.8% to spare (core bench on the schematic, recorded in doc/crossings.md). The search keeps the largest code whose current does not exceed 1.00 uA, so a trimmed output sits up to one step (0.9%) below 1.00 uA. The crossings that the five corners leave out (ss at 2.0 V, ff at 1.6 V with low R, sf and fs, sf at 1.6 V and -40 C, the extreme pairings at the temperatures where I6 peaks and dips, RST_N released 30 us late, a 10 ms supply ramp, a supply step and the output's compliance) are recorded in doc/crossings.md by `make crossings`, on the schematic, outside CI. Open items are in signoff/pending.
 
 ## Setting up and running
 
@@ -111,7 +116,7 @@ Run the tests:
 make test
 ```
 
-`make` builds the netlists that scripts type out, the d_cosim library of the search logic and the core's layout (`make layout`, in build/layout/). `make signoff` runs `signoff run signoff/iref.toml`, which takes about 15 minutes on 7 cores, and `signoff run signoff/core.toml` checks the drawn core in about a minute. `make crossings` records the crossings in doc/crossings.md in about 6 minutes. While you work, `signoff sim signoff/iref.toml BENCH --corner ss_cold` runs one bench at one corner.
+`make` builds the netlists that scripts type out, the d_cosim library of the search logic and the core's layout (`make layout`, in build/layout/). `make signoff` runs `signoff run signoff/iref.toml`, which takes about 15 minutes on 7 cores, and `signoff run signoff/core.toml` checks the drawn core in about a minute. `make crossings` records the crossings in doc/crossings.md in about 10 minutes. While you work, `signoff sim signoff/iref.toml BENCH --corner ss_cold` runs one bench at one corner.
 
 ## Benches
 
@@ -168,5 +173,7 @@ The delays and loads are set on all_inputs and all_outputs, so a new port is con
 The last run printed `violations = 0`, `setup_slack_ns = 3997.268` and `hold_slack_ns = 0.152`, with the hold limited by the fast corner. The run took 73 s. The KLayout DRC deck and LVS are not run on this layout.
 
 ## Documents
+
+doc/datasheet.md is the datasheet: pins, operating conditions, results over the five corners, calibration, temperature and supply behaviour, compliance, calibration faults, area and open items, each figure with its source. scripts/plots.py draws its plots from the sign-off runs' tables and the model's records (it needs matplotlib, which CI does not install, since CI draws no plot).
 
 doc/design_review.rst lists the faults found in the plan before design, after the first cut and in the change of the core, with the test or run that covers each. doc/crossings.md records the crossings. doc/model.md describes the real-number model, its parameters and its bench, and `make yield` and `make caltemp` write its records to doc/yield.txt, doc/yield_histogram.txt and doc/caltemp.txt. doc/notes/ keeps a short note on each design failure met, with its cause and fix. Open rows are listed in signoff/pending, which CI prints.

@@ -2,11 +2,13 @@
 
 The five locked corners of the sign-off leave some crossings of process, resistors, supply and temperature out, as well as a late reset and a slow supply. These runs take the shortest bench of each block and of the whole circuit once at each of those crossings, outside CI, and record what they gave, misses and failures included. Every figure comes from the schematic netlists (signoff sim with --schematic and no mismatch samples). Each figure is judged against the row of signoff/iref.toml that names it, where one exists. A row that the specification binds at tt alone is still judged at a crossing, and the status says so. The late reset and the slow supply are tt corners whose parameters reach the power-up bench: reset_delay releases RST_N that long after the 1.6 V crossing, and ramp_time is the time of the supply ramp from 0 to 1.6 V.
 
-This file was written by scripts/crossings.tcl (run by `make crossings`) from the runs under build/crossings/, one folder a case, on revision 36892b836fe0 with no uncommitted changes to the circuits, benches, logic, scripts or sign-off configuration. The configuration is crossings/crossings.toml, and the 39 runs took 5 min 45 s at two at a time.
+This file was written by scripts/crossings.tcl (run by `make crossings`) from the runs under build/crossings/, one folder a case, on revision d2422b189e0b with no uncommitted changes to the circuits, benches, logic, scripts or sign-off configuration. The configuration is crossings/crossings.toml, and the 41 runs took 10 min 19 s at two at a time.
 
 The supply step bench (crossings/supply_step.sp) finds the trim word by the DC search at 1.6 V and the corner's temperature, holds it with CAL low through hd buffers on VDD, loads IOUT as the other benches do, and steps the supply from 1.6 to 2.0 V in 1 us through 1 Ohm at 20 us. It prints the peak deviation of IOUT from its level before the step (step_peak_pct) and the time from the start of the step until IOUT stays within 1% of its final level (step_recover_us).
 
 At ss_cold, with the word at code 47, IOUT moved by +13.0% at its peak and was back within 1% 9.7 us after the step began.
+
+The compliance bench (crossings/compliance.sp) finds the trim word by the DC search at the corner's supply, steers the output into the load and moves the load's level from 0.2 to 1.4 V in 0.1 V steps. It prints the change of IOUT from its value at 1.0 V at 0.8 and 1.2 V (shift_0v8_pct, shift_1v2_pct) the lowest and highest levels swept at which IOUT is within 1% (bottom_within_1pct_v, top_within_1pct_v), and how many levels swept fall outside 1% (outside_1pct_levels).
 
 You can run every case again with `make crossings`, or a few of them with `tclsh scripts/crossings.tcl CASE ...`, which writes this file for those cases alone.
 
@@ -14,6 +16,7 @@ You can run every case again with `make crossings`, or a few of them with `tclsh
 
 | Corner | Process | Resistors and capacitors | VDD (V) | Temperature (C) | Parameters |
 |---|---|---|---|---|---|
+| tt | tt | typical | 1.8 | 27 |  |
 | ss_cold | ss | high | 1.6 | -40 |  |
 | ss_cold_2v0 | ss | high | 2.0 | -40 |  |
 | ff_lowR_hot_1v6 | ff | low | 1.6 | 105 |  |
@@ -36,32 +39,34 @@ You can run every case again with `make crossings`, or a few of them with `tclsh
 | startup_ss_cold_2v0 | startup | ss_cold_2v0 | ran | 1 | 0 | build/crossings/startup_ss_cold_2v0 |
 | trimblock_ss_cold_2v0 | trimblock | ss_cold_2v0 | ran | 0 | 0 | build/crossings/trimblock_ss_cold_2v0 |
 | comp_ss_cold_2v0 | comp | ss_cold_2v0 | ran | 3 | 0 | build/crossings/comp_ss_cold_2v0 |
-| cal_ss_cold_2v0 | cal | ss_cold_2v0 | ran | 5 | 0 | build/crossings/cal_ss_cold_2v0 |
+| cal_ss_cold_2v0 | cal | ss_cold_2v0 | ran | 6 | 0 | build/crossings/cal_ss_cold_2v0 |
 | trim_ss_cold_2v0 | trim | ss_cold_2v0 | ran | 2 | 0 | build/crossings/trim_ss_cold_2v0 |
 | core_ff_lowR_hot_1v6 | core | ff_lowR_hot_1v6 | ran | 0 | 0 | build/crossings/core_ff_lowR_hot_1v6 |
 | loop_ff_lowR_hot_1v6 | loop | ff_lowR_hot_1v6 | ran | 3 | 0 | build/crossings/loop_ff_lowR_hot_1v6 |
 | startup_ff_lowR_hot_1v6 | startup | ff_lowR_hot_1v6 | ran | 1 | 0 | build/crossings/startup_ff_lowR_hot_1v6 |
 | trimblock_ff_lowR_hot_1v6 | trimblock | ff_lowR_hot_1v6 | ran | 0 | 0 | build/crossings/trimblock_ff_lowR_hot_1v6 |
 | comp_ff_lowR_hot_1v6 | comp | ff_lowR_hot_1v6 | ran | 3 | 0 | build/crossings/comp_ff_lowR_hot_1v6 |
-| cal_ff_lowR_hot_1v6 | cal | ff_lowR_hot_1v6 | ran | 5 | 0 | build/crossings/cal_ff_lowR_hot_1v6 |
+| cal_ff_lowR_hot_1v6 | cal | ff_lowR_hot_1v6 | ran | 6 | 0 | build/crossings/cal_ff_lowR_hot_1v6 |
 | trim_ff_lowR_hot_1v6 | trim | ff_lowR_hot_1v6 | ran | 2 | 0 | build/crossings/trim_ff_lowR_hot_1v6 |
 | core_sf | core | sf | ran | 0 | 0 | build/crossings/core_sf |
 | loop_sf | loop | sf | ran | 3 | 0 | build/crossings/loop_sf |
 | startup_sf | startup | sf | ran | 1 | 0 | build/crossings/startup_sf |
 | trimblock_sf | trimblock | sf | ran | 0 | 0 | build/crossings/trimblock_sf |
 | comp_sf | comp | sf | ran | 3 | 0 | build/crossings/comp_sf |
-| cal_sf | cal | sf | ran | 5 | 0 | build/crossings/cal_sf |
+| cal_sf | cal | sf | ran | 6 | 0 | build/crossings/cal_sf |
 | trim_sf | trim | sf | ran | 2 | 0 | build/crossings/trim_sf |
 | core_fs | core | fs | ran | 0 | 0 | build/crossings/core_fs |
 | loop_fs | loop | fs | ran | 3 | 0 | build/crossings/loop_fs |
 | startup_fs | startup | fs | ran | 1 | 0 | build/crossings/startup_fs |
 | trimblock_fs | trimblock | fs | ran | 0 | 0 | build/crossings/trimblock_fs |
 | comp_fs | comp | fs | ran | 3 | 0 | build/crossings/comp_fs |
-| cal_fs | cal | fs | ran | 5 | 0 | build/crossings/cal_fs |
+| cal_fs | cal | fs | ran | 6 | 0 | build/crossings/cal_fs |
 | trim_fs | trim | fs | ran | 2 | 0 | build/crossings/trim_fs |
-| cal_tt_reset_late | cal | tt_reset_late | ran | 5 | 0 | build/crossings/cal_tt_reset_late |
-| cal_tt_ramp_10ms | cal | tt_ramp_10ms | ran | 5 | 0 | build/crossings/cal_tt_ramp_10ms |
+| cal_tt_reset_late | cal | tt_reset_late | ran | 6 | 0 | build/crossings/cal_tt_reset_late |
+| cal_tt_ramp_10ms | cal | tt_ramp_10ms | ran | 6 | 0 | build/crossings/cal_tt_ramp_10ms |
 | supply_step_ss_cold | supply_step | ss_cold | ran | 0 | 0 | build/crossings/supply_step_ss_cold |
+| compliance_tt | compliance | tt | ran | 0 | 0 | build/crossings/compliance_tt |
+| compliance_ss_cold | compliance | ss_cold | ran | 0 | 0 | build/crossings/compliance_ss_cold |
 | startup_sf_cold | startup | sf_cold | ran | 1 | 0 | build/crossings/startup_sf_cold |
 | loop_sf_cold | loop | sf_cold | ran | 3 | 0 | build/crossings/loop_sf_cold |
 | core_ss_typ | core | ss_typ | ran | 0 | 0 | build/crossings/core_ss_typ |
@@ -198,6 +203,7 @@ Every figure with a row met it, and every run completed.
 | done_error_pct | done_output_error | -2 to 2 % | -0.42609 (met) | -0.43035 (met) | -0.39731 (met) | -0.43858 (met) | -0.41604 (met) | -0.41628 (met) |
 | idd_ua | supply_current | at most 12 uA | 3.4326 (met, row at tt only) | 5.413 (met, row at tt only) | 4.3137 (met, row at tt only) | 4.2857 (met, row at tt only) | 4.301 (met, row at tt only) | 4.301 (met, row at tt only) |
 | code |  |  | 47 | 11 | 26 | 28 | 27 | 27 |
+| railed | cal_railed_normal | at most 0 | 0 (met) | 0 (met) | 0 (met) | 0 (met) | 0 (met) | 0 (met) |
 | viout_v |  |  | 1.001 | 1.0011 | 1.0008 | 1.0008 | 1.0008 | 1.0008 |
 
 ### trim
@@ -224,3 +230,15 @@ Every figure with a row met it, and every run completed.
 | vdd_after_v |  |  | 2 |
 | viout_v |  |  | 1.001 |
 | step_code |  |  | 47 |
+
+### compliance
+
+| Figure | Row | Limit | tt | ss_cold |
+|---|---|---|---|---|
+| compliance_code |  |  | 27 | 47 |
+| bottom_within_1pct_v |  |  | 0.2 | 0.2 |
+| top_within_1pct_v |  |  | 1.4 | 1.3 |
+| outside_1pct_levels |  |  | 0 | 1 |
+| shift_0v8_pct |  |  | 0.0032795 | 0.0044159 |
+| shift_1v2_pct |  |  | -0.0053727 | -0.027336 |
+| viout_1v2_v |  |  | 1.2008 | 1.201 |

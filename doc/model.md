@@ -58,11 +58,11 @@ The bench `model` (scripts/model_bench.tcl) is a command bench that runs once at
 signoff sim signoff/iref.toml model --corner ss_cold --samples 0 -j 1
 ```
 
-The planted fault `trim_word_reversed` wires the trim word to the mirror in reverse bit order in scripts/assemble.tcl. The block benches do not see it, because they drive the mirror's own pins, while the whole circuit's search goes astray from its first decision. In the fault's own run under `signoff run signoff/iref.toml --only faults`, which was stopped before its run of the unchanged project had finished, the row read from 2.80% (ss_lowR_cold, code 48 against 6) to 16.4% (ff_highR_hot, code 62 against 53), and 10.1% at tt (code 60 against 27).
+The planted fault `trim_word_reversed` wires the trim word to the mirror in reverse bit order in scripts/assemble.tcl. The block benches do not see it, because they drive the mirror's own pins, while the whole circuit's search goes astray from its first decision. In a run of the fault alone under `signoff run signoff/iref.toml --only faults`, stopped before its run of the unchanged project had finished, the row read from 2.80% (ss_lowR_cold, code 48 against 6) to 16.4% (ff_highR_hot, code 62 against 53), and 10.1% at tt (code 60 against 27). The sign-off run of 25 December 2026 on revision 4435d51 caught it.
 
 ## Results
 
-These figures come from `signoff sim signoff/iref.toml model --samples 0 -j 3`, with the core extracted from its layout and the trim mirror and comparator simulated from their schematics. They are not from a whole `signoff run`.
+These figures come from the `signoff run signoff/iref.toml` of 25 December 2026 on revision 4435d51, with the core extracted from its layout and the trim mirror and comparator simulated from their schematics. Earlier runs of the bench alone (`signoff sim signoff/iref.toml model --samples 0 -j 3`) gave the same figures.
 
 | Corner | I6 (uA) | Model code | Transistor code | Model Iout (uA) | Transistor Iout (uA) | error_pct |
 |---|---|---|---|---|---|---|

@@ -1,0 +1,171 @@
+# gotcal-iref datasheet
+
+gotcal-iref is a 1.00 uA current reference for SKY130 that trims itself at every power-up. A cascoded beta multiplier with PTAT-subtracting temperature compensation sets the core current, a 6-bit binary-weighted PMOS mirror scales it, and a comparator and a successive-approximation search compare the current in an external 600 kOhm resistor with an external 0.600 V reference. After six decisions the output is steered into the load, the comparator is powered down and DONE is asserted. The word is then held until the next reset. The IP runs from 1.6 to 2.0 V over -40 to 105 C on 1.8 V devices only.
+
+Every figure names its source: the sign-off runs A and B listed under Sources, with the core extracted from its layout (capacitance only) and the trim mirror, comparator and hd buffers simulated from their schematics, the crossings record on the schematic, or the real-number model. Figures marked as estimates are not simulated.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.6 to 2.0 V |
+| IOUT | output | 1.00 uA sourced into the load after DONE. The load is an NMOS mirror input near 1.0 V. |
+| RCAL | analog | external 600 kOhm precision resistor to VSS, with at most 2 pF of stray |
+| VREF | input | external 0.600 V reference |
+| CLK | input | 125 kHz calibration clock |
+| RST_N | input | active-low reset. Hold it low until VDD has reached 1.6 V, because the flip-flops cannot hold a reset state without supply. Its release starts a calibration. |
+| DONE | output | high once the trim word is held and IOUT has carried the trimmed current for one clock period |
+| RAILED | output | rises with DONE when the search ended at code 0 or 63, which an open or shorted RCAL gives. Low from reset. |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 1.6 | 1.8 | 2.0 | V |
+| Temperature | -40 | 27 | 105 | C |
+| Supply ramp from 0 to 1.6 V | | 10 | 10,000 | us |
+| CLK frequency | | 125 | | kHz |
+| RCAL | | 600 | | kOhm |
+| Stray capacitance at RCAL, off chip | | | 2 | pF |
+| VREF | | 0.600 | | V |
+| IOUT level | 0.2 | 1.0 | 1.3 | V |
+
+The IOUT level range is where the output stays within 1% of its value at 1.0 V at ss_cold (compliance bench, crossings record), and 0.2 V is the lowest level swept. The supply ramp of 10 ms was run at tt only (crossings record).
+
+## Corners
+
+| Corner | MOS | Resistors and capacitors | VDD (V) | Temperature (C) |
+|---|---|---|---|---|
+| tt | tt | typical | 1.8 | 27 |
+| ss_cold | ss | high | 1.6 | -40 |
+| ff_hot | ff | low | 2.0 | 105 |
+| ss_lowR_cold | ss | low | 1.6 | -40 |
+| ff_highR_hot | ff | high | 1.6 | 105 |
+
+ss_lowR_cold and ff_highR_hot pair the MOS and resistor corners so that they give the highest and the lowest untrimmed current.
+
+## Results
+
+From run A (see Sources), with the core extracted. Typical is tt, and worst is the worst of the five corners.
+
+| Parameter | Limit | tt | ss_cold | ff_hot | ss_lowR_cold | ff_highR_hot | Worst |
+|---|---|---|---|---|---|---|---|
+| After-trim error (%) | -3 to 3 | -0.72 | -0.47 | -0.30 | -0.58 | -0.40 | -0.72 |
+| Before-trim error at code 32 (%) | reported | +3.1 | -10.3 | +18.0 | +22.8 | -13.8 | +22.8 |
+| Output error at the rising edge of DONE (%) | -2 to 2 | -0.45 | -0.44 | -0.48 | -0.15 | -0.80 | -0.80 |
+| 1.6 V crossing to DONE, output within 2% (us) | at most 150 | 110.0 | 110.0 | 110.0 | 110.0 | 110.0 | 110.0 |
+| Core start-up to 1% (us) | at most 40 | 19.8 | 27.2 | 18.3 | 22.8 | 23.4 | 27.2 |
+| Drift, word from 27 C, box method (ppm/C) | at most 250 | 163 | 204 | 148 | 205 | 152 | 205 |
+| Line regulation, 1.6 to 2.0 V at 27 C (%/V) | at most 1 | 0.040 | 0.065 | 0.015 | 0.064 | 0.014 | 0.065 |
+| Largest trim step (% of 1 uA) | at most 1 | 0.760 | 0.659 | 0.874 | 0.902 | 0.639 | 0.902 |
+| Trim range margin around 1 uA (%) | at least 0 | 21.2 | 10.0 | 9.9 | 6.0 | 6.0 | 6.0 |
+| A1 loop phase margin (deg) | at least 45 | 72.5 | 66.6 | 77.0 | 68.7 | 77.7 | 66.6 |
+| Comparator decision at 2.1 mV, rising / falling (us) | at most 2 | 0.88 / 0.89 | 0.76 / 0.94 | 0.71 / 0.58 | 0.76 / 0.94 | 0.70 / 0.56 | 0.94 |
+| Model against transistors, after-trim current (%) | at most 1 | 0.011 | 0.022 | 0.003 | 0.004 | 0.028 | 0.028 |
+
+At tt alone:
+
+| Parameter | Limit | Value |
+|---|---|---|
+| Trimmed output, whole circuit (uA) | 0.97 to 1.03 | 0.9928 |
+| Supply current after calibration, output excluded (uA) | at most 12 | 4.30 |
+| After-trim sigma/mean, 50 mismatch samples | at most 0.01 | 0.0027 |
+| Comparator offset, sigma of 30 samples (mV) | at most 1.5 | 1.15 |
+| Untrimmed I6 sigma/mean, 30 samples | at most 0.01 (the architecture's budget) | 0.0170, unmet |
+
+The drift stretch goal of 150 ppm/C is met at ff_hot alone, and the line regulation stretch goal of 0.3%/V is met at every corner.
+
+The output's noise was not simulated.
+
+## Calibration
+
+The output is Iout = I6 x (103 + code) / 129, so a core current I6 from 0.777 to 1.252 uA can be trimmed to 1.00 uA. The search keeps the largest code whose current does not exceed 1.00 uA, so a trimmed output sits up to one step below 1.00 uA, and the after-trim error is negative at every corner. The step is largest at code 0 and the highest I6, 0.90% of 1 uA at ss_lowR_cold.
+
+![Trim transfer](trim_transfer.png)
+
+The untrimmed current spans 0.822 uA (ff with high R at -40 C) to 1.192 uA (ss with low R at 35 C) on the schematic (crossings record), so the window holds both with 5.0% and 5.8% to spare. Over 30 mismatch samples at each of ss_lowR_cold and ff_highR_hot, the untrimmed I6 ran from 1.119 to 1.210 uA and from 0.790 to 0.844 uA, inside the window.
+
+With unit mismatch the carries at codes 8 and 16 reach 1.21% of 1 uA in the worst of 20 samples at ss_lowR_cold (6 of 20 above 1%), which misses the project's 1% goal for the step over mismatch. Three larger units were tried, and the best reached 1.02% at 27,800 um2 more gate. The goal is recorded as out of reach at this window, because the core's own sigma scales every step.
+
+The real-number model gives the calibration yield. `make yield` draws 1000 dies at each corner, moving I6 by the core's sigma (1.697%), the comparator offset by its sigma (1.148 mV) and every trim leg by the unit's sigma (1.223%), all taken from 30 mismatch samples at tt. No draw fell outside +/-3% at any corner. The after-trim sigma was 0.27 to 0.33%, and the worst draw read -1.88% at ff_highR_hot, where 3 of the 1000 draws ended at code 63 with I6 near the bottom of the window. On transistors, 50 mismatch samples at tt gave an after-trim sigma/mean of 0.27% (run A).
+
+![After-trim error over model draws](yield.png)
+
+## Temperature and supply
+
+The trim word is found at 27 C and 1.8 V and then held while the temperature is swept. The core's compensation leaves a bow with its top near 30 C.
+
+![Output against temperature](iout_temperature.png)
+
+![Core current against temperature](i6_temperature.png)
+
+The second plot shows the untrimmed core current I6 on the extracted core (run B), whose drift by the box method is 163.4, 204.4, 148.8, 206.7 and 153.5 ppm/C at tt, ss_cold, ff_hot, ss_lowR_cold and ff_highR_hot. Over 20 mismatch samples the trimmed output's drift reached 240.0 ppm/C at ss_lowR_cold and 185.7 ppm/C at ff_highR_hot (run A), against the 250 ppm/C limit. A die three sigma out at ss_lowR_cold would come near 255 ppm/C.
+
+A calibration at any temperature in the range trims the output to within -0.88% to -0.04% of 1.00 uA at that temperature (`make caltemp`, model, nominal die at each pairing). The word then drifts with the core, so a die calibrated at 105 C and read at 27 C is up to 2.94% high (ss_cold).
+
+![After-trim error against calibration temperature](caltemp.png)
+
+A supply step from 1.6 to 2.0 V in 1 us at ss_cold, with the word held at code 47, moves IOUT by +13.0% at its peak, and IOUT is back within 1% 9.7 us after the step begins (supply step bench, schematic, crossings record).
+
+## Power-up
+
+![Power-up calibration at tt](powerup.png)
+
+From reset the word is 32 and the output is steered into RCAL. Two clock periods synchronise the release of RST_N, five more let the core settle, and six rising edges then decide one bit each. DONE rises one period after the last decision, at most 15 clock periods (120 us) after RST_N is released. With RST_N released at the 1.6 V crossing of a 10 us ramp, DONE rises 110 us after the crossing with the output within 2% of its final value at every corner. RST_N released 30 us late gave 142 us, and a 10 ms ramp gave 112 us from the crossing (tt, schematic, crossings record).
+
+The core starts by itself within 27.2 us at the five corners and within 25.3 us at sf, 1.6 V and -40 C (startup bench, crossings record). Over 30 mismatch samples at tt the worst start-up took 20.2 us.
+
+## Output compliance
+
+The output mirror's cascode holds the current as the output level moves. With the word found at the corner, IOUT changes by +0.004% at 0.8 V and by -0.027% at 1.2 V against its value at 1.0 V at ss_cold, and it stays within 1% from 0.2 V (the lowest level swept) to 1.3 V (compliance bench, schematic, crossings record). At tt the changes are +0.003% and -0.005%, and the output stays within 1% over the whole sweep from 0.2 to 1.4 V.
+
+## Calibration faults
+
+With RCAL open the comparator sees no voltage, every decision clears its bit and the search ends at code 0 with IOUT about 21% low. With RCAL shorted every decision keeps its bit and the search ends at code 63 with IOUT about 27% high. DONE rises in both cases, so RAILED rises with it to tell the chip that the calibration failed. Because the search reaches code 0 or 63 only by six equal decisions, RAILED is high exactly when the final word is 0 or 63.
+
+| Case at tt | Code | IOUT (uA) | RAILED |
+|---|---|---|---|
+| 600 kOhm | 27 | 0.9928 | 0 |
+| RCAL open (1 GOhm beside the 2 pF stray) | 0 | 0.788 | 1 |
+| RCAL shorted (1 ohm) | 63 | 1.266 | 1 |
+
+These come from the power-up bench in run A, and RAILED stayed low with the 600 kOhm resistor at all five corners. A die whose untrimmed current lay outside the trim window would also end railed, and every corner and mismatch sample of the sign-off lies inside it.
+
+## Area
+
+| Block | Area (um2) | Source |
+|---|---|---|
+| iref_core | 38,103 | drawn and extracted, area figure of run B |
+| iref_trim | about 25,000 | estimate: 14,988 um2 of gate in the schematic, drawn area taken as 1.7 times that |
+| iref_comp | about 2,000 | estimate: 747 um2 of gate in the schematic |
+| iref_sar | 3,600 | the die of the routed block, from the flow of the sar_flow bench (60 by 60 um, 66 cells before the clock tree) |
+| hd buffers of iref_top | about 35 | estimate: nine sky130_fd_sc_hd buffers and inverters of 3.75 um2 each |
+| Total | about 68,700 | the core drawn, the logic routed, the rest estimated |
+
+Only the core is drawn. The other blocks and the top level are not laid out, so their areas are estimates.
+
+![Core layout](core_layout.png)
+
+## Open items
+
+These figures are unmet, each listed in the project's open rows with its attempts:
+
+| Item | Goal | Best figure | Status |
+|---|---|---|---|
+| Untrimmed I6 sigma/mean at tt | at most 1% (architecture budget) | 1.70% | out of reach after three recorded attempts, and removed by trim |
+| Largest trim step over 20 mismatch samples at ss_lowR_cold | at most 1% (project goal) | 1.21% (1.02% with 3 by 3 units, not kept) | out of reach after three recorded attempts |
+| Core drift at ss_lowR_cold and ff_highR_hot | at most 100 ppm/C (architecture budget) | 205 and 152 ppm/C | three recorded attempts, the 250 ppm/C limit met |
+| Start-up release | above 60% of the final ITRIM (architecture budget) | 0 to 25% | three recorded attempts, every start-up within the 40 us limit |
+
+## Sources
+
+| Source | What it is |
+|---|---|
+| run A | `signoff run signoff/iref.toml` of 25 December 2026 on revision 4435d51, ending SIGNOFF OPEN with the two rows of the open items that are out of reach. The core is extracted, and the trim mirror, comparator and buffers are simulated from their schematics. The model's agreement row and the logic's rows and faults are part of it. |
+| run B | `signoff run signoff/core.toml` of 25 December 2026 on revision 4435d51, the drawn core alone, extracted, ending SIGNOFF PASS |
+| crossings record | `make crossings`, on the schematic, at the crossings that the five corners leave out |
+| model records | `make yield` and `make caltemp`, the real-number model with its parameters from the model bench at each corner |
+
+The search logic's bench around the model (200 cases of I6 from 0.600 to 1.497 uA and comparator offset within +/-3.45 mV) found no failure, and its stock OpenROAD flow on sky130_fd_sc_hd routed with no violation, with 3997.26 ns of setup slack and 0.13 ns of hold slack over the slow and fast corners with a 5% derate (run A).
+
+The plots are drawn by scripts/plots.py from the tables that those runs leave in build/signoff/.
