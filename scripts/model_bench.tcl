@@ -295,16 +295,9 @@ if {[catch {
 }
 
 # Model calibration in Icarus with the parameters
-set image [file join $work iref_model_cal.vvp]
-set overrides [lmap {name value} $parameters {format "-Piref_model_cal.%s=%.9g" $name $value}]
 puts "model_bench: running the model in Icarus"
-if {[catch {exec iverilog -g2012 -o $image -s iref_model_cal {*}$overrides \
-        [file join $root model iref_model.sv] [file join $root model iref_model_cal.sv] \
-        [file join $root rtl iref_sar.sv] 2>@1} message]} {
-    fail "iverilog failed: $message"
-}
-if {[catch {exec vvp -n $image 2>@1} model_log]} {
-    fail "vvp failed: $model_log"
+if {[catch {model::calibrate $root $work $parameters} model_log]} {
+    fail $model_log
 }
 write_file [file join $work model_cal.log] $model_log
 if {[catch {

@@ -2,6 +2,21 @@
 
 namespace eval model {}
 
+# Compile the model's calibration with these parameters and run it, returning its output
+proc model::calibrate {root work parameters} {
+    set image [file join $work iref_model_cal.vvp]
+    set overrides [lmap {name value} $parameters {format "-Piref_model_cal.%s=%.9g" $name $value}]
+    if {[catch {exec iverilog -g2012 -o $image -s iref_model_cal {*}$overrides \
+            [file join $root model iref_model.sv] [file join $root model iref_model_cal.sv] \
+            [file join $root rtl iref_sar.sv] 2>@1} message]} {
+        error "iverilog failed: $message"
+    }
+    if {[catch {exec vvp -n $image 2>@1} output]} {
+        error "vvp failed: $output"
+    }
+    return $output
+}
+
 # Read one printed figure, failing where it is missing or not a number
 proc model::figure {text name} {
     set pattern [format {(?n)^\s*%s\s*=\s*(\S+)\s*$} $name]

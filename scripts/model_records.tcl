@@ -71,15 +71,8 @@ proc corner_parameters {} {
 # One calibration on the model, with its figures
 proc run_model {parameters} {
     global root work
-    set image [file join $work model_cal.vvp]
-    set overrides [lmap {name value} $parameters {format "-Piref_model_cal.%s=%.9g" $name $value}]
-    if {[catch {exec iverilog -g2012 -o $image -s iref_model_cal {*}$overrides \
-            [file join $root model iref_model.sv] [file join $root model iref_model_cal.sv] \
-            [file join $root rtl iref_sar.sv] 2>@1} message]} {
-        fail "iverilog failed: $message"
-    }
-    if {[catch {exec vvp -n $image 2>@1} output]} {
-        fail "vvp failed: $output"
+    if {[catch {model::calibrate $root $work $parameters} output]} {
+        fail $output
     }
     if {[catch {
         if {[model::figure $output done_found] != 1} {
