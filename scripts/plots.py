@@ -48,6 +48,25 @@ def read_sweep(path):
     return temps, currents
 
 
+def read_record(path):
+    """A record of the model, whose comment lines start with #"""
+    if not os.path.isfile(path):
+        fail(f"there is no file {path}")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip() and not line.startswith("#")]
+    if len(lines) < 2:
+        fail(f"{path} holds no table")
+    return lines[0], lines[1:]
+
+
+def finish(axis, xlabel, ylabel, title):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title)
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8)
+
+
 def save(figure, name):
     path = os.path.join(OUT, name)
     figure.tight_layout()
@@ -61,11 +80,7 @@ figure, axis = plt.subplots(figsize=(6, 3.8))
 for corner in CORNERS:
     temps, currents = read_sweep(os.path.join(CORE_RUN, "core", f"{corner}_temp_27_vdd_1.8", "run.log"))
     axis.plot(temps, currents, label=corner)
-axis.set_xlabel("Temperature (C)")
-axis.set_ylabel("I6 (uA)")
-axis.set_title("Untrimmed core output, extracted core, 1.8 V")
-axis.grid(True, alpha=0.3)
-axis.legend(fontsize=8)
+finish(axis, "Temperature (C)", "I6 (uA)", "Untrimmed core output, extracted core, 1.8 V")
 save(figure, "i6_temperature.png")
 
 # Plot the trimmed output against temperature
@@ -73,11 +88,7 @@ figure, axis = plt.subplots(figsize=(6, 3.8))
 for corner in CORNERS:
     table = read_table(os.path.join(IREF_RUN, "drift", f"{corner}_temp_27_vdd_1.8", "drift.dat"))
     axis.plot(table["temp"], [value * 1e6 for value in table["iout"]], label=corner)
-axis.set_xlabel("Temperature (C)")
-axis.set_ylabel("IOUT (uA)")
-axis.set_title("Output with the word found at 27 C and 1.8 V")
-axis.grid(True, alpha=0.3)
-axis.legend(fontsize=8)
+finish(axis, "Temperature (C)", "IOUT (uA)", "Output with the word found at 27 C and 1.8 V")
 save(figure, "iout_temperature.png")
 
 # Plot the trim transfer
@@ -86,11 +97,7 @@ for corner in CORNERS:
     table = read_table(os.path.join(IREF_RUN, "trim", corner, "trim.dat"))
     axis.plot(table["code"], [value * 1e6 for value in table["iout"]], marker=".", markersize=3, label=corner)
 axis.axhline(1.0, color="black", linewidth=0.8, linestyle="--")
-axis.set_xlabel("Trim code")
-axis.set_ylabel("Current into RCAL (uA)")
-axis.set_title("Trim transfer at each corner")
-axis.grid(True, alpha=0.3)
-axis.legend(fontsize=8)
+finish(axis, "Trim code", "Current into RCAL (uA)", "Trim transfer at each corner")
 save(figure, "trim_transfer.png")
 
 # Plot the power-up transient at tt
@@ -112,17 +119,6 @@ bottom.grid(True, alpha=0.3)
 top.set_title("Power-up calibration at tt")
 save(figure, "powerup.png")
 
-# Read a record of the model, whose comment lines start with #
-def read_record(path):
-    if not os.path.isfile(path):
-        fail(f"there is no file {path}")
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip() and not line.startswith("#")]
-    if len(lines) < 2:
-        fail(f"{path} holds no table")
-    return lines[0], lines[1:]
-
-
 # Plot the after-trim error over the model's draws
 header, rows = read_record(os.path.join(OUT, "yield_histogram.txt"))
 if header[:2] != ["low_pct", "high_pct"] or header[2:] != CORNERS:
@@ -136,11 +132,7 @@ for column, corner in enumerate(CORNERS, start=2):
     axis.step(centres, [int(row[column]) for row in rows], where="mid", label=corner)
 axis.axvline(-3.0, color="black", linewidth=0.8, linestyle="--")
 axis.axvline(3.0, color="black", linewidth=0.8, linestyle="--")
-axis.set_xlabel("After-trim error (%)")
-axis.set_ylabel("Draws in 0.25% bins")
-axis.set_title("Model, 1000 draws a corner of I6, offset and unit mismatch")
-axis.grid(True, alpha=0.3)
-axis.legend(fontsize=8)
+finish(axis, "After-trim error (%)", "Draws in 0.25% bins", "Model, 1000 draws a corner of I6, offset and unit mismatch")
 save(figure, "yield.png")
 
 # Plot the after-trim error against calibration temperature
@@ -154,9 +146,5 @@ for corner in CORNERS:
     if not points:
         fail(f"caltemp.txt has no rows at {corner}")
     axis.plot(*zip(*points), marker="o", markersize=3, label=corner)
-axis.set_xlabel("Calibration temperature (C)")
-axis.set_ylabel("After-trim error (%)")
-axis.set_title("Model, nominal die, error at the calibration temperature")
-axis.grid(True, alpha=0.3)
-axis.legend(fontsize=8)
+finish(axis, "Calibration temperature (C)", "After-trim error (%)", "Model, nominal die, error at the calibration temperature")
 save(figure, "caltemp.png")
