@@ -5,13 +5,14 @@ VLNGGEN  ?= /usr/local/share/ngspice/scripts/vlnggen
 TCLSH    ?= tclsh
 SIGNOFF  ?= signoff
 MAGIC    ?= magic
+PYTHON_EXE ?= python3
 CONFIG   := signoff/iref.toml
 
 COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/iref_sar_cosim.so
 RTL       := rtl/iref_sar_cosim.sv rtl/iref_sar.sv
 
-.PHONY: all netlists cosim layout test cal signoff clean crossings yield caltemp
+.PHONY: all netlists cosim layout pictures test cal signoff clean crossings yield caltemp
 
 all: netlists cosim layout
 
@@ -32,19 +33,33 @@ $(COSIM_LIB): $(RTL)
 	cd $(COSIM_DIR) && $(NGSPICE) -b $(VLNGGEN) iref_sar_cosim.v iref_sar.v > vlnggen.log 2>&1
 	test -f $@ || { cat $(COSIM_DIR)/vlnggen.log; exit 1; }
 
-# Magic writes the generated device cells beside the top cell, so the layout
-# gets a folder of its own. Magic carries on after a script error, so the
-# recipe checks for the GDS, which the script writes last.
+# Magic writes the generated device cells beside the top cell, so each block
+# is drawn in a folder of its own and its GDS copied up. Magic carries on after
+# a script error, so the recipe checks for the GDS, which a script writes last.
 LAYOUT_DIR := build/layout
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+BLOCKS     := core trim comp
 
-layout: $(LAYOUT_DIR)/iref_core.gds
+layout: $(foreach block,$(BLOCKS),$(LAYOUT_DIR)/iref_$(block).gds)
 
-$(LAYOUT_DIR)/iref_core.gds: scripts/layout_core.tcl circuits/iref_core.spice
-	rm -rf $(LAYOUT_DIR) && mkdir -p $(LAYOUT_DIR)
-	cd $(LAYOUT_DIR) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \
-		../../scripts/layout_core.tcl < /dev/null > magic.log 2>&1; \
-		grep -E 'layout_core:|Error' magic.log | uniq; test -f iref_core.gds
+define draw_block
+$(LAYOUT_DIR)/iref_$(1).gds: layout/$(1).tcl $(wildcard layout/draw.tcl) $(2)
+	rm -rf $(LAYOUT_DIR)/$(1) && mkdir -p $(LAYOUT_DIR)/$(1)
+	cd $(LAYOUT_DIR)/$(1) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \
+		../../../layout/$(1).tcl < /dev/null > magic.log 2>&1; \
+		grep -E '^layout_$(1):|Error' magic.log | uniq; test -f iref_$(1).gds
+	cp $(LAYOUT_DIR)/$(1)/iref_$(1).gds $$@
+endef
+
+$(eval $(call draw_block,core,circuits/iref_core.spice))
+$(eval $(call draw_block,trim,))
+$(eval $(call draw_block,comp,))
+
+# Pictures of the drawn blocks for the README and the datasheet
+pictures: layout
+	for block in $(BLOCKS); do \
+		$(PYTHON_EXE) layout/png.py $(LAYOUT_DIR)/iref_$$block.gds doc/$${block}_layout.png || exit 1; \
+	done
 
 test: all
 	$(TCLSH) tests/run.tcl
@@ -60,10 +75,10 @@ crossings: all
 
 # Records on the real-number model, too long for CI
 yield: all
-	SIGNOFF=$(SIGNOFF) $(TCLSH) scripts/model_records.tcl yield
+	SIGNOFF=$(SIGNOFF) $(TCLSH) model/records.tcl yield
 
 caltemp: all
-	SIGNOFF=$(SIGNOFF) $(TCLSH) scripts/model_records.tcl caltemp
+	SIGNOFF=$(SIGNOFF) $(TCLSH) model/records.tcl caltemp
 
 clean:
 	rm -rf build

@@ -21,6 +21,7 @@ module iref_model #(
   parameter real WEIGHT3       = 8.0,
   parameter real WEIGHT4       = 16.0,
   parameter real WEIGHT5       = 32.0,
+  parameter real HALF_UNITS    = 0.5,
   parameter real STEER_RATIO   = 1.0,
 
   // Comparator
@@ -72,6 +73,11 @@ module iref_model #(
     return core * units / NREF;
   endfunction
 
+  // Output in operation, with the half leg that CAL sends to the dump
+  function automatic real output_ua(input real core, input logic [5:0] word);
+    return (mirror_ua(core, word) + core * HALF_UNITS / NREF) * STEER_RATIO;
+  endfunction
+
   // Word that a settled search finds, for benches that predict the code
   function automatic logic [5:0] dc_code(input real core, input real offset_mv);
     logic [5:0] word;
@@ -95,7 +101,7 @@ module iref_model #(
 
   // Steer the mirror output
   assign i_rcal_ua = (cal === 1'b1) ? mirror_ua(i6_ua, trim) : 0.0;
-  assign i_out_ua = (cal === 1'b1) ? 0.0 : mirror_ua(i6_ua, trim) * STEER_RATIO;
+  assign i_out_ua = (cal === 1'b1) ? 0.0 : output_ua(i6_ua, trim);
 
   // Settle RCAL one step at a time
   always #(STEP_NS) begin

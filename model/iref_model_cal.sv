@@ -18,6 +18,7 @@ module iref_model_cal #(
   parameter real WEIGHT3       = 8.0,
   parameter real WEIGHT4       = 16.0,
   parameter real WEIGHT5       = 32.0,
+  parameter real HALF_UNITS    = 0.5,
   parameter real STEER_RATIO   = 1.0,
   parameter real OFFSET_MV     = 0.0,
   parameter real DELAY_RISE_US = 1.0,
@@ -66,7 +67,7 @@ module iref_model_cal #(
     .NREF(NREF), .BASE_UNITS(BASE_UNITS),
     .WEIGHT0(WEIGHT0), .WEIGHT1(WEIGHT1), .WEIGHT2(WEIGHT2),
     .WEIGHT3(WEIGHT3), .WEIGHT4(WEIGHT4), .WEIGHT5(WEIGHT5),
-    .STEER_RATIO(STEER_RATIO),
+    .HALF_UNITS(HALF_UNITS), .STEER_RATIO(STEER_RATIO),
     .OFFSET_MV(OFFSET_MV), .DELAY_RISE_US(DELAY_RISE_US), .DELAY_FALL_US(DELAY_FALL_US),
     .RCAL_OHM(RCAL_OHM), .CCAL_PF(CCAL_PF), .CCHIP_FF(CCHIP_FF), .VREF_V(VREF_V),
     .STEP_NS(STEP_NS)
@@ -131,7 +132,7 @@ module iref_model_cal #(
     $display("i6_ua = %.6f", analog.i6_ua);
     $display("iout_ua = %.6f", i_out_ua);
     $display("hold_iout_ua = %.6f",
-             analog.mirror_ua(analog.core_ua(HOLD_TEMP_C, HOLD_VDD_V), trim) * STEER_RATIO);
+             analog.output_ua(analog.core_ua(HOLD_TEMP_C, HOLD_VDD_V), trim));
     $display("done_found = 1");
     $finish;
   end

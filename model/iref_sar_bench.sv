@@ -100,7 +100,7 @@ module iref_sar_bench;
         end
         @(posedge clk);
         #1;
-        if (i_rcal_ua != 0.0 || i_out_ua != analog.mirror_ua(CurrentUa, trim)) begin
+        if (i_rcal_ua != 0.0 || i_out_ua != analog.output_ua(CurrentUa, trim)) begin
           $display("miss: %s: %.4f uA into RCAL and %.4f uA into IOUT after DONE", where, i_rcal_ua, i_out_ua);
           failures++;
         end

@@ -12,6 +12,7 @@ CORNERS = ["tt", "ss_cold", "ff_hot", "ss_lowR_cold", "ff_highR_hot"]
 IREF_RUN = "build/signoff/iref/spec"
 CORE_RUN = "build/signoff/core/spec"
 OUT = "doc"
+MODEL = "model"
 
 
 def fail(message):
@@ -67,8 +68,8 @@ def finish(axis, xlabel, ylabel, title):
     axis.legend(fontsize=8)
 
 
-def save(figure, name):
-    path = os.path.join(OUT, name)
+def save(figure, name, folder=OUT):
+    path = os.path.join(folder, name)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
     plt.close(figure)
@@ -120,7 +121,7 @@ top.set_title("Power-up calibration at tt")
 save(figure, "powerup.png")
 
 # Plot the after-trim error over the model's draws
-header, rows = read_record(os.path.join(OUT, "yield_histogram.txt"))
+header, rows = read_record(os.path.join(MODEL, "yield_histogram.txt"))
 if header[:2] != ["low_pct", "high_pct"] or header[2:] != CORNERS:
     fail("yield_histogram.txt has columns " + " ".join(header))
 figure, axis = plt.subplots(figsize=(6, 3.8))
@@ -133,10 +134,10 @@ for column, corner in enumerate(CORNERS, start=2):
 axis.axvline(-3.0, color="black", linewidth=0.8, linestyle="--")
 axis.axvline(3.0, color="black", linewidth=0.8, linestyle="--")
 finish(axis, "After-trim error (%)", "Draws in 0.25% bins", "Model, 1000 draws a corner of I6, offset and unit mismatch")
-save(figure, "yield.png")
+save(figure, "yield.png", MODEL)
 
 # Plot the after-trim error against calibration temperature
-header, rows = read_record(os.path.join(OUT, "caltemp.txt"))
+header, rows = read_record(os.path.join(MODEL, "caltemp.txt"))
 if header[:2] != ["corner", "cal_temp"] or "error_pct" not in header:
     fail("caltemp.txt has columns " + " ".join(header))
 error_column = header.index("error_pct")
@@ -147,4 +148,4 @@ for corner in CORNERS:
         fail(f"caltemp.txt has no rows at {corner}")
     axis.plot(*zip(*points), marker="o", markersize=3, label=corner)
 finish(axis, "Calibration temperature (C)", "After-trim error (%)", "Model, nominal die, error at the calibration temperature")
-save(figure, "caltemp.png")
+save(figure, "caltemp.png", MODEL)

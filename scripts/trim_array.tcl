@@ -188,6 +188,16 @@ for {set row 0} {$row < 8} {incr row} {
     }
 }
 
+# Emit the half leg
+emit ""
+emit "* Half leg, two units in series in the dummy ring"
+emit "* It feeds IOUT in operation and the dump while CAL is high, so the search decides"
+emit "* without it and the trimmed output sits within half a step of its target."
+mos XMH0 MH ITRIM VDD VDD pfet_01v8 $unit_w $unit_l "" "upper unit, in triode"
+mos XMH1 DH ITRIM MH VDD pfet_01v8 $unit_w $unit_l "" "lower unit, near 0.55 of a unit with the upper"
+mos XMSOH DH CAL SUM VDD pfet_01v8 [lindex $switch_w 0] $switch_l "" "to SUM while CAL is low"
+mos XMSDH DH CALB DUMP VDD pfet_01v8 [lindex $switch_w 0] $switch_l "" "to the dump while CAL is high"
+
 # Emit the bit inverters
 emit ""
 emit "* Bit inverters"
@@ -221,17 +231,6 @@ mos XMSCALN OC CAL RCAL VSS nfet_01v8 2 0.5 "" "S_cal, standard-Vt for low leaka
 mos XMSCALP OC CALB RCAL VDD pfet_01v8_lvt 4 0.5 "" "S_cal, passes RCAL above 0.6 V"
 mos XMSRUN IOUT CAL OC VDD pfet_01v8_lvt 4 0.5 "" "S_run, 7 mV drop at ss_cold"
 
-# Emit the wire loads
-emit ""
-emit "* Estimated wire loads"
-emit "Cw_X X VSS 5f"
-emit "Cw_SUM SUM VSS 20f"
-emit "Cw_DUMP DUMP VSS 20f"
-emit "Cw_OC OC VSS 5f"
-foreach leg {0 1 2 3 4 5} {
-    emit "Cw_D$leg D$leg VSS [expr {3 + 2 * $leg}]f"
-    emit "Cw_TB$leg TB$leg VSS 3f"
-}
 emit ".ends iref_trim"
 
 # Write the netlist

@@ -219,7 +219,7 @@ test drift-figures-garbled {a garbled drift table fails the figures} -body {
 } -result 1
 
 # Model parameters and agreement
-source [file join $root scripts model_figures.tcl]
+source [file join $root model figures.tcl]
 
 proc near_list {values expected tolerance} {
     foreach value $values target $expected {
@@ -278,6 +278,18 @@ test model-word-current {the word's current adds its legs to the base} -body {
     set weights [dict create BASE_UNITS 103 WEIGHT0 1 WEIGHT1 2 WEIGHT2 4 WEIGHT3 8 WEIGHT4 16 WEIGHT5 32]
     lmap code {0 33} {format %.6f [model::word_current $weights 1.29 129 $code]}
 } -result {1.030000 1.360000}
+
+test model-steering {the steering ratio and the half leg come back from codes 0 and 63} -body {
+    set reference 0.9e-6
+    set outputs [dict create 0 [expr {$reference * 103.0 / 129}] 63 [expr {$reference * 166.0 / 129}]]
+    set low [expr {1.0002 * $reference * (103.0 + 0.55) / 129}]
+    set high [expr {1.0002 * $reference * (166.0 + 0.55) / 129}]
+    near_list [model::steering $outputs $low $high $reference 129] {1.0002 0.55} 1e-9
+} -result 1
+
+test model-steering-flat {a mirror whose output does not rise fails the steering} -body {
+    model::steering [dict create 0 1e-6 63 1e-6] 1e-6 1e-6 1e-6 129
+} -returnCodes error -match glob -result {*does not rise*}
 
 test model-error-sign {the error is the model against the transistors, in both orders} -body {
     list [format %.4f [model::error_pct 1.01 1.0]] [format %.4f [model::error_pct 1.0 1.01]]
@@ -343,9 +355,9 @@ proc run_model {overrides} {
     list [model::figure $output code] [format %.5f [model::figure $output iout_ua]] [model::figure $output dc_code]
 }
 
-test model-cal-window {a core at 0.85 uA with 1.5 mV of offset trims to code 49} -body {
+test model-cal-window {a core at 0.85 uA with 1.5 mV of offset trims to code 49 and adds the half leg in operation} -body {
     run_model {I6_UA 0.85 OFFSET_MV 1.5}
-} -result {49 1.00155 49}
+} -result {49 1.00484 49}
 
 test model-cal-low {a core below the window ends at code 63} -body {
     lrange [run_model {I6_UA 0.70}] 0 0

@@ -130,6 +130,26 @@ proc model::leg_weights {outputs reference nref} {
     return $weights
 }
 
+# Steering ratio and half leg from the output into IOUT at codes 0 and 63
+#
+# In operation Iout(code) = STEER_RATIO * (Ircal(code) + I6 HALF_UNITS / Nref).
+# The difference of the two codes gives the ratio, and code 0 then the half leg.
+proc model::steering {outputs run_low run_high reference nref} {
+    foreach code {0 63} {
+        if {![dict exists $outputs $code]} {
+            error "model: no trim output at code $code"
+        }
+    }
+    set low [dict get $outputs 0]
+    set high [dict get $outputs 63]
+    if {$high <= $low} {
+        error "model: the trim output does not rise from code 0 to 63"
+    }
+    set ratio [expr {($run_high - $run_low) / ($high - $low)}]
+    set half [expr {($run_low / $ratio - $low) / $reference * $nref}]
+    return [list $ratio $half]
+}
+
 # Output for a word from the fitted weights
 proc model::word_current {weights reference nref code} {
     set units [dict get $weights BASE_UNITS]

@@ -3,7 +3,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts measure.tcl]
-source [file join $root scripts model_figures.tcl]
+source [file join $root model figures.tcl]
 
 set nref 129
 set vref 0.6
@@ -173,15 +173,19 @@ let admittance = 1 / v(rcal)
 let chip_ff = (imag(admittance) / (2 * pi * 100e3) - 2e-12) * 1e15
 echo "trim_rcal_cap_ff = $&chip_ff"
 
-* Steering ratio at code 32, IOUT at 1.0 V against RCAL
-op
-let into_rcal = i(vrcal)
-set into_rcal = "$&into_rcal"
+* Output at codes 0 and 63 into IOUT at 1.0 V, with the half leg
 alter vcal dc = 0
 alter vcalb dc = $supply
-op
-let ratio = i(viout) / $into_rcal
-echo "steer_ratio = $&ratio"
+echo "code iout" > trim_run.dat
+foreach code 0 63
+  foreach bit 0 1 2 3 4 5
+    let level = (floor($code / 2^$bit) - 2 * floor($code / 2^($bit + 1))) * $supply
+    alter vt$bit dc = $&level
+  end
+  op
+  let output = i(viout)
+  echo "$code $&output" >> trim_run.dat
+end
 .endc
 }]]
 if {[catch {
@@ -195,7 +199,9 @@ if {[catch {
     set reference [lindex $references 0]
     set weights [model::leg_weights $outputs $reference $nref]
     set trim_cap [model::figure $trim_log trim_rcal_cap_ff]
-    set steer [model::figure $trim_log steer_ratio]
+    set run_table [measure::read_table [file join $work trim_run.dat]]
+    lassign [measure::column $run_table iout] run_low run_high
+    lassign [model::steering $outputs $run_low $run_high $reference $nref] steer half
 } message]} {
     fail "trim: $message"
 }
@@ -232,6 +238,7 @@ dict set parameters NREF $nref
 dict set parameters TEMP_C $temperature
 dict set parameters VDD_V $supply
 set parameters [dict merge $parameters $weights]
+dict set parameters HALF_UNITS $half
 dict set parameters STEER_RATIO $steer
 dict set parameters OFFSET_MV $offset
 dict set parameters DELAY_RISE_US $delay_rise

@@ -1,4 +1,4 @@
-"""Layout picture of iref_core"""
+"""Layout picture of a drawn cell"""
 import os
 import sys
 

@@ -2,7 +2,7 @@
 # Calibration records on the real-number model
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root scripts model_figures.tcl]
+source [file join $root model figures.tcl]
 
 set config signoff/iref.toml
 set corners {tt ss_cold ff_hot ss_lowR_cold ff_highR_hot}
@@ -195,7 +195,7 @@ proc record_yield {} {
             append summary "# $line\n"
         }
     }
-    write_file [file join $root doc yield.txt] $summary
+    write_file [file join $root model yield.txt] $summary
 
     # Histogram, one column a corner
     set table [header "Histogram of the after-trim error over $draws draws a corner, bins of 0.25%" "make yield"]
@@ -220,7 +220,7 @@ proc record_yield {} {
         }
         append table \n
     }
-    write_file [file join $root doc yield_histogram.txt] $table
+    write_file [file join $root model yield_histogram.txt] $table
     puts -nonewline $summary
 }
 
@@ -246,7 +246,7 @@ proc record_caltemp {} {
                 [dict get $figures hold_iout_ua] [error_pct [dict get $figures hold_iout_ua]]]
         }
     }
-    write_file [file join $root doc caltemp.txt] $table
+    write_file [file join $root model caltemp.txt] $table
     puts -nonewline $table
 }
 
@@ -254,5 +254,5 @@ file mkdir $work
 switch -- [lindex $argv 0] {
     yield   { record_yield }
     caltemp { record_caltemp }
-    default { fail "usage: model_records.tcl yield|caltemp" }
+    default { fail "usage: model/records.tcl yield|caltemp" }
 }
