@@ -61,6 +61,12 @@ proc cal_figures {folder} {
     set net [lmap total $supply_current load $output {expr {$total - $load}}]
     set idd [measure::mean_between $times $net $start $end_time]
 
+    # Take the largest reverse current in IOUT after the crossing, which the steering edge drives
+    set reverse 0.0
+    foreach time $times current $output {
+        if {$time > $crossing} {set reverse [expr {max($reverse, -$current)}]}
+    }
+
     print_figure iout_ua [expr {$final_output * 1e6}]
     print_figure iout_error_pct [expr {($final_output - $target_current) / $target_current * 100}]
     print_figure untrimmed_error_pct [expr {($untrimmed - $target_current) / $target_current * 100}]
@@ -70,6 +76,7 @@ proc cal_figures {folder} {
     print_figure code [lindex $codes end]
     print_figure railed $railed_flag
     print_figure viout_v [lindex [measure::column $table v(iout)] end]
+    print_figure reverse_spike_ua [expr {$reverse * 1e6}]
 }
 
 # Read a sweep with the word frozen and its value at the trim point

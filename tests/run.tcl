@@ -200,6 +200,18 @@ test cal-figures-done-error {the output error at the rising edge of done} -body 
     list $status [regexp -line {^done_error_pct = -5.5$} $output]
 } -result {0 1}
 
+test cal-figures-reverse-spike {the reverse current that the steering edge drives into IOUT} -body {
+    file mkdir $scratch/spike
+    file copy -force $cases/cal_reverse_spike.dat $scratch/spike/cal.dat
+    lassign [run_figures cal $scratch/spike] status output
+    list $status [regexp -line {^reverse_spike_ua = 1.3$} $output]
+} -result {0 1}
+
+test cal-figures-no-spike {a run with no reverse current in IOUT reads zero} -body {
+    lassign [run_figures cal $scratch/ramp] status output
+    list $status [regexp -line {^reverse_spike_ua = 0$} $output]
+} -result {0 1}
+
 test cal-figures-no-done {a run in which done never rises fails the figures} -body {
     file mkdir $scratch/no_done
     file copy -force $cases/cal_no_done.dat $scratch/no_done/cal.dat
