@@ -71,7 +71,7 @@ signoff: all
 	$(SIGNOFF) run $(CONFIG)
 
 crossings: all
-	SIGNOFF=$(SIGNOFF) $(TCLSH) scripts/crossings.tcl
+	SIGNOFF=$(SIGNOFF) $(TCLSH) crossings/run.tcl
 
 # Records on the real-number model, too long for CI
 yield: all

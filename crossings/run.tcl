@@ -559,7 +559,7 @@ set text {}
 lappend text "# Crossings" ""
 lappend text "The five locked corners of the sign-off leave some crossings of process, resistors, supply and temperature out, as well as a late reset and a slow supply. These runs take the shortest bench of each block and of the whole circuit once at each of those crossings, outside CI, and record what they gave, misses and failures included. Every figure comes from the schematic netlists (signoff sim with --schematic and no mismatch samples). Each figure is judged against the row of signoff/iref.toml that names it, where one exists. A row that the specification binds at tt alone is still judged at a crossing, and the status says so. The late reset and the slow supply are tt corners whose parameters reach the power-up bench: reset_delay releases RST_N that long after the 1.6 V crossing, and ramp_time is the time of the supply ramp from 0 to 1.6 V."
 lappend text ""
-lappend text "This file was written by scripts/crossings.tcl (run by `make crossings`) from the runs under $run_root/, one folder a case, on revision $revision $tree_note. The configuration is $config, and the [llength $cases] [expr {[llength $cases] == 1 ? "run" : "runs"}] took [expr {$total_seconds / 60}] min [expr {$total_seconds % 60}] s at two at a time."
+lappend text "This file was written by crossings/run.tcl (run by `make crossings`) from the runs under $run_root/, one folder a case, on revision $revision $tree_note. The configuration is $config, and the [llength $cases] [expr {[llength $cases] == 1 ? "run" : "runs"}] took [expr {$total_seconds / 60}] min [expr {$total_seconds % 60}] s at two at a time."
 if {$sources_moved} {
     lappend text ""
     lappend text "Note that circuits, benches, rows or the figure scripts changed while the cases ran, so the runs do not all come from one netlist. Run `make crossings` again on a quiet tree for a consistent record."
@@ -584,7 +584,7 @@ if {$step_case ne ""} {
 }
 lappend text "The compliance bench (crossings/compliance.sp) finds the trim word by the DC search at the corner's supply, steers the output into the load and moves the load's level from 0.2 to 1.4 V in 0.1 V steps. It prints the change of IOUT from its value at 1.0 V at 0.8 and 1.2 V (shift_0v8_pct, shift_1v2_pct) the lowest and highest levels swept at which IOUT is within 1% (bottom_within_1pct_v, top_within_1pct_v), and how many levels swept fall outside 1% (outside_1pct_levels)."
 lappend text ""
-lappend text "You can run every case again with `make crossings`, or a few of them with `tclsh scripts/crossings.tcl CASE ...`, which writes this file for those cases alone."
+lappend text "You can run every case again with `make crossings`, or a few of them with `tclsh crossings/run.tcl CASE ...`, which writes this file for those cases alone."
 lappend text ""
 lappend text "## Corners" ""
 lappend text "| Corner | Process | Resistors and capacitors | VDD (V) | Temperature (C) | Parameters |"
