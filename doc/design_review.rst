@@ -176,5 +176,69 @@ The core's compensator was changed to bring its process spread inside the trim w
    * - RV5
      - I6 at the hot corners depends on the forward-biased well's junction current, which the schematic overstated and the kit's corners do not vary.
      - low
-     - M9's junctions in the schematic now follow Magic's extraction of its 20 fingers, and every sign-off row runs on the extracted core. The spread of junction current is not modelled by the kit and is not covered.
-     - drift and core bench on the extracted core
+     - M9's junctions in the schematic now follow Magic's extraction of its 20 fingers, and every sign-off row runs on the extracted core. The parasitic PNPs of the forward-biased sources were placed with the kit's pnp_05v5 in a short deck: on the extracted core they move I6 by at most -0.042% at 105 C and raise the drift by at most 2.9 ppm/C (ss_lowR_cold, 209.6 ppm/C), and with five to six times the emitter current, as a bound on the sources' edges, by up to 16.5 ppm/C. The spread of junction current over the wafer is not modelled by the kit and is not covered.
+     - drift and core bench on the extracted core; crossings/well_pnp.sp at the five corners (`signoff sim crossings/crossings.toml well_pnp`)
+
+Review of the amendment beyond the specification
+------------------------------------------------
+
+The plan gained a section beyond the specification: the trim centred by a half leg, the trim mirror and comparator drawn, a supply ripple target, standby with a held word, and a stored word. One reader with no part in it read the amendment against the specification and the landed netlists. The trim, the drawn blocks and the ripple and noise measurements are built now. Standby and the stored word come later in the plan, so the findings on them are not yet covered by any test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - AM1
+     - Holding node A low and D7 high for standby turns the start-up and the slew assist on, so the start-up drives node A from VDD and the slew assist can sink about 15 uA from ITRIM for the whole standby.
+     - high
+     - In standby the start-up's Y and the slew assist's KG are held low too, and both are released with the wake.
+     - not covered yet: standby is not built
+   * - AM2
+     - EN reached the analog blocks and the logic at different times, so a word decided on a comparator without bias could be held, and a short EN pulse could be missed while the core collapsed.
+     - high
+     - EN goes through the logic's synchroniser, one registered standby line drives every standby switch, and EN falling during a calibration stops it before the next decision.
+     - not covered yet: standby is not built
+   * - AM3
+     - A stored word loaded at another temperature carries the whole drift box, about -3.9% at ss and -40 C with a word found at 27 C.
+     - high
+     - The stored word waits for the core's drift work and needs a drift below about 135 ppm/C.
+     - not covered yet: the stored word is not built
+   * - AM4
+     - LOAD read once at the release of RST_N lets a fused part with RCAL open run a search and end at code 0.
+     - high
+     - LOAD is a level that the logic obeys at every start, and a loaded word counts as held.
+     - not covered yet: the stored word is not built
+
+The lesser points, and where each stands:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Point
+     - Covered by
+   * - The 8 x 8 array has no free slot for the half leg, so two units in series sit in the dummy ring and keep the kit's widest width bin.
+     - the trim mirror's layout (LVS in the trim mirror's sign-off), and the model bench, which measures the half leg at every corner
+   * - The DC searches end with CAL high, so a bench that reads the trimmed output with CAL high leaves out the half leg.
+     - every bench that reads the trimmed output sets CAL low first (mismatch, drift, line, model, ripple, noise, compliance, supply step), the row trimmed_mean and the unit test of the model's half leg
+   * - RAILED follows the final word, so a wake keeps the last calibration's RAILED.
+     - not covered yet: standby is not built
+   * - The flow's input delay would time EN and RST_N as synchronous pins.
+     - not covered yet: EN is not built
+   * - The ripple case at ss_cold, centred on 1.6 V, takes VDD outside its range.
+     - the ripple bench centres the ripple at no less than 1.65 V and no more than 1.95 V
+   * - A wake that steers into IOUT while the core restarts hands the load the start-up transient.
+     - not covered yet: standby is not built
+   * - Waking from standby is a start-up case of its own, to run at every corner.
+     - not covered yet: standby is not built
+   * - An EN high time always shorter than a calibration restarts the search at every rise.
+     - not covered yet: standby is not built
+   * - Each standby switch leaks up to 1 nA at ff_hot.
+     - not covered yet: standby is not built
+   * - A brown-out recalibration in a fused part would search without RCAL.
+     - not covered yet: the stored word is not built
