@@ -21,7 +21,7 @@ netlists: circuits/iref_top.spice circuits/iref_trim.spice
 circuits/iref_top.spice: scripts/assemble.tcl
 	$(TCLSH) scripts/assemble.tcl $@
 
-circuits/iref_trim.spice: scripts/trim_array.tcl
+circuits/iref_trim.spice: scripts/trim_array.tcl layout/trim_placement.tcl
 	$(TCLSH) scripts/trim_array.tcl -o $@
 
 cosim: $(COSIM_LIB)
@@ -52,7 +52,7 @@ $(LAYOUT_DIR)/iref_$(1).gds: layout/$(1).tcl $(wildcard layout/draw.tcl) $(2)
 endef
 
 $(eval $(call draw_block,core,circuits/iref_core.spice))
-$(eval $(call draw_block,trim,))
+$(eval $(call draw_block,trim,layout/trim_placement.tcl))
 $(eval $(call draw_block,comp,))
 
 # Pictures of the drawn blocks for the README and the datasheet
