@@ -81,9 +81,13 @@ meas tran idd_off avg i(vdd) from=90u to=100u
 meas tran out_off find v(out) at=100u
 let decision_rise_us = (t_out_rise - t_in_rise)*1e6
 let decision_fall_us = (t_out_fall - t_in_fall)*1e6
+let decision_us = decision_rise_us
+if decision_fall_us > decision_us
+  let decision_us = decision_fall_us
+end
 let idd_on_ua = -idd_on*1e6
 let idd_off_na = -idd_off*1e9
 let out_off_v = out_off
-print decision_rise_us decision_fall_us idd_on_ua idd_off_na out_off_v
+print decision_rise_us decision_fall_us decision_us idd_on_ua idd_off_na out_off_v
 .endc
 .end
