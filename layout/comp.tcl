@@ -1,58 +1,7 @@
 # iref_comp layout
 
-proc report {text} {
-    puts stdout "layout_comp: $text"
-}
-
-proc fail {text} {
-    puts stderr "layout_comp: error: $text"
-    exit 1
-}
-
-# Paint one rectangle
-proc rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-# Draw a square via of one level centred on a point
-proc via {level xc yc} {
-    set half [expr {[set ::via${level}_size] / 2}]
-    rect via$level [expr {$xc - $half}] [expr {$yc - $half}] [expr {$xc + $half}] [expr {$yc + $half}]
-}
-
-# Make a generator's cell once, in the scratch cell, and return its name
-proc generate {generator w l nf} {
-    global generated
-    set key "$generator $w $l $nf"
-    if {[dict exists $generated $key]} {return [dict get $generated $key]}
-    set x [expr {[dict size $generated] * 20000}]
-    box values $x 0 $x 0
-    set instance "g[dict size $generated]"
-    magic::gencell sky130::$generator $instance w $w l $l nf $nf topc 0 viagl 100
-    set cell [instance list celldef $instance]
-    dict set generated $key $cell
-    return $cell
-}
-
-# Place a generated cell in the top cell, upright or upside down, with its
-# child origin at x y
-proc place {name cell x y flip} {
-    box values $x $y $x $y
-    if {$flip} {
-        getcell $cell v child 0 0 parent $x $y
-    } else {
-        getcell $cell child 0 0 parent $x $y
-    }
-    identify $name
-}
-
-# Label a net on a metal box, as a port when an index is given
-proc port_label {net layer box {index 0}} {
-    box values {*}$box
-    label $net c $layer
-    if {$index > 0} {port $net make $index}
-}
+set layout_name comp
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
 # Coordinates are Magic internal units of 5 nm, the kit's manufacturing grid
 set unit 200
@@ -84,31 +33,31 @@ set group_gap    300
 # Devices: generator, finger width, length, fingers, stripe nets from the
 # left, gate net and body net. Dummies have every terminal on their body.
 set devices {
-    XMP1A sky130_fd_pr__pfet_01v8_lvt 15  4   2 {TAIL D1 TAIL}   INP  TAIL
-    XMP1B sky130_fd_pr__pfet_01v8_lvt 15  4   2 {TAIL D1 TAIL}   INP  TAIL
-    XMP2A sky130_fd_pr__pfet_01v8_lvt 15  4   2 {TAIL X1 TAIL}   INN  TAIL
-    XMP2B sky130_fd_pr__pfet_01v8_lvt 15  4   2 {TAIL X1 TAIL}   INN  TAIL
-    DP0   sky130_fd_pr__pfet_01v8_lvt 15  4   2 {TAIL TAIL TAIL} TAIL TAIL
-    DP1   sky130_fd_pr__pfet_01v8_lvt 15  4   2 {TAIL TAIL TAIL} TAIL TAIL
-    DP2   sky130_fd_pr__pfet_01v8_lvt 15  4   2 {TAIL TAIL TAIL} TAIL TAIL
-    DP3   sky130_fd_pr__pfet_01v8_lvt 15  4   2 {TAIL TAIL TAIL} TAIL TAIL
-    XMN1A sky130_fd_pr__nfet_01v8     3   16  1 {D1 VSS}         D1   VSS
-    XMN1B sky130_fd_pr__nfet_01v8     3   16  1 {D1 VSS}         D1   VSS
-    XMN2A sky130_fd_pr__nfet_01v8     3   16  1 {X1 VSS}         D1   VSS
-    XMN2B sky130_fd_pr__nfet_01v8     3   16  1 {X1 VSS}         D1   VSS
-    DN0   sky130_fd_pr__nfet_01v8     3   16  1 {VSS VSS}        VSS  VSS
-    DN1   sky130_fd_pr__nfet_01v8     3   16  1 {VSS VSS}        VSS  VSS
-    XMB   sky130_fd_pr__pfet_01v8_lvt 4   4   1 {BP VDD}         BP   VDD
-    XMT1  sky130_fd_pr__pfet_01v8_lvt 4   4   1 {TAIL VDD}       BP   VDD
-    XMT2  sky130_fd_pr__pfet_01v8_lvt 4   4   1 {TAIL VDD}       BP   VDD
-    XMS   sky130_fd_pr__pfet_01v8_lvt 4   4   1 {S2 VDD}         BP   VDD
-    XMBU  sky130_fd_pr__pfet_01v8     0.5 0.5 1 {BP VDD}         EN   VDD
-    XMSU  sky130_fd_pr__pfet_01v8     0.5 0.5 1 {S2 VDD}         EN   VDD
-    XMOP  sky130_fd_pr__pfet_01v8     2   0.5 1 {OUT VDD}        S2   VDD
-    XMG   sky130_fd_pr__nfet_01v8     1   1   1 {BP IBIAS}       EN   VSS
-    XMXD  sky130_fd_pr__nfet_01v8     0.5 0.5 1 {X1 VSS}         ENB  VSS
-    XMC   sky130_fd_pr__nfet_01v8     2   4   1 {S2 VSS}         X1   VSS
-    XMON  sky130_fd_pr__nfet_01v8     1   0.5 1 {OUT VSS}        S2   VSS
+    XMP1A pfet_01v8_lvt 15  4   2 {TAIL D1 TAIL}   INP  TAIL
+    XMP1B pfet_01v8_lvt 15  4   2 {TAIL D1 TAIL}   INP  TAIL
+    XMP2A pfet_01v8_lvt 15  4   2 {TAIL X1 TAIL}   INN  TAIL
+    XMP2B pfet_01v8_lvt 15  4   2 {TAIL X1 TAIL}   INN  TAIL
+    DP0   pfet_01v8_lvt 15  4   2 {TAIL TAIL TAIL} TAIL TAIL
+    DP1   pfet_01v8_lvt 15  4   2 {TAIL TAIL TAIL} TAIL TAIL
+    DP2   pfet_01v8_lvt 15  4   2 {TAIL TAIL TAIL} TAIL TAIL
+    DP3   pfet_01v8_lvt 15  4   2 {TAIL TAIL TAIL} TAIL TAIL
+    XMN1A nfet_01v8     3   16  1 {D1 VSS}         D1   VSS
+    XMN1B nfet_01v8     3   16  1 {D1 VSS}         D1   VSS
+    XMN2A nfet_01v8     3   16  1 {X1 VSS}         D1   VSS
+    XMN2B nfet_01v8     3   16  1 {X1 VSS}         D1   VSS
+    DN0   nfet_01v8     3   16  1 {VSS VSS}        VSS  VSS
+    DN1   nfet_01v8     3   16  1 {VSS VSS}        VSS  VSS
+    XMB   pfet_01v8_lvt 4   4   1 {BP VDD}         BP   VDD
+    XMT1  pfet_01v8_lvt 4   4   1 {TAIL VDD}       BP   VDD
+    XMT2  pfet_01v8_lvt 4   4   1 {TAIL VDD}       BP   VDD
+    XMS   pfet_01v8_lvt 4   4   1 {S2 VDD}         BP   VDD
+    XMBU  pfet_01v8     0.5 0.5 1 {BP VDD}         EN   VDD
+    XMSU  pfet_01v8     0.5 0.5 1 {S2 VDD}         EN   VDD
+    XMOP  pfet_01v8     2   0.5 1 {OUT VDD}        S2   VDD
+    XMG   nfet_01v8     1   1   1 {BP IBIAS}       EN   VSS
+    XMXD  nfet_01v8     0.5 0.5 1 {X1 VSS}         ENB  VSS
+    XMC   nfet_01v8     2   4   1 {S2 VSS}         X1   VSS
+    XMON  nfet_01v8     1   0.5 1 {OUT VSS}        S2   VSS
 }
 
 # Rows from the bottom up, each a list of groups from the left. The group
@@ -134,38 +83,6 @@ set trunk_columns {D1 DP0 X1 DP1}
 
 set ports  {VDD VSS INP INN EN ENB IBIAS OUT}
 set probed {BP TAIL D1}
-
-# Read a saved cell into rectangles by layer
-proc read_mag {path} {
-    set handle [open $path r]
-    set layer ""
-    set rects [dict create]
-    foreach line [split [read $handle] \n] {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-        if {$layer ne "checkpaint" && \
-            [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
-            dict lappend rects $layer [list $x1 $y1 $x2 $y2]
-        }
-    }
-    close $handle
-    return $rects
-}
-
-proc union_box {a b} {
-    if {$a eq ""} {return $b}
-    lassign $a x1 y1 x2 y2
-    lassign $b u1 v1 u2 v2
-    return [list [expr {min($x1, $u1)}] [expr {min($y1, $v1)}] \
-                 [expr {max($x2, $u2)}] [expr {max($y2, $v2)}]]
-}
-
-proc layer_rects {rects pattern} {
-    set found {}
-    dict for {layer list} $rects {
-        if {[regexp $pattern $layer]} {lappend found {*}$list}
-    }
-    return $found
-}
 
 # Union of the contacts that touch an area
 proc contact_span {contacts area} {
@@ -248,7 +165,7 @@ snap internal
 set generated [dict create]
 set placed [dict create]
 foreach {name generator w l nf stripes gate body} $devices {
-    dict set placed $name [dict create cell [generate $generator $w $l $nf] \
+    dict set placed $name [dict create cell [generate $generator [list w $w l $l nf $nf topc 0 viagl 100]] \
         stripes $stripes gate $gate body $body flip [expr {$name in $flipped}]]
 }
 writeall force {*}[lsort -unique [dict values $generated]]

@@ -74,97 +74,11 @@ set small_rows {
 }
 
 # Drawing procedures
+set layout_name trim
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
-proc report {text} {
-    puts stdout "layout_trim: $text"
-}
-
-proc fail {text} {
-    puts stderr "layout_trim: error: $text"
-    exit 1
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-proc centred {layer x y w h} {
-    set hw [expr {$w / 2}]
-    set hh [expr {$h / 2}]
-    rect $layer [expr {$x - $hw}] [expr {$y - $hh}] [expr {$x + $w - $hw}] [expr {$y + $h - $hh}]
-}
-
-# Stack vias at one point from metal 'from' up to metal 'to'. Metals go
-# first with the enclosures that each via needs, then the cuts.
-proc via_stack {x y from to} {
-    if {$from <= 1 && $to >= 2} {
-        centred metal1 $x $y 64 52
-        centred metal2 $x $y 56 74
-    }
-    if {$from <= 2 && $to >= 3} {
-        centred metal2 $x $y 56 74
-        centred metal3 $x $y 148 66
-    }
-    if {$from <= 3 && $to >= 4} {
-        centred metal3 $x $y 148 66
-        centred metal4 $x $y 66 66
-    }
-    if {$from <= 1 && $to >= 2} {centred via1 $x $y 52 52}
-    if {$from <= 2 && $to >= 3} {centred via2 $x $y 56 56}
-    if {$from <= 3 && $to >= 4} {centred via3 $x $y 64 64}
-}
-
-# Generate one device cell in the scratch cell and return its name
-proc generate {generator params} {
-    global generated
-    set key "$generator $params"
-    if {[dict exists $generated $key]} {return [dict get $generated $key]}
-    set x [expr {[dict size $generated] * 20000}]
-    box values $x 0 $x 0
-    set instance "g[dict size $generated]"
-    magic::gencell sky130::sky130_fd_pr__$generator $instance {*}$params
-    set cell [instance list celldef $instance]
-    dict set generated $key $cell
-    return $cell
-}
-
-# Place a generated cell with its origin at x y
-proc place_cell {cell name x y} {
-    box values $x $y $x $y
-    getcell $cell child 0 0 parent $x $y
-    identify $name
-}
-
-# Label a net on a box of metal, as a port when it has an index
-proc port_label {net layer x1 y1 x2 y2 {index 0}} {
-    box values $x1 $y1 $x2 $y2
-    label $net c $layer
-    if {$index > 0} {port $net make $index}
-}
-
-# Read a saved .mag cell into rectangles by layer
-proc read_mag {path} {
-    set handle [open $path r]
-    set layer ""
-    set rects [dict create]
-    foreach line [split [read $handle] \n] {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-        if {$layer ne "checkpaint" && \
-            [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
-            dict lappend rects $layer [list $x1 $y1 $x2 $y2]
-        }
-    }
-    close $handle
-    return $rects
-}
-
-proc layer_rects {rects pattern} {
-    set found {}
-    dict for {layer list} $rects {
-        if {[regexp $pattern $layer]} {lappend found {*}$list}
-    }
-    return $found
+proc mid {a b} {
+    return [expr {($a + $b) / 2}]
 }
 
 # Find the bounding box, the two diffusion stripes, the lower gate contact
@@ -190,10 +104,6 @@ proc device_geometry {cell} {
         if {$ring eq "" || $x1 < [lindex $ring 0]} {set ring $rect}
     }
     return [dict create bbox $bbox stripes $stripes gate [lindex $gate 0] ring $ring]
-}
-
-proc mid {a b} {
-    return [expr {($a + $b) / 2}]
 }
 
 # Generate the cells
@@ -564,7 +474,7 @@ for {set row 0} {$row < $row_count} {incr row} {
     foreach entry $entries {
         lassign $entry left gate right
         set xc [unit_x $col]
-        place_cell $unit_cell u${row}_$col $xc $yc
+        place u${row}_$col $unit_cell $xc $yc
         incr unit_total
         foreach net [list $left $right] side {-1 1} {
             set x [expr {$xc + $side * $stripe_x}]
@@ -633,7 +543,7 @@ report "drew $unit_total units"
 # Place the small devices and draw each pin's via and strap to its track
 dict for {name info} $small_placed {
     lassign $info cell row dx dy
-    place_cell $cell $name $dx [expr {$dy + [lindex $small_base $row]}]
+    place $name $cell $dx [expr {$dy + [lindex $small_base $row]}]
 }
 foreach pin $small_pins {
     lassign $pin name row direction net x local
@@ -706,8 +616,8 @@ foreach net [concat $ports $probed] {
     if {$lowest eq ""} {fail "$net has no track to label"}
     lassign $lowest net centre lo hi
     set port_index [expr {$index <= [llength $ports] ? $index : 0}]
-    port_label $net metal3 $lo [expr {$centre - $track_w / 2}] [expr {$lo + $track_w}] \
-        [expr {$centre + $track_w - $track_w / 2}] $port_index
+    port_label $net metal3 [list $lo [expr {$centre - $track_w / 2}] [expr {$lo + $track_w}] \
+        [expr {$centre + $track_w - $track_w / 2}]] $port_index
 }
 report "labelled [llength $ports] ports and [llength $probed] inner nets"
 
