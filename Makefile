@@ -43,7 +43,7 @@ BLOCKS     := core trim comp
 layout: $(foreach block,$(BLOCKS),$(LAYOUT_DIR)/iref_$(block).gds)
 
 define draw_block
-$(LAYOUT_DIR)/iref_$(1).gds: layout/$(1).tcl $(wildcard layout/draw.tcl) $(2)
+$(LAYOUT_DIR)/iref_$(1).gds: layout/$(1).tcl $(2)
 	rm -rf $(LAYOUT_DIR)/$(1) && mkdir -p $(LAYOUT_DIR)/$(1)
 	cd $(LAYOUT_DIR)/$(1) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \
 		../../../layout/$(1).tcl < /dev/null > magic.log 2>&1; \
@@ -52,8 +52,8 @@ $(LAYOUT_DIR)/iref_$(1).gds: layout/$(1).tcl $(wildcard layout/draw.tcl) $(2)
 endef
 
 $(eval $(call draw_block,core,circuits/iref_core.spice))
-$(eval $(call draw_block,trim,layout/trim_placement.tcl))
-$(eval $(call draw_block,comp,))
+$(eval $(call draw_block,trim,layout/draw.tcl layout/trim_placement.tcl))
+$(eval $(call draw_block,comp,layout/draw.tcl))
 
 # Pictures of the drawn blocks for the README and the datasheet
 pictures: layout
