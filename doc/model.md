@@ -12,7 +12,11 @@ and the mirror output for a trim word is
 
 Iout = I6 x (BASE_UNITS + sum of WEIGHTk over the set bits k) / NREF.
 
-With the ideal weights (103, 1, 2, 4, 8, 16, 32 and 129) this is Iout = I6 x (103 + code) / 129. While CAL is high the output flows into RCAL, and otherwise it flows into IOUT, scaled by STEER_RATIO. RCAL is a single pole of RCAL_OHM and CCAL_PF plus CCHIP_FF, settled exactly once every STEP_NS. The comparator decides on V(RCAL) - VREF_V - OFFSET_MV. A change of its decision reaches CMPO after DELAY_RISE_US or DELAY_FALL_US, as a transport delay, and CMPO is low while CAL is low, as the comparator is then off.
+With the ideal weights (103, 1, 2, 4, 8, 16, 32 and 129) this is Iout = I6 x (103 + code) / 129. While CAL is high the output flows into RCAL. Otherwise it flows into IOUT together with the half leg, which the search never sees:
+
+Iout = STEER_RATIO x I6 x (BASE_UNITS + sum of WEIGHTk + HALF_UNITS) / NREF.
+
+The half leg lifts the trimmed output by half a step on average, so the output lies within half a step of its target rather than up to one step below it. RCAL is a single pole of RCAL_OHM and CCAL_PF plus CCHIP_FF, settled exactly once every STEP_NS. The comparator decides on V(RCAL) - VREF_V - OFFSET_MV. A change of its decision reaches CMPO after DELAY_RISE_US or DELAY_FALL_US, as a transport delay, and CMPO is low while CAL is low, as the comparator is then off.
 
 ## Parameters
 
@@ -28,7 +32,8 @@ Each parameter in the table below is a `real` parameter of both modules, and `ir
 | NREF | 129 | reference diode units | the design value |
 | BASE_UNITS | 103 | base leg, in units | trim mirror fed with I6, output at code 0 into RCAL |
 | WEIGHT0 to WEIGHT5 | 1 to 32 | binary legs, in units | trim mirror, output at codes 1 to 32 less the output at code 0 |
-| STEER_RATIO | 1.0 | IOUT at 1.0 V against RCAL, at code 32 | trim mirror, both steering states |
+| HALF_UNITS | 0.5 | half leg, in units, added to IOUT while CAL is low | trim mirror, output into IOUT at code 0 with STEER_RATIO removed, less the output into RCAL |
+| STEER_RATIO | 1.0 | IOUT at 1.0 V against RCAL | trim mirror, the change of the output into IOUT from code 0 to 63 over the change into RCAL |
 | OFFSET_MV | 0 | comparator input offset (mV) | comparator bench, trip point |
 | DELAY_RISE_US, DELAY_FALL_US | 1.0 | comparator decision time at 2.1 mV overdrive (us) | comparator bench |
 | RCAL_OHM, CCAL_PF, VREF_V | 600e3, 2.0, 0.6 | external resistor, stray and reference | the specification |
@@ -52,7 +57,7 @@ It prints one line for each decision (`decision N code C rcal_ua I rcal_minus_vr
 
 ## Model bench
 
-The bench `model` (scripts/model_bench.tcl) is a command bench that runs once at each corner. It simulates the core, the trim mirror and the comparator in decks of its own on the corner's netlists, and the comparator through the project's comparator bench. It writes the parameters to model_params.txt in the run folder, runs the model's calibration in Icarus with them, and runs the DC search of benches/search.ngs on the whole circuit. It then applies the word found, steers the output into the IOUT load and reads the transistors' current. It prints the two codes, the two currents and `error_pct`, the size of the model's error against the transistors in percent. It also prints each decision of both searches with its V(RCAL) - VREF, and where the codes differ it names the first decision that differs and the currents in RCAL there. A one-code difference is about 0.7% of the output. `superposition_error_pct` tells how far the measured legs miss the output at codes 31 and 63.
+The bench `model` (model/bench.tcl) is a command bench that runs once at each corner. It simulates the core, the trim mirror and the comparator in decks of its own on the corner's netlists, and the comparator through the project's comparator bench. It writes the parameters to model_params.txt in the run folder, runs the model's calibration in Icarus with them, and runs the DC search of benches/search.ngs on the whole circuit. It then applies the word found, steers the output into the IOUT load and reads the transistors' current. It prints the two codes, the two currents and `error_pct`, the size of the model's error against the transistors in percent. It also prints each decision of both searches with its V(RCAL) - VREF, and where the codes differ it names the first decision that differs and the currents in RCAL there. A one-code difference is about 0.7% of the output. `superposition_error_pct` tells how far the measured legs miss the output at codes 31 and 63.
 
 ```
 signoff sim signoff/iref.toml model --corner ss_cold --samples 0 -j 1
@@ -78,9 +83,9 @@ The smallest decision margin was 0.28 mV (tt, code 28), and the model read it wi
 
 Two make targets run the model over cases too long for CI and write small tables into doc/, each headed by the command that wrote it. Both first run the model bench at the five corners for their parameters.
 
-`make yield` draws 1000 dies a corner with fixed seeds. Each draw moves I6 by the core's sigma, the comparator offset by its sigma and every trim leg, the base and the reference by the unit sigma over the root of their unit counts. The sigmas come from 30 mismatch samples at tt of the core bench, the comparator bench and the trim block bench (its least significant leg error). A draw fails when its after-trim error is outside +/-3%. It writes doc/yield.txt, with the failing draws listed, and doc/yield_histogram.txt, with one column a corner. It takes about 7 minutes on 3 cores.
+`make yield` draws 1000 dies a corner with fixed seeds. Each draw moves I6 by the core's sigma, the comparator offset by its sigma and every trim leg, the base and the reference by the unit sigma over the root of their unit counts. The sigmas come from 30 mismatch samples at tt of the core bench, the comparator bench and the trim block bench (its least significant leg error). A draw fails when its after-trim error is outside +/-3%. It writes model/yield.txt, with the failing draws listed, and model/yield_histogram.txt, with one column a corner. It takes about 7 minutes on 3 cores.
 
-`make caltemp` calibrates the nominal die of each pairing at seven temperatures from -40 to 105 C at the corner's supply and writes the after-trim error there and at 27 C with the word held, in doc/caltemp.txt. It takes under a minute.
+`make caltemp` calibrates the nominal die of each pairing at seven temperatures from -40 to 105 C at the corner's supply and writes the after-trim error there and at 27 C with the word held, in model/caltemp.txt. It takes under a minute.
 
 In the recorded run no draw failed at any corner. The after-trim sigma was 0.27 to 0.33% and the worst draw read -1.88% (ff_highR_hot, where 3 of the 1000 draws ended at code 63 with I6 near the bottom of the window). Every calibration temperature gave an error between -0.88% and -0.04% at that temperature. Read again at 27 C, the held word moved the output by up to +2.94% (ss_cold calibrated at 105 C), which is the drift of the core.
 
