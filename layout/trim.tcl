@@ -171,7 +171,8 @@ for {set grid_row 0} {$grid_row < 10} {incr grid_row} {
 }
 set row_count [llength $unit_rows]
 set array_right [expr {10 * $pitch_x}]
-set reference_right [expr {31 * $pitch_x}]
+set reference_width [tcl::mathfunc::max {*}[lmap entries [lrange $unit_rows 0 $reference_count-1] {llength $entries}]]
+set reference_right [expr {$reference_width * $pitch_x}]
 proc unit_x {col} {return [expr {$::pitch_x / 2 + $col * $::pitch_x}]}
 proc unit_y {row} {return [expr {$::pitch_y / 2 + $row * $::pitch_y}]}
 set gate_trunk_x [expr {$gate_column * $pitch_x}]

@@ -58,28 +58,45 @@ proc half_leg_places {} {
 
 # Interleave the reference diode and the base leg over their rows
 #
-# Every row holds 29 units between a dummy at each end: 16 reference and
-# 13 base units, or 17 and 12 in one row, so that 129 and 103 come out.
-# Each row is mirrored about its middle unit, and each half spreads its
-# 6 base units evenly among 14 places. The phase of the spread moves from
-# row to row, so the base units do not line up in columns. A phase of 4/7
-# or more starts the half with a base unit, which only the row with a
-# reference unit in the middle takes. Returns one list a row of "dummy",
-# "ref" or "base", from the left.
+# The 232 units fill 14 rows of 17 places between a dummy at each end, so
+# the rows are no wider than the leg array and the small devices beside it.
+# A row of kind A holds 9 reference and 8 base units, kind B 10 and 7, and
+# kind C 8 and 7 with a second dummy at each end. Five rows of A, six of B
+# and three of C give 129 and 103. The kinds and phases are paired about
+# the middle of the stack, except in the middle pair, so the ratio has no
+# gradient from bottom to top. Each row is mirrored about its middle unit,
+# and each half spreads its base units evenly over its places. The phase of
+# the spread changes from row to row, so the base units do not line up in
+# columns. A row with a base unit in the middle keeps its phase below
+# 1 - base/places, so that its half does not start with a base unit.
+# Returns one list a row of "dummy", "ref" or "base", from the left.
 proc reference_rows {} {
+    set kinds {
+        A {places 8 base 4 middle ref  pad 0}
+        B {places 8 base 3 middle base pad 0}
+        C {places 7 base 3 middle base pad 1}
+    }
+    set plan {
+        C 0.0    A 0.5   B 0.25   B 0.5   A 0.25   B 0.125  A 0.75
+        C 0.375  B 0.125 A 0.25   B 0.5   B 0.25   A 0.5    C 0.0
+    }
     set rows {}
-    set long_row 3
-    set phases {0.0 0.25 0.5 0.75 0.125 0.375 0.0625 0.3125}
-    for {set row 0} {$row < 8} {incr row} {
+    foreach {kind phase} $plan {
+        set spec [dict get $kinds $kind]
+        set places [dict get $spec places]
+        set base [dict get $spec base]
+        set middle [dict get $spec middle]
+        if {$middle eq "base" && $phase >= 1.0 - double($base) / $places} {
+            error "row of kind $kind starts its half with a base unit at phase $phase"
+        }
         set half {}
-        set phase [lindex $phases $row]
-        for {set i 0} {$i < 14} {incr i} {
-            set before [expr {int(floor($i * 6 / 14.0 + $phase))}]
-            set after [expr {int(floor(($i + 1) * 6 / 14.0 + $phase))}]
+        for {set i 0} {$i < $places} {incr i} {
+            set before [expr {int(floor($i * $base / double($places) + $phase))}]
+            set after [expr {int(floor(($i + 1) * $base / double($places) + $phase))}]
             lappend half [expr {$after > $before ? "base" : "ref"}]
         }
-        set middle [expr {$row == $long_row ? "ref" : "base"}]
-        lappend rows [concat dummy [lreverse $half] $middle $half dummy]
+        set ends [lrepeat [expr {1 + [dict get $spec pad]}] dummy]
+        lappend rows [concat $ends [lreverse $half] $middle $half $ends]
     }
     return $rows
 }
