@@ -314,20 +314,8 @@ foreach entry [lsort -decreasing -command {apply {{a b} {
               ([lindex $a 2] - [lindex $a 1]) - ([lindex $b 2] - [lindex $b 1])}}}} $wanted] {
     lassign $entry net lo hi middle
     set width [wire_width $net trunk]
-    for {set step 0} {$step < 4000} {incr step} {
-        set x [expr {$middle + ($step + 1) / 2 * $trunk_step * ($step % 2 ? 1 : -1)}]
-        set clear 1
-        foreach span $trunk_spans {
-            lassign $span other_x other_w other_lo other_hi
-            if {$lo <= $other_hi + 1 && $other_lo <= $hi + 1 && \
-                abs($x - $other_x) < ($width + $other_w) / 2 + $trunk_gap} {
-                set clear 0
-                break
-            }
-        }
-        if {$clear} break
-    }
-    if {!$clear} {fail "no room for the trunk of $net"}
+    set x [clear_trunk $middle $width $lo $hi $trunk_spans $trunk_step $trunk_gap]
+    if {$x eq ""} {fail "no room for the trunk of $net"}
     dict set trunks $net $x
     lappend trunk_spans [list $x $width $lo $hi]
 }
@@ -361,23 +349,7 @@ for {set channel 0} {$channel < $channel_count} {incr channel} {
             set hi [expr {max($hi + $track_reach + $half, $lo + $track_min)}]
             lappend intervals [list $net $lo $hi]
         }
-        set packed {}
-        foreach interval [lsort -integer -index 1 $intervals] {
-            set slot -1
-            for {set t 0} {$t < [llength $packed]} {incr t} {
-                if {[lindex $packed $t 0] + $segment_gap <= [lindex $interval 1]} {
-                    set slot $t
-                    break
-                }
-            }
-            if {$slot < 0} {
-                lappend packed [list [lindex $interval 2] [list $interval]]
-            } else {
-                lassign [lindex $packed $slot] end members
-                lset packed $slot [list [lindex $interval 2] [concat $members [list $interval]]]
-            }
-        }
-        foreach track $packed {lappend tracks [lindex $track 1]}
+        lappend tracks {*}[left_edge_tracks $intervals $segment_gap]
     }
     lappend channel_tracks $tracks
 }
@@ -494,11 +466,7 @@ report "drew the trunks of [join [lsort [dict keys $trunks]] { }]"
 set index 0
 foreach net [concat $ports $probed] {
     incr index
-    set lowest {}
-    foreach track $track_list {
-        if {[lindex $track 0] ne $net} continue
-        if {$lowest eq "" || [lindex $track 1] < [lindex $lowest 1]} {set lowest $track}
-    }
+    set lowest [lowest_track $track_list $net]
     if {$lowest eq ""} {fail "net $net has no track"}
     lassign $lowest net centre lo hi width
     set half [expr {$width / 2}]

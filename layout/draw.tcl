@@ -119,3 +119,57 @@ proc union_box {a b} {
     return [list [expr {min($x1, $u1)}] [expr {min($y1, $v1)}] \
                  [expr {max($x2, $u2)}] [expr {max($y2, $v2)}]]
 }
+
+# Pack intervals {net lo hi} onto tracks, left edge first, with at least gap
+# between two intervals on one track, and return the tracks' intervals
+proc left_edge_tracks {intervals gap} {
+    set packed {}
+    foreach interval [lsort -integer -index 1 $intervals] {
+        lassign $interval net lo hi
+        set slot -1
+        for {set t 0} {$t < [llength $packed]} {incr t} {
+            if {[lindex $packed $t 0] + $gap <= $lo} {
+                set slot $t
+                break
+            }
+        }
+        if {$slot < 0} {
+            lappend packed [list $hi [list $interval]]
+        } else {
+            lassign [lindex $packed $slot] end members
+            lset packed $slot [list $hi [concat $members [list $interval]]]
+        }
+    }
+    return [lmap track $packed {lindex $track 1}]
+}
+
+# Find the x nearest to middle, on steps of step, where a trunk of width
+# spanning lo to hi clears every trunk in spans ({x width lo hi}) by gap,
+# inside xmin to xmax when they are given; return "" when there is none
+proc clear_trunk {middle width lo hi spans step gap {xmin ""} {xmax ""}} {
+    for {set count 0} {$count < 4000} {incr count} {
+        set x [expr {$middle + ($count + 1) / 2 * $step * ($count % 2 ? 1 : -1)}]
+        if {($xmin ne "" && $x < $xmin) || ($xmax ne "" && $x > $xmax)} continue
+        set clear 1
+        foreach span $spans {
+            lassign $span other_x other_w other_lo other_hi
+            if {$lo <= $other_hi + 1 && $other_lo <= $hi + 1 && \
+                abs($x - $other_x) < ($width + $other_w) / 2 + $gap} {
+                set clear 0
+                break
+            }
+        }
+        if {$clear} {return $x}
+    }
+    return ""
+}
+
+# Track {net centre lo hi ...} of a net that lies lowest, or "" for none
+proc lowest_track {tracks net} {
+    set lowest {}
+    foreach track $tracks {
+        if {[lindex $track 0] ne $net} continue
+        if {$lowest eq "" || [lindex $track 1] < [lindex $lowest 1]} {set lowest $track}
+    }
+    return $lowest
+}

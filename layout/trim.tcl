@@ -204,24 +204,10 @@ set trunk_spans {}
 proc place_trunk {net lo hi preferred xmin xmax} {
     global trunk_spans trunk_w trunk_gap trunk_step
     set preferred [expr {$preferred / $trunk_step * $trunk_step}]
-    for {set step 0} {$step < 4000} {incr step} {
-        set x [expr {$preferred + ($step + 1) / 2 * $trunk_step * ($step % 2 ? 1 : -1)}]
-        if {$x < $xmin || $x > $xmax} continue
-        set clear 1
-        foreach span $trunk_spans {
-            lassign $span other_x other_lo other_hi
-            if {$lo <= $other_hi + 1 && $other_lo <= $hi + 1 && \
-                abs($x - $other_x) < $trunk_w + $trunk_gap} {
-                set clear 0
-                break
-            }
-        }
-        if {$clear} {
-            lappend trunk_spans [list $x $lo $hi]
-            return $x
-        }
-    }
-    fail "no room for the trunk of $net"
+    set x [clear_trunk $preferred $trunk_w $lo $hi $trunk_spans $trunk_step $trunk_gap $xmin $xmax]
+    if {$x eq ""} {fail "no room for the trunk of $net"}
+    lappend trunk_spans [list $x $trunk_w $lo $hi]
+    return $x
 }
 
 # Place the array's trunks: the gate line between two columns, the rest
@@ -240,7 +226,7 @@ foreach pin $unit_pins {
     }
 }
 set array_trunks [dict create]
-set trunk_spans [list [list $gate_trunk_x 0 $bus_rank]]
+set trunk_spans [list [list $gate_trunk_x $trunk_w 0 $bus_rank]]
 dict set array_trunks ITRIM $gate_trunk_x
 dict set array_trunks VDD [place_trunk VDD 0 $bus_rank $gate_trunk_x 200 [expr {$array_right - 200}]]
 foreach net [lsort $array_nets] {
@@ -355,24 +341,7 @@ proc pack_tracks {spans} {
         lassign $span lo hi
         lappend intervals [list $net [expr {$lo - $track_reach}] [expr {max($hi + $track_reach, $lo + 160)}]]
     }
-    set packed {}
-    foreach interval [lsort -integer -index 1 $intervals] {
-        lassign $interval net lo hi
-        set slot -1
-        for {set t 0} {$t < [llength $packed]} {incr t} {
-            if {[lindex $packed $t 0] + $segment_gap <= $lo} {
-                set slot $t
-                break
-            }
-        }
-        if {$slot < 0} {
-            lappend packed [list $hi [list $interval]]
-        } else {
-            lassign [lindex $packed $slot] end members
-            lset packed $slot [list $hi [concat $members [list $interval]]]
-        }
-    }
-    return [lmap track $packed {lindex $track 1}]
+    return [left_edge_tracks $intervals $segment_gap]
 }
 
 proc widen {spans net x} {
@@ -609,11 +578,7 @@ report "drew [llength $track_list] tracks"
 set index 0
 foreach net [concat $ports $probed] {
     incr index
-    set lowest {}
-    foreach track $track_list {
-        if {[lindex $track 0] ne $net} continue
-        if {$lowest eq "" || [lindex $track 1] < [lindex $lowest 1]} {set lowest $track}
-    }
+    set lowest [lowest_track $track_list $net]
     if {$lowest eq ""} {fail "$net has no track to label"}
     lassign $lowest net centre lo hi
     set port_index [expr {$index <= [llength $ports] ? $index : 0}]
