@@ -30,13 +30,13 @@ gotcal-iref is a 1.00 uA self-calibrating current reference for a SKY130 power-m
 
 | Block | Source | Contents |
 |---|---|---|
-| iref_core | circuits/iref_core.spice, drawn by scripts/layout_core.tcl | M5 to M8 with cascodes, R1 in res_high_po, error amplifier A1 with MOS capacitors, start-up, PTAT-subtracting compensator M9 to M11 with the divider M12 to M16, cascoded outputs ITRIM and ICMP, ITRIM slew assist |
-| iref_trim | circuits/iref_trim.spice, typed out by scripts/trim_array.tcl | reference diode (Nref = 129 units), base leg of 103 units and binary legs of 1 to 32 units, common cascode, steering into RCAL or IOUT |
-| iref_comp | circuits/iref_comp.spice | uncompensated two-stage comparator with an lvt PMOS input pair, off state with no current and a low output |
+| iref_core | circuits/iref_core.spice, drawn by layout/core.tcl | M5 to M8 with cascodes, R1 in res_high_po, error amplifier A1 with MOS capacitors, start-up, PTAT-subtracting compensator M9 to M11 with the divider M12 to M16, cascoded outputs ITRIM and ICMP, ITRIM slew assist |
+| iref_trim | circuits/iref_trim.spice, typed out by scripts/trim_array.tcl, drawn by layout/trim.tcl | reference diode (Nref = 129 units), base leg of 103 units, binary legs of 1 to 32 units, a half leg of two units in series that feeds IOUT while CAL is low, common cascode, steering into RCAL or IOUT |
+| iref_comp | circuits/iref_comp.spice, drawn by layout/comp.tcl | uncompensated two-stage comparator with an lvt PMOS input pair, off state with no current and a low output |
 | iref_top | circuits/iref_top.spice, written by scripts/assemble.tcl | the three blocks and the sky130_fd_sc_hd buffers on the trim word, CAL and CMPO |
 | iref_sar | rtl/iref_sar.sv, rtl/iref_sar_cosim.sv | search logic and its d_cosim wrapper |
 
-The output is Iout = I6 x (103 + code) / 129, so a core current I6 from 0.777 to 1.252 uA can be trimmed to 1.00 uA. From reset the word is 32 and the output is steered into RCAL. Two clock periods synchronise the release of RST_N, five more let the core settle, and six rising edges then decide one bit each, MSB first. CMPO high means V(RCAL) > V(VREF), so the bit under trial is cleared. The edge that decides the last bit steers the output into IOUT and turns the comparator off, and DONE rises one period later. From the release of RST_N to DONE takes at most 15 clock periods (120 us).
+While CAL is high the output into RCAL is I6 x (103 + code) / 129, so a core current I6 from 0.777 to 1.252 uA can be trimmed to 1.00 uA. The search keeps the largest code whose current does not pass 1.00 uA. Once CAL falls, a half leg of two units in series joins the output, so Iout = I6 x (103 + code + h) / 129 with h = 0.59 at tt (model bench), and the trimmed output lies within about half a step of 1.00 uA instead of up to one step below it. From reset the word is 32 and the output is steered into RCAL. Two clock periods synchronise the release of RST_N, five more let the core settle, and six rising edges then decide one bit each, MSB first. CMPO high means V(RCAL) > V(VREF), so the bit under trial is cleared. The edge that decides the last bit steers the output into IOUT and turns the comparator off, and DONE rises one period later. From the release of RST_N to DONE takes at most 15 clock periods (120 us).
 
 The search reaches code 0 only if all six decisions cleared their bit, and code 63 only if all six kept it. RAILED is registered on the edge that raises DONE and is high when the final word is 0 or 63. It tells the chip that the calibration failed, because with RCAL open the search ends at code 0 and IOUT sits about 21% low, and with RCAL shorted it ends at code 63 and IOUT sits about 27% high, with DONE high in both cases. A die whose untrimmed current lay outside the trim window would raise it too, and the row untrimmed_window keeps every corner and mismatch sample inside the window. Reset clears RAILED with the other flip-flops.
 
@@ -44,7 +44,7 @@ The search reaches code 0 only if all six decisions cleared their bit, and code 
 
 The core's output I6 is set by I5 R1 = n Vt ln(K I6 / I5) with K = 8, where I5 is the PTAT current of the left arm and I6 = I5 - I9 - I12 is what M6 keeps after the compensator. M9 takes I9 out of node A through R9, which is 5.5 times R1 and drawn from the same res_high_po unit. M12 is a diode of M9's flavour and length from node A to M9's gate, so the lvt PMOS threshold, which the kit moves by 90 mV at ss and ff and by 150 mV at sf and fs, cancels in I9 R9 = Vsg12 - Vsg9. The divider's current I12 comes from a standard-Vt sink (M13) on the gate of an lvt diode (M14) that carries I5 / 8, so I12 / I5 follows exp(-(Vth,std - Vth,lvt) / n Vt). That ratio rises with temperature, which gives the subtraction its slope, and the two NMOS flavours move together at the corners. M9 and M12 sit in one n-well tied to their gates, whose forward bias lowers the lvt threshold by about 0.1 V and keeps the sink saturated at sf and -40 C. The core keeps the MOS corners within +/-2% of tt at 27 C with typical resistors (ss +1.7%, ff -1.9%, sf +1.1%, fs -1.2%, core bench on the schematic, crossings record), and the resistor corners (-15% and +14%) move I6 by 1.40 to 1.
 
-The core is drawn in Magic by scripts/layout_core.tcl, which reads the schematic and places the kit's device generators in rows, with M5 and M6 in one common-centroid row with dummies, M7 and M8 as ABBA halves, and R1 and R9 in one resistor array. It routes every terminal on a metal2 strap to a metal3 track and joins channels by metal4. The cell measures 198.6 by 191.7 um (38,100 um2 by the sign-off's area figure). A1's sense wire leaves the cell as the ports D8 and D8S, which iref_top joins and the loop bench breaks.
+The core is drawn in Magic by layout/core.tcl, which reads the schematic and places the kit's device generators in rows, with M5 and M6 in one common-centroid row with dummies, M7 and M8 as ABBA halves, and R1 and R9 in one resistor array. It routes every terminal on a metal2 strap to a metal3 track and joins channels by metal4. The cell measures 198.6 by 191.7 um (38,100 um2 by the sign-off's area figure). A1's sense wire leaves the cell as the ports D8 and D8S, which iref_top joins and the loop bench breaks.
 
 ![iref_core layout](doc/core_layout.png)
 
@@ -130,18 +130,18 @@ make test
 | loop | benches/loop.sp | A1 loop gain with the loop broken at the core's ports D8 and D8S by a large inductor, so the DC point is kept, also with +10 and -10 mV at A1's input |
 | startup | benches/startup.sp | core from zero, from 20% of final current and with A1's output at VDD, on the 10 us ramp and a 10 ms ramp |
 | core, trimblock, comp | benches/ | block benches with bench mirrors and loads |
-| model | scripts/model_bench.tcl | command: the core, trim mirror and comparator at the corner give the model's parameters, then the model's calibration in Icarus against a DC search on the whole circuit |
+| model | model/bench.tcl | command: the core, trim mirror and comparator at the corner give the model's parameters, then the model's calibration in Icarus against a DC search on the whole circuit |
 | sar_reset | scripts/sar_reset.tcl | Icarus reset test of the search logic, with runs that end railed at code 0 and 63 |
-| sar_flow | scripts/sar_flow.tcl | stock OpenROAD flow of the search logic on sky130_fd_sc_hd, then timing, antenna and DRC checks of the final layout |
+| sar_flow | flow/sar_flow.tcl | stock OpenROAD flow of the search logic on sky130_fd_sc_hd, then timing, antenna and DRC checks of the final layout |
 
 The DC searches use benches/search.ngs, which repeats the bit order and decision of iref_sar with bench sources on TRIM and CAL. Every bench source has a real edge and a source impedance (1 kOhm on CLK, RST_N, VREF and the trim word). IOUT drives a diode-connected nfet_01v8 whose source is lifted by a replica of the load at 1 uA and 1.0 V, so IOUT sits at 1.0 V with no loop around the output, and the benches print V(IOUT). Benches read currents from bench ammeters and inner voltages from nets labelled in the layout's top cell, because the extracted netlist renumbers devices. Figures that need more than one reading are computed by scripts/figures.tcl from the tables the decks write, and tests/run.tcl tests those procedures.
 
 ## Search logic layout
 
-scripts/sar_flow.tcl takes iref_sar from rtl/iref_sar.sv through the stock OpenROAD-flow-scripts flow on sky130hd, with flow/config.mk and flow/constraint.sdc. Yosys reads the RTL with read_slang. The block is placed on a 60 by 60 um die and has about 70 cells before clock tree and repair. The flow runs in $SIGNOFF_DIR, or in build/sar_flow when you run the script alone, and takes about 75 s on 2 cores:
+flow/sar_flow.tcl takes iref_sar from rtl/iref_sar.sv through the stock OpenROAD-flow-scripts flow on sky130hd, with flow/config.mk and flow/constraint.sdc. Yosys reads the RTL with read_slang. The block is placed on a 60 by 60 um die and has about 70 cells before clock tree and repair. The flow runs in $SIGNOFF_DIR, or in build/sar_flow when you run the script alone, and takes about 75 s on 2 cores:
 
 ```
-tclsh scripts/sar_flow.tcl
+tclsh flow/sar_flow.tcl
 signoff sim signoff/iref.toml sar_flow --samples 0 --out build/sar_flow_try
 ```
 
@@ -176,4 +176,4 @@ The last run printed `violations = 0`, `setup_slack_ns = 3997.268` and `hold_sla
 
 doc/datasheet.md is the datasheet: pins, operating conditions, results over the five corners, calibration, temperature and supply behaviour, compliance, calibration faults, area and open items, each figure with its source. scripts/plots.py draws its plots from the sign-off runs' tables and the model's records (it needs matplotlib, which CI does not install, since CI draws no plot).
 
-doc/design_review.rst lists the faults found in the plan before design, after the first cut and in the change of the core, with the test or run that covers each. doc/crossings.md records the crossings. doc/model.md describes the real-number model, its parameters and its bench, and `make yield` and `make caltemp` write its records to doc/yield.txt, doc/yield_histogram.txt and doc/caltemp.txt. doc/notes/ keeps a short note on each design failure met, with its cause and fix. Open rows are listed in signoff/pending, which CI prints.
+doc/design_review.rst lists the faults found in the plan before design, after the first cut and in the change of the core, with the test or run that covers each. doc/crossings.md records the crossings. doc/model.md describes the real-number model, its parameters and its bench, and `make yield` and `make caltemp` write its records to model/yield.txt, model/yield_histogram.txt and model/caltemp.txt. doc/notes/ keeps a short note on each design failure met, with its cause and fix. Open rows are listed in signoff/pending, which CI prints.
