@@ -44,61 +44,99 @@ The search reaches code 0 only if all six decisions cleared their bit, and code 
 
 The core's output I6 is set by I5 R1 = n Vt ln(K I6 / I5) with K = 8, where I5 is the PTAT current of the left arm and I6 = I5 - I9 - I12 is what M6 keeps after the compensator. M9 takes I9 out of node A through R9, which is 5.5 times R1 and drawn from the same res_high_po unit. M12 is a diode of M9's flavour and length from node A to M9's gate, so the lvt PMOS threshold, which the kit moves by 90 mV at ss and ff and by 150 mV at sf and fs, cancels in I9 R9 = Vsg12 - Vsg9. The divider's current I12 comes from a standard-Vt sink (M13) on the gate of an lvt diode (M14) that carries I5 / 8, so I12 / I5 follows exp(-(Vth,std - Vth,lvt) / n Vt). That ratio rises with temperature, which gives the subtraction its slope, and the two NMOS flavours move together at the corners. M9 and M12 sit in one n-well tied to their gates, whose forward bias lowers the lvt threshold by about 0.1 V and keeps the sink saturated at sf and -40 C. The core keeps the MOS corners within +/-2% of tt at 27 C with typical resistors (ss +1.7%, ff -1.9%, sf +1.1%, fs -1.2%, core bench on the schematic, crossings record), and the resistor corners (-15% and +14%) move I6 by 1.40 to 1.
 
-The core is drawn in Magic by layout/core.tcl, which reads the schematic and places the kit's device generators in rows, with M5 and M6 in one common-centroid row with dummies, M7 and M8 as ABBA halves, and R1 and R9 in one resistor array. It routes every terminal on a metal2 strap to a metal3 track and joins channels by metal4. The cell measures 198.6 by 191.7 um (38,100 um2 by the sign-off's area figure). A1's sense wire leaves the cell as the ports D8 and D8S, which iref_top joins and the loop bench breaks.
+## Layout
 
-![iref_core layout](doc/core_layout.png)
+Every analog block is drawn in Magic by a Tcl script of its own in layout/, which `make layout` runs into build/layout/. Each script places the kit's device generators and routes every terminal on a metal2 strap to a metal3 track, with channels joined by metal4 trunks. Ports and the inner nets that benches probe are labelled on metal in the top cell.
+
+| Block | Script | Size (um) | Area (um2) | Arrangement |
+|---|---|---|---|---|
+| iref_core | layout/core.tcl | 198.6 by 191.7 | 38,103 | reads the schematic and places devices in rows, with M5 and M6 in one common-centroid row with dummies, M7 and M8 as ABBA halves, and R1 and R9 in one resistor array. A1's sense wire leaves the cell as the ports D8 and D8S, which iref_top joins and the loop bench breaks. |
+| iref_trim | layout/trim.tcl | 134.0 by 241.4 | 32,346 | fourteen rows of reference and base units interleaved and mirrored about each row's middle, the 8 x 8 common-centroid leg array with one dummy, a ring of dummies holding the half leg at two mirrored places, then the cascodes, steering switches and inverters |
+| iref_comp | layout/comp.tcl | 108.2 by 57.9 | 6,263 | the input pair as a common-centroid quad (A B over B A) with dummies, the load mirror interdigitated A B B A with end dummies, the bias on one side and the second stage and inverter on the other, so that no output wire runs beside the inputs or the bias |
+
+The areas are the sign-off's area figures. The trim mirror and comparator scripts share the small file of drawing procedures layout/draw.tcl (a rectangle, a via stack, a generator placed, a port label, track packing and trunk search), and the trim mirror takes its unit placement from layout/trim_placement.tcl, which the netlist generator reads too. Neither script reads the netlist to route it. `make pictures` renders doc/core_layout.png, doc/trim_layout.png and doc/comp_layout.png with layout/png.py.
+
+![iref_core layout](doc/core_layout.png) ![iref_trim layout](doc/trim_layout.png) ![iref_comp layout](doc/comp_layout.png)
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/iref.toml` of 25 December 2026 on revision 4435d51, which ended SIGNOFF OPEN with only the two rows that are out of reach, with iref_core extracted from its layout (capacitance only) and iref_trim, iref_comp and the hd buffers simulated from their schematics with junction areas and estimated wire loads. The five corners are tt (1.8 V, 27 C), ss_cold (ss, high R and C, 1.6 V, -40 C), ff_hot (ff, low R and C, 2.0 V, 105 C), ss_lowR_cold (ss, low R and C, 1.6 V, -40 C) and ff_highR_hot (ff, high R and C, 1.6 V, 105 C). Drift and line regulation start from 1.8 V and 27 C at each corner. Only the agreement row compares the model with the transistors, and the logic rows come from RTL simulation and the OpenROAD flow.
+Every figure below comes from the `signoff run signoff/iref.toml` of 25 December 2026 on revision bec0ca4, which ended SIGNOFF OPEN with only the two rows that are out of reach. iref_core, iref_trim and iref_comp are extracted from their layouts (capacitance only), and the hd buffers and inverter of iref_top from the kit's own layout, so every row on transistors runs on extracted netlists: the whole-circuit rows (function_typical, after_trim_error, untrimmed_error, settle_time, supply_current, drift, line_regulation, trimmed_sigma, trimmed_mean, trim_step, trim_range, step_mismatch, drift_mismatch and the cal rows), the core rows (loop, core_startup and their mismatch rows, untrimmed_window, core_sigma), the comparator rows and the model's agreement. The five corners are tt (1.8 V, 27 C), ss_cold (ss, high R and C, 1.6 V, -40 C), ff_hot (ff, low R and C, 2.0 V, 105 C), ss_lowR_cold (ss, low R and C, 1.6 V, -40 C) and ff_highR_hot (ff, high R and C, 1.6 V, 105 C). Drift and line regulation start from 1.8 V and 27 C at each corner. Only the agreement row compares the model with the transistors, and the logic rows come from RTL simulation and the OpenROAD flow.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_lowR_cold | ff_highR_hot | Status |
 |---|---|---|---|---|---|---|---|
-| Trimmed output, whole circuit (uA) | 0.97 to 1.03 | 0.9928 | | | | | met |
-| After-trim error (%) | -3 to 3 | -0.72 | -0.47 | -0.30 | -0.58 | -0.40 | met |
-| Before-trim error, code 32 (%) | reported | +3.1 | -10.3 | +18.0 | +22.8 | -13.8 | reported |
+| Trimmed output, whole circuit (uA) | 0.97 to 1.03 | 0.9974 | | | | | met |
+| After-trim error (%) | -3 to 3 | -0.26 | +0.09 | +0.17 | -0.00 | -0.18 | met |
+| Before-trim error, code 32 (%) | reported | +3.1 | -10.2 | +17.9 | +23.0 | -13.9 | reported |
 | 1.6 V crossing to DONE, output within 2% (us) | at most 150 | 110.0 | 110.0 | 110.0 | 110.0 | 110.0 | met |
 | Supply current after calibration, output excluded (uA) | at most 12 | 4.30 | | | | | met |
-| Drift, box method, -40 to 105 C (ppm/C) | at most 250 (stretch 150) | 163 | 204 | 148 | 205 | 152 | met, stretch missed at four corners |
-| Line regulation, 1.6 to 2.0 V (%/V) | at most 1 (stretch 0.3) | 0.040 | 0.065 | 0.015 | 0.064 | 0.014 | met, stretch met |
-| After-trim sigma/mean, 50 mismatch samples | at most 0.01 | 0.0027 | | | | | met |
-| Largest trim step (% of 1 uA) | at most 1 | 0.760 | 0.659 | 0.874 | 0.902 | 0.639 | met |
-| Trim range margin around 1 uA (%) | at least 0 | 21.2 | 10.0 | 9.9 | 6.0 | 6.0 | met |
+| Drift, box method, -40 to 105 C (ppm/C) | at most 250 (stretch 150) | 164 | 206 | 149 | 207 | 153 | met, stretch missed at four corners |
+| Line regulation, 1.6 to 2.0 V (%/V) | at most 1 (stretch 0.3) | 0.040 | 0.065 | 0.015 | 0.065 | 0.014 | met, stretch met |
+| After-trim sigma/mean, 50 mismatch samples | at most 0.01 | 0.0031 | | | | | met |
+| Largest trim step (% of 1 uA) | at most 1 | 0.760 | 0.662 | 0.870 | 0.907 | 0.636 | met |
+| Trim range margin around 1 uA (%) | at least 0 | 21.2 | 10.3 | 9.9 | 6.0 | 5.8 | met |
 | A1 loop phase margin (deg) | at least 45 | 72.5 | 66.6 | 77.0 | 68.7 | 77.7 | met |
 | Core start-up to 1% (us) | at most 40 | 19.8 | 27.2 | 18.3 | 22.8 | 23.4 | met |
-| Model against transistors (%) | at most 1 | 0.011 | 0.022 | 0.003 | 0.004 | 0.028 | met, codes equal at every corner |
+| Model against transistors (%) | at most 1 | 0.011 | 0.024 | 0.002 | 0.001 | 0.028 | met, codes equal at every corner |
 | Logic bench failures, 200 cases | 0 | 0 (Icarus) | | | | | met |
 | Logic reset test, unknown outputs | 0 | 0 (Icarus) | | | | | met |
-| Logic routing violations, setup and hold slack (ns) | 0, at least 0 | 0, 3997.26, 0.13 | | | | | met |
+| Logic routing violations, setup and hold slack (ns) | 0, at least 0 | 0, 3997.3, 0.13 | | | | | met |
 
 The project's own rows from the same run:
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_lowR_cold | ff_highR_hot | Status |
 |---|---|---|---|---|---|---|---|
-| Output error at the rising edge of DONE (%) | -2 to 2 | -0.45 | -0.44 | -0.48 | -0.15 | -0.80 | met |
+| Mean of the trimmed output, 50 mismatch samples (uA) | 0.9985 to 1.0015 | 1.0007 | | | | | met |
+| Output error at the rising edge of DONE (%) | -2 to 2 | -0.48 | -0.47 | -0.50 | -0.17 | -0.83 | met |
 | RAILED at DONE with the 600 kOhm resistor | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | RAILED at DONE with RCAL open (1 GOhm) / shorted (1 ohm) | 1 | 1 / 1 | | | | | met |
 | RAILED errors in the reset test | 0 | 0 (Icarus) | | | | | met |
 | A1 phase margin with +10 mV / -10 mV at A1's input (deg) | at least 45 | 53.9 / 78.5 | 48.3 / 78.2 | 68.4 / 79.3 | 48.4 / 79.0 | 70.2 / 79.8 | met |
 | A1 phase margin, 30 mismatch samples (deg) | at least 45 | 64.8 worst | | | 57.6 worst | | met |
 | Core start-up, 30 mismatch samples (us) | at most 40 | 20.2 worst | | | | | met |
-| Untrimmed I6 inside the window, 30 samples (uA) | 0.777 to 1.252 | | | | 1.119 to 1.210 | 0.790 to 0.844 | met |
+| Untrimmed I6 inside the window, 30 samples (uA) | 0.777 to 1.252 | | | | up to 1.210 | down to 0.790 | met |
 | I6 sigma/mean, 30 samples | at most 0.01 | 0.0170 | | | | | missed, out of reach after three recorded attempts, listed in signoff/pending |
-| Largest trim step, 20 mismatch samples (% of 1 uA) | at most 1 | | | | 1.208 worst, 6 of 20 outside | | missed, out of reach after three recorded attempts, listed in signoff/pending |
-| Drift, 20 mismatch samples (ppm/C) | at most 250 | | | | 177.4 to 240.0 | 144.6 to 185.7 | met |
-| Comparator decision at 2.1 mV, rising / falling (us) | at most 2 | 0.88 / 0.89 | 0.76 / 0.94 | 0.71 / 0.58 | 0.76 / 0.94 | 0.70 / 0.56 | met |
-| Comparator offset, sigma of 30 samples (mV) | at most 1.5 | 1.15 | | | | | met |
-| Comparator capacitance on RCAL (fF) | at most 500 | 137 | 133 | 80 | 133 | 77 | met |
+| Largest trim step, 20 mismatch samples (% of 1 uA) | at most 1 | | | | 1.243 worst, 10 of 20 outside | | missed, out of reach after three recorded attempts, listed in signoff/pending |
+| Drift, 20 mismatch samples (ppm/C) | at most 250 | | | | 241.0 worst | 192.9 worst | met |
+| Comparator decision at 2.1 mV, rising / falling (us) | at most 2 | 1.18 / 1.08 | 1.07 / 1.16 | 0.95 / 0.69 | 1.07 / 1.16 | 0.93 / 0.67 | met |
+| Comparator offset, sigma of 30 samples (mV) | at most 1.5 | 1.16 | | | | | met |
+| Comparator capacitance on RCAL (fF) | at most 500 | 85 | 85 | 63 | 85 | 66 | met |
 
-`signoff run signoff/core.toml` judges the drawn core alone: zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, and its drift on the extracted netlist at the five corners (core bench, at most 250 ppm/C). Its run of 25 December 2026 on revision 4435d51 ended SIGNOFF PASS, with the extracted core's drift at 163.4, 204.4, 148.8, 206.7 and 153.5 ppm/C at tt, ss_cold, ff_hot, ss_lowR_cold and ff_highR_hot and an area of 38,103 um2.
+Each drawn block also has a configuration of kind analog of its own, which checks DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction, and one row on the extracted block at the five corners. The runs of 25 December 2026 on revision bec0ca4 all ended SIGNOFF PASS:
 
-The planted faults are each caught in those runs: the start-up's injection polarity reversed (core_startup), CAL left out of reset (logic_reset), the gate bits of trim legs 3 and 4 swapped in the mirror's port list (trim_step), the trim word wired to the mirror in reverse bit order (model_agreement, since the block benches drive the mirror's own pins) and, in the second configuration, a missing strap via in the layout script.
+| Configuration | Row | Limit | Extracted, worst of five corners |
+|---|---|---|---|
+| signoff/core.toml | core drift, box method (ppm/C) | at most 250 | 206.7 (ss_lowR_cold), 148.8 to 206.7 |
+| signoff/trim.toml | largest step of the trimblock bench at ITRIM = 1 uA (% of 1 uA) | at most 1 | 0.773 (ff_hot), 0.772 at the other four |
+| signoff/comp.toml | comparator decision at 2.1 mV, the slower edge (us) | at most 2 | 1.18 (tt) |
 
-With RCAL open the cal bench at tt ends at code 0 with IOUT at 0.788 uA, and with RCAL shorted at code 63 with IOUT at 1.266 uA, RAILED high in both (`signoff sim signoff/iref.toml cal --corner tt --at rcal_resistance=1e9`, and `=1`).
+signoff/core.toml and signoff/trim.toml each plant a layout fault that LVS must catch. signoff/trim.limits.toml and signoff/comp.limits.toml are the project's own limits files, with the five locked corners.
 
-The two rows that miss, the core's sigma and the trim step over mismatch, each name three recorded attempts in doc/attempts/, and the sign-off reports them as out of reach. The design note on the trim step with mismatch gives the analysis behind the second.
+The planted faults of signoff/iref.toml are each caught in the run: the start-up's injection polarity reversed (core_startup), CAL left out of reset (logic_reset), the T3 and T4 wires crossed at the trim mirror's inverters in its layout script (trim_step) and the trim word wired to the mirror in reverse bit order in iref_top (model_agreement, since the block benches drive the mirror's own pins). In signoff/core.toml a missing strap via in the core's layout script, and in signoff/trim.toml one unit's drain strapped to the neighbouring leg's track, are caught by LVS.
 
-The untrimmed current is highest at ss with low R near 35 C (1.192 uA) and lowest at ff with high R at -40 C (0.822 uA), and the window of 0.777 to 1.252 uA holds both with 5.0% and 5.8% to spare (core bench on the schematic, recorded in doc/crossings.md). The search keeps the largest code whose current does not exceed 1.00 uA, so a trimmed output sits up to one step (0.9%) below 1.00 uA. The crossings that the five corners leave out (ss at 2.0 V, ff at 1.6 V with low R, sf and fs, sf at 1.6 V and -40 C, the extreme pairings at the temperatures where I6 peaks and dips, RST_N released 30 us late, a 10 ms supply ramp, a supply step and the output's compliance) are recorded in doc/crossings.md by `make crossings`, on the schematic, outside CI. Open items are in signoff/pending.
+With RCAL open the cal bench at tt ends at code 0 with IOUT at 0.792 uA, and with RCAL shorted at code 63 with IOUT at 1.270 uA, RAILED high in both (`signoff sim signoff/iref.toml cal --corner tt --at rcal_resistance=1e9`, and `=1`).
+
+The two rows that miss, the core's sigma and the trim step over mismatch, each name three recorded attempts in doc/attempts/, and the sign-off reports them as out of reach. The drawn array did not move the second: the kit's mismatch model has no gradient, so drawing changes only which random draw each unit takes (1.208% worst with 6 of 20 samples above 1% on the schematic, 1.243% with 10 of 20 drawn). The design note on the trim step with mismatch gives the analysis behind it. The trimmed output's sigma moved from 0.27% to 0.31% for the same reason.
+
+The untrimmed current is highest at ss with low R near 35 C (1.192 uA) and lowest at ff with high R at -40 C (0.822 uA), and the window of 0.777 to 1.252 uA holds both with 5.0% and 5.8% to spare (core bench on the schematic, recorded in doc/crossings.md). The crossings that the five corners leave out (ss at 2.0 V, ff at 1.6 V with low R, sf and fs, sf at 1.6 V and -40 C, the extreme pairings at the temperatures where I6 peaks and dips, RST_N released 30 us late, a 10 ms supply ramp, a supply step and the output's compliance) are recorded in doc/crossings.md by `make crossings`, on the schematic, outside CI. Open items are in signoff/pending.
+
+### Supply ripple, noise and the steering transient
+
+These are measured and reported, with no row yet. The decks are registered in crossings/crossings.toml, which CI does not run, and the figures come from `signoff sim crossings/crossings.toml BENCH --corner C --samples 0` on revision bec0ca4 with every block extracted.
+
+benches/ripple.sp finds the word by the DC search, holds it with CAL low through hd buffers on VDD, and puts 100 mV peak to peak of sine on VDD through the bench supply's 1 ohm (`--at ripple_freq=20k`, `100k` or `1Meg`). The ripple is centred at the corner's supply, but no lower than 1.65 V and no higher than 1.95 V, so VDD stays inside its range.
+
+| Corner, centre | IOUT peak to peak at 20 kHz / 100 kHz / 1 MHz (%) | Mean shift (%) |
+|---|---|---|
+| tt, 1.80 V | 2.34 / 5.03 / 5.07 | -0.002 / -0.017 / -0.009 |
+| ss_cold, 1.65 V | 2.60 / 6.58 / 5.99 | -0.002 / -0.030 / -0.010 |
+
+With the trim mirror from its schematic and no wire loads the same bench read 1.01% at 1 MHz at tt. The drawn mirror's 1.5 pF on its gate line ITRIM lets the supply reach the legs above the A1 loop's bandwidth, which the supply-ripple work that follows must address.
+
+benches/noise.sp runs a .noise analysis of IOUT with the word held, solved by Sparse 1.3 (KLU off). The output current noise is 3.82 pA/sqrt(Hz) at 1 kHz and 0.98 pA/sqrt(Hz) at 100 kHz at tt (4.16 and 1.10 pA/sqrt(Hz) at ss_cold), and the integrated noise from 10 Hz to 100 kHz is 0.059% of 1 uA rms at tt and 0.063% at ss_cold. The poly resistors R1 and R9 make noise, 2.7% of the output's noise power at 1 kHz at tt and 2.2% at ss_cold (schematic core, where their instance names are known). Most of it is the flicker noise of M6 and of the ITRIM mirror device XMO1 (about 60% and 20% of the power at 1 kHz at tt on the schematic).
+
+When S_run closes on OC at the end of the search, IOUT carries a reverse spike of about a nanosecond: 1.75 uA at tt, 1.15 uA at ss_cold, 2.30 uA at ff_hot, 1.11 uA at ss_lowR_cold and 1.47 uA at ff_highR_hot (figure reverse_spike_ua of the cal bench), and 3.09 uA with RCAL open at tt.
+
+crossings/well_pnp.sp places the kit's pnp_05v5 at the forward-biased sources of M9 and M12. It moves I6 by at most -0.042% at 105 C and the drift by at most +2.9 ppm/C, as the design note on the PTAT subtraction records.
 
 ## Setting up and running
 
@@ -116,7 +154,7 @@ Run the tests:
 make test
 ```
 
-`make` builds the netlists that scripts type out, the d_cosim library of the search logic and the core's layout (`make layout`, in build/layout/). `make signoff` runs `signoff run signoff/iref.toml`, which takes about 15 minutes on 7 cores, and `signoff run signoff/core.toml` checks the drawn core in about a minute. `make crossings` records the crossings in doc/crossings.md in about 10 minutes. While you work, `signoff sim signoff/iref.toml BENCH --corner ss_cold` runs one bench at one corner.
+`make` builds the netlists that scripts type out, the d_cosim library of the search logic and the layouts of the three analog blocks (`make layout`, in build/layout/). `make signoff` runs `signoff run signoff/iref.toml`, which took 17 minutes on 8 cores with every block drawn, and `signoff run` on signoff/core.toml, signoff/trim.toml and signoff/comp.toml checks each drawn block in one to two minutes. `make crossings` records the crossings in doc/crossings.md in about 10 minutes. While you work, `signoff sim signoff/iref.toml BENCH --corner ss_cold` runs one bench at one corner.
 
 ## Benches
 
@@ -130,7 +168,10 @@ make test
 | loop | benches/loop.sp | A1 loop gain with the loop broken at the core's ports D8 and D8S by a large inductor, so the DC point is kept, also with +10 and -10 mV at A1's input |
 | startup | benches/startup.sp | core from zero, from 20% of final current and with A1's output at VDD, on the 10 us ramp and a 10 ms ramp |
 | core, trimblock, comp | benches/ | block benches with bench mirrors and loads |
+| ripple, noise | benches/ripple.sp, benches/noise.sp | word found by the DC search and held with CAL low, then 100 mV of sine on VDD at ripple_freq, or a .noise analysis of IOUT (crossings/crossings.toml) |
+| well_pnp | crossings/well_pnp.sp | core with and without the kit's PNPs at the forward-biased sources of M9 and M12 (crossings/crossings.toml) |
 | model | model/bench.tcl | command: the core, trim mirror and comparator at the corner give the model's parameters, then the model's calibration in Icarus against a DC search on the whole circuit |
+| sar_bench | scripts/sar_bench.tcl | Icarus bench of the search around the model, 200 cases of I6 and comparator offset |
 | sar_reset | scripts/sar_reset.tcl | Icarus reset test of the search logic, with runs that end railed at code 0 and 63 |
 | sar_flow | flow/sar_flow.tcl | stock OpenROAD flow of the search logic on sky130_fd_sc_hd, then timing, antenna and DRC checks of the final layout |
 
@@ -176,4 +217,18 @@ The last run printed `violations = 0`, `setup_slack_ns = 3997.268` and `hold_sla
 
 doc/datasheet.md is the datasheet: pins, operating conditions, results over the five corners, calibration, temperature and supply behaviour, compliance, calibration faults, area and open items, each figure with its source. scripts/plots.py draws its plots from the sign-off runs' tables and the model's records (it needs matplotlib, which CI does not install, since CI draws no plot).
 
-doc/design_review.rst lists the faults found in the plan before design, after the first cut and in the change of the core, with the test or run that covers each. doc/crossings.md records the crossings. doc/model.md describes the real-number model, its parameters and its bench, and `make yield` and `make caltemp` write its records to model/yield.txt, model/yield_histogram.txt and model/caltemp.txt. doc/notes/ keeps a short note on each design failure met, with its cause and fix. Open rows are listed in signoff/pending, which CI prints.
+doc/design_review.rst lists the faults found in the plan before design, after the first cut, in the change of the core and in the amendment beyond the specification, with the test or run that covers each. doc/crossings.md records the crossings. doc/iref_trim.md is the trim mirror's guide. doc/model.md describes the real-number model, its parameters and its bench, and `make yield` and `make caltemp` write its records and plots beside it, to model/yield.txt, model/yield_histogram.txt, model/caltemp.txt and their PNGs.
+
+The project's folders are laid out by view:
+
+| Folder | Holds |
+|---|---|
+| circuits/ | the SPICE subcircuits of the blocks and the assembled top level |
+| layout/ | the Magic scripts of the three analog blocks, their shared drawing procedures and the renderer |
+| benches/ | the ngspice decks of the sign-off and the DC search |
+| crossings/ | the decks of the crossings, their configuration and their runner |
+| model/ | the real-number model, its bench, its procedures, and its records and plots |
+| rtl/, flow/ | the search logic, and its OpenROAD flow with the flow script |
+| scripts/ | netlist generators, bench figures, the logic's Icarus benches and the datasheet plots |
+| signoff/ | the sign-off configurations, the project's limits files and the open rows |
+| tests/ | the unit tests of the figure and model procedures, their cases, and the planted faults | doc/notes/ keeps a short note on each design failure met, with its cause and fix. Open rows are listed in signoff/pending, which CI prints.
