@@ -130,7 +130,7 @@ benches/ripple.sp finds the word by the DC search, holds it with CAL low through
 | tt, 1.80 V | 2.34 / 5.03 / 5.07 | -0.002 / -0.017 / -0.009 |
 | ss_cold, 1.65 V | 2.60 / 6.58 / 5.99 | -0.002 / -0.030 / -0.010 |
 
-With the trim mirror from its schematic and no wire loads the same bench read 1.01% at 1 MHz at tt. The drawn mirror's 1.5 pF on its gate line ITRIM lets the supply reach the legs above the A1 loop's bandwidth, which the supply-ripple work that follows must address.
+With every block from its schematic, which carries no wiring, the same bench reads 1.00% at 1 MHz at tt (`--schematic`, same revision). The drawn mirror's 1.5 pF on its gate line ITRIM lets the supply reach the legs above the A1 loop's bandwidth, which the supply-ripple work that follows must address.
 
 benches/noise.sp runs a .noise analysis of IOUT with the word held, solved by Sparse 1.3 (KLU off). The output current noise is 3.82 pA/sqrt(Hz) at 1 kHz and 0.98 pA/sqrt(Hz) at 100 kHz at tt (4.16 and 1.10 pA/sqrt(Hz) at ss_cold), and the integrated noise from 10 Hz to 100 kHz is 0.059% of 1 uA rms at tt and 0.063% at ss_cold. The poly resistors R1 and R9 make noise, 2.7% of the output's noise power at 1 kHz at tt and 2.2% at ss_cold (schematic core, where their instance names are known). Most of it is the flicker noise of M6 and of the ITRIM mirror device XMO1 (about 60% and 20% of the power at 1 kHz at tt on the schematic).
 

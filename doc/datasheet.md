@@ -2,7 +2,7 @@
 
 gotcal-iref is a 1.00 uA current reference for SKY130 that trims itself at every power-up. A cascoded beta multiplier with PTAT-subtracting temperature compensation sets the core current, a 6-bit binary-weighted PMOS mirror scales it, and a comparator and a successive-approximation search compare the current in an external 600 kOhm resistor with an external 0.600 V reference. After six decisions the output is steered into the load, the comparator is powered down and DONE is asserted. The word is then held until the next reset. The IP runs from 1.6 to 2.0 V over -40 to 105 C on 1.8 V devices only.
 
-Every figure names its source: the sign-off runs A and B listed under Sources, with the core extracted from its layout (capacitance only) and the trim mirror, comparator and hd buffers simulated from their schematics, the crossings record on the schematic, or the real-number model. Figures marked as estimates are not simulated.
+Every figure names its source: the sign-off runs A to D and the measurement runs E listed under Sources, with the core, trim mirror and comparator extracted from their layouts (capacitance only) and the hd buffers from the kit's layout, the crossings record on the schematic, or the real-number model.
 
 ## Pins
 
@@ -46,50 +46,71 @@ ss_lowR_cold and ff_highR_hot pair the MOS and resistor corners so that they giv
 
 ## Results
 
-From run A (see Sources), with the core extracted. Typical is tt, and worst is the worst of the five corners.
+From run A (see Sources), with every block extracted. Typical is tt, and worst is the worst of the five corners.
 
 | Parameter | Limit | tt | ss_cold | ff_hot | ss_lowR_cold | ff_highR_hot | Worst |
 |---|---|---|---|---|---|---|---|
-| After-trim error (%) | -3 to 3 | -0.72 | -0.47 | -0.30 | -0.58 | -0.40 | -0.72 |
-| Before-trim error at code 32 (%) | reported | +3.1 | -10.3 | +18.0 | +22.8 | -13.8 | +22.8 |
-| Output error at the rising edge of DONE (%) | -2 to 2 | -0.45 | -0.44 | -0.48 | -0.15 | -0.80 | -0.80 |
+| After-trim error (%) | -3 to 3 | -0.26 | +0.09 | +0.17 | -0.00 | -0.18 | -0.26 |
+| Before-trim error at code 32 (%) | reported | +3.1 | -10.2 | +17.9 | +23.0 | -13.9 | +23.0 |
+| Output error at the rising edge of DONE (%) | -2 to 2 | -0.48 | -0.47 | -0.50 | -0.17 | -0.83 | -0.83 |
 | 1.6 V crossing to DONE, output within 2% (us) | at most 150 | 110.0 | 110.0 | 110.0 | 110.0 | 110.0 | 110.0 |
 | Core start-up to 1% (us) | at most 40 | 19.8 | 27.2 | 18.3 | 22.8 | 23.4 | 27.2 |
-| Drift, word from 27 C, box method (ppm/C) | at most 250 | 163 | 204 | 148 | 205 | 152 | 205 |
-| Line regulation, 1.6 to 2.0 V at 27 C (%/V) | at most 1 | 0.040 | 0.065 | 0.015 | 0.064 | 0.014 | 0.065 |
-| Largest trim step (% of 1 uA) | at most 1 | 0.760 | 0.659 | 0.874 | 0.902 | 0.639 | 0.902 |
-| Trim range margin around 1 uA (%) | at least 0 | 21.2 | 10.0 | 9.9 | 6.0 | 6.0 | 6.0 |
+| Drift, word from 27 C, box method (ppm/C) | at most 250 | 164 | 206 | 149 | 207 | 153 | 207 |
+| Line regulation, 1.6 to 2.0 V at 27 C (%/V) | at most 1 | 0.040 | 0.065 | 0.015 | 0.065 | 0.014 | 0.065 |
+| Largest trim step (% of 1 uA) | at most 1 | 0.760 | 0.662 | 0.870 | 0.907 | 0.636 | 0.907 |
+| Trim range margin around 1 uA (%) | at least 0 | 21.2 | 10.3 | 9.9 | 6.0 | 5.8 | 5.8 |
 | A1 loop phase margin (deg) | at least 45 | 72.5 | 66.6 | 77.0 | 68.7 | 77.7 | 66.6 |
-| Comparator decision at 2.1 mV, rising / falling (us) | at most 2 | 0.88 / 0.89 | 0.76 / 0.94 | 0.71 / 0.58 | 0.76 / 0.94 | 0.70 / 0.56 | 0.94 |
-| Model against transistors, after-trim current (%) | at most 1 | 0.011 | 0.022 | 0.003 | 0.004 | 0.028 | 0.028 |
+| Comparator decision at 2.1 mV, rising / falling (us) | at most 2 | 1.18 / 1.08 | 1.07 / 1.16 | 0.95 / 0.69 | 1.07 / 1.16 | 0.93 / 0.67 | 1.18 |
+| Model against transistors, after-trim current (%) | at most 1 | 0.011 | 0.024 | 0.002 | 0.001 | 0.028 | 0.028 |
+| Reverse spike into IOUT when S_run closes, about 1 ns (uA) | reported | 1.75 | 1.15 | 2.30 | 1.11 | 1.47 | 2.30 |
 
 At tt alone:
 
 | Parameter | Limit | Value |
 |---|---|---|
-| Trimmed output, whole circuit (uA) | 0.97 to 1.03 | 0.9928 |
+| Trimmed output, whole circuit (uA) | 0.97 to 1.03 | 0.9974 |
+| Mean of the trimmed output, 50 mismatch samples (uA) | 0.9985 to 1.0015 (the project's own) | 1.0007 |
 | Supply current after calibration, output excluded (uA) | at most 12 | 4.30 |
-| After-trim sigma/mean, 50 mismatch samples | at most 0.01 | 0.0027 |
-| Comparator offset, sigma of 30 samples (mV) | at most 1.5 | 1.15 |
+| After-trim sigma/mean, 50 mismatch samples | at most 0.01 | 0.0031 |
+| Comparator offset, sigma of 30 samples (mV) | at most 1.5 | 1.16 |
 | Untrimmed I6 sigma/mean, 30 samples | at most 0.01 (the architecture's budget) | 0.0170, unmet |
 
 The drift stretch goal of 150 ppm/C is met at ff_hot alone, and the line regulation stretch goal of 0.3%/V is met at every corner.
 
-The output's noise was not simulated.
+The end of the search steers the output from RCAL to IOUT. As S_run closes on OC, IOUT carries a reverse current spike of about a nanosecond, whose peak the table gives (figure reverse_spike_ua of the power-up bench). With RCAL open at tt it reaches 3.09 uA. A load that must not see reverse current should hold its input through that edge, for example until DONE rises one clock period later.
+
+## Supply ripple and noise
+
+These are measured, with no limit yet (runs E). The word is found by the DC search and held with CAL low, as after DONE, and 100 mV peak to peak of sine is put on VDD through a 1 ohm supply. The ripple is centred at the corner's supply, but no lower than 1.65 V, so at ss_cold VDD swings from 1.60 to 1.70 V.
+
+| Corner, centre | IOUT peak to peak, 20 kHz (%) | 100 kHz (%) | 1 MHz (%) | Shift of the mean (%) |
+|---|---|---|---|---|
+| tt, 1.80 V | 2.34 | 5.03 | 5.07 | -0.002 to -0.017 |
+| ss_cold, 1.65 V | 2.60 | 6.58 | 5.99 | -0.002 to -0.030 |
+
+The rejection falls above the A1 loop's bandwidth. The drawn trim mirror's gate line ITRIM carries 1.5 pF, which raises the figure at 1 MHz from 1.0% with every block from its schematic to 5.1% at tt (runs E).
+
+| Output current noise | tt | ss_cold |
+|---|---|---|
+| Density at 1 kHz (pA/sqrt(Hz)) | 3.82 | 4.16 |
+| Density at 100 kHz (pA/sqrt(Hz)) | 0.98 | 1.10 |
+| Integrated from 10 Hz to 100 kHz, rms (% of 1 uA) | 0.059 | 0.063 |
+
+The noise comes mostly from the flicker noise of the core's M6 and of the ITRIM mirror device. The res_high_po resistors R1 and R9 make 2.7% of the noise power at 1 kHz at tt and 2.2% at ss_cold (core from its schematic, where their names are known).
 
 ## Calibration
 
-The output is Iout = I6 x (103 + code) / 129, so a core current I6 from 0.777 to 1.252 uA can be trimmed to 1.00 uA. The search keeps the largest code whose current does not exceed 1.00 uA, so a trimmed output sits up to one step below 1.00 uA, and the after-trim error is negative at every corner. The step is largest at code 0 and the highest I6, 0.90% of 1 uA at ss_lowR_cold.
+While CAL is high the output into RCAL is I6 x (103 + code) / 129, so a core current I6 from 0.777 to 1.252 uA can be trimmed to 1.00 uA. The search keeps the largest code whose current does not pass 1.00 uA. When CAL falls, a half leg of two units in series joins the output, so Iout = I6 x (103 + code + h) / 129, with h from 0.57 to 0.59 over the five corners (model bench). The trimmed output therefore lies within about half a step of 1.00 uA, and the after-trim error takes either sign. Over 50 mismatch samples at tt its mean is 1.0007 uA (run A). The step is largest at code 0 and the highest I6, 0.91% of 1 uA at ss_lowR_cold.
 
 ![Trim transfer](trim_transfer.png)
 
 The untrimmed current spans 0.822 uA (ff with high R at -40 C) to 1.192 uA (ss with low R at 35 C) on the schematic (crossings record), so the window holds both with 5.0% and 5.8% to spare. Over 30 mismatch samples at each of ss_lowR_cold and ff_highR_hot, the untrimmed I6 ran from 1.119 to 1.210 uA and from 0.790 to 0.844 uA, inside the window.
 
-With unit mismatch the carries at codes 8 and 16 reach 1.21% of 1 uA in the worst of 20 samples at ss_lowR_cold (6 of 20 above 1%), which misses the project's 1% goal for the step over mismatch. Three larger units were tried, and the best reached 1.02% at 27,800 um2 more gate. The goal is recorded as out of reach at this window, because the core's own sigma scales every step.
+With unit mismatch the carries at codes 8 and 16 reach 1.24% of 1 uA in the worst of 20 samples at ss_lowR_cold on the drawn mirror (10 of 20 above 1%, run A), which misses the project's 1% goal for the step over mismatch. Three larger units were tried, and the best reached 1.02% at 27,800 um2 more gate. The goal is recorded as out of reach at this window, because the core's own sigma scales every step.
 
-The real-number model gives the calibration yield. `make yield` draws 1000 dies at each corner, moving I6 by the core's sigma (1.697%), the comparator offset by its sigma (1.148 mV) and every trim leg by the unit's sigma (1.223%), all taken from 30 mismatch samples at tt. No draw fell outside +/-3% at any corner. The after-trim sigma was 0.27 to 0.33%, and the worst draw read -1.88% at ff_highR_hot, where 3 of the 1000 draws ended at code 63 with I6 near the bottom of the window. On transistors, 50 mismatch samples at tt gave an after-trim sigma/mean of 0.27% (run A).
+The real-number model gives the calibration yield. `make yield` draws 1000 dies at each corner, moving I6 by the core's sigma (1.697%), the comparator offset by its sigma (1.148 mV) and every trim leg by the unit's sigma (1.223%), all taken from 30 mismatch samples at tt. No draw fell outside +/-3% at any corner. The after-trim sigma was 0.27 to 0.33%, and the worst draw read -1.88% at ff_highR_hot, where 3 of the 1000 draws ended at code 63 with I6 near the bottom of the window. On transistors, 50 mismatch samples at tt gave an after-trim sigma/mean of 0.31% (run A).
 
-![After-trim error over model draws](yield.png)
+![After-trim error over model draws](../model/yield.png)
 
 ## Temperature and supply
 
@@ -99,11 +120,11 @@ The trim word is found at 27 C and 1.8 V and then held while the temperature is 
 
 ![Core current against temperature](i6_temperature.png)
 
-The second plot shows the untrimmed core current I6 on the extracted core (run B), whose drift by the box method is 163.4, 204.4, 148.8, 206.7 and 153.5 ppm/C at tt, ss_cold, ff_hot, ss_lowR_cold and ff_highR_hot. Over 20 mismatch samples the trimmed output's drift reached 240.0 ppm/C at ss_lowR_cold and 185.7 ppm/C at ff_highR_hot (run A), against the 250 ppm/C limit. A die three sigma out at ss_lowR_cold would come near 255 ppm/C.
+The second plot shows the untrimmed core current I6 on the extracted core (run B), whose drift by the box method is 163.4, 204.4, 148.8, 206.7 and 153.5 ppm/C at tt, ss_cold, ff_hot, ss_lowR_cold and ff_highR_hot. Over 20 mismatch samples the trimmed output's drift reached 241.0 ppm/C at ss_lowR_cold and 192.9 ppm/C at ff_highR_hot (run A), against the 250 ppm/C limit. A die three sigma out at ss_lowR_cold would come near 257 ppm/C.
 
 A calibration at any temperature in the range trims the output to within -0.88% to -0.04% of 1.00 uA at that temperature (`make caltemp`, model, nominal die at each pairing). The word then drifts with the core, so a die calibrated at 105 C and read at 27 C is up to 2.94% high (ss_cold).
 
-![After-trim error against calibration temperature](caltemp.png)
+![After-trim error against calibration temperature](../model/caltemp.png)
 
 A supply step from 1.6 to 2.0 V in 1 us at ss_cold, with the word held at code 47, moves IOUT by +13.0% at its peak, and IOUT is back within 1% 9.7 us after the step begins (supply step bench, schematic, crossings record).
 
@@ -125,9 +146,9 @@ With RCAL open the comparator sees no voltage, every decision clears its bit and
 
 | Case at tt | Code | IOUT (uA) | RAILED |
 |---|---|---|---|
-| 600 kOhm | 27 | 0.9928 | 0 |
-| RCAL open (1 GOhm beside the 2 pF stray) | 0 | 0.788 | 1 |
-| RCAL shorted (1 ohm) | 63 | 1.266 | 1 |
+| 600 kOhm | 27 | 0.9974 | 0 |
+| RCAL open (1 GOhm beside the 2 pF stray) | 0 | 0.792 | 1 |
+| RCAL shorted (1 ohm) | 63 | 1.270 | 1 |
 
 These come from the power-up bench in run A, and RAILED stayed low with the 600 kOhm resistor at all five corners. A die whose untrimmed current lay outside the trim window would also end railed, and every corner and mismatch sample of the sign-off lies inside it.
 
@@ -136,15 +157,13 @@ These come from the power-up bench in run A, and RAILED stayed low with the 600 
 | Block | Area (um2) | Source |
 |---|---|---|
 | iref_core | 38,103 | drawn and extracted, area figure of run B |
-| iref_trim | about 25,000 | estimate: 14,988 um2 of gate in the schematic, drawn area taken as 1.7 times that |
-| iref_comp | about 2,000 | estimate: 747 um2 of gate in the schematic |
+| iref_trim | 32,346 | drawn and extracted, area figure of run C |
+| iref_comp | 6,263 | drawn and extracted, area figure of run D |
 | iref_sar | 3,600 | the die of the routed block, from the flow of the sar_flow bench (60 by 60 um, 66 cells before the clock tree) |
-| hd buffers of iref_top | about 35 | estimate: nine sky130_fd_sc_hd buffers and inverters of 3.75 um2 each |
-| Total | about 68,700 | the core drawn, the logic routed, the rest estimated |
+| hd buffers of iref_top | 34 | nine sky130_fd_sc_hd buffers and inverters of 1.38 by 2.72 um, from the kit's cell sizes |
+| Sum of the blocks | 80,346 | the top level is not yet drawn as one macro, so placement and wiring between the blocks come on top |
 
-Only the core is drawn. The other blocks and the top level are not laid out, so their areas are estimates.
-
-![Core layout](core_layout.png)
+![Core layout](core_layout.png) ![Trim mirror layout](trim_layout.png) ![Comparator layout](comp_layout.png)
 
 ## Open items
 
@@ -153,16 +172,19 @@ These figures are unmet, each listed in the project's open rows with its attempt
 | Item | Goal | Best figure | Status |
 |---|---|---|---|
 | Untrimmed I6 sigma/mean at tt | at most 1% (architecture budget) | 1.70% | out of reach after three recorded attempts, and removed by trim |
-| Largest trim step over 20 mismatch samples at ss_lowR_cold | at most 1% (project goal) | 1.21% (1.02% with 3 by 3 units, not kept) | out of reach after three recorded attempts |
-| Core drift at ss_lowR_cold and ff_highR_hot | at most 100 ppm/C (architecture budget) | 205 and 152 ppm/C | three recorded attempts, the 250 ppm/C limit met |
+| Largest trim step over 20 mismatch samples at ss_lowR_cold | at most 1% (project goal) | 1.24% on the drawn mirror, 1.21% on its schematic (1.02% with 3 by 3 units, not kept) | out of reach after three recorded attempts |
+| Core drift at ss_lowR_cold and ff_highR_hot | at most 100 ppm/C (architecture budget) | 207 and 153 ppm/C | three recorded attempts, the 250 ppm/C limit met |
 | Start-up release | above 60% of the final ITRIM (architecture budget) | 0 to 25% | three recorded attempts, every start-up within the 40 us limit |
 
 ## Sources
 
 | Source | What it is |
 |---|---|
-| run A | `signoff run signoff/iref.toml` of 25 December 2026 on revision 4435d51, ending SIGNOFF OPEN with the two rows of the open items that are out of reach. The core is extracted, and the trim mirror, comparator and buffers are simulated from their schematics. The model's agreement row and the logic's rows and faults are part of it. |
-| run B | `signoff run signoff/core.toml` of 25 December 2026 on revision 4435d51, the drawn core alone, extracted, ending SIGNOFF PASS |
+| run A | `signoff run signoff/iref.toml` of 25 December 2026 on revision bec0ca4, ending SIGNOFF OPEN with the two rows of the open items that are out of reach. The core, trim mirror and comparator are extracted from their layouts and the hd buffers from the kit's layout. The model's agreement row and the logic's rows and faults are part of it. |
+| run B | `signoff run signoff/core.toml` of 25 December 2026 on revision bec0ca4, the drawn core alone, extracted, ending SIGNOFF PASS |
+| run C | `signoff run signoff/trim.toml` of 25 December 2026 on revision bec0ca4, the drawn trim mirror alone, extracted, ending SIGNOFF PASS |
+| run D | `signoff run signoff/comp.toml` of 25 December 2026 on revision bec0ca4, the drawn comparator alone, extracted, ending SIGNOFF PASS |
+| runs E | `signoff sim crossings/crossings.toml ripple` (with `--at ripple_freq=20k`, `100k` and `1Meg`) and `noise` at tt and ss_cold, on revision bec0ca4 with every block extracted; the resistors' share of the noise and the 1 MHz ripple without wiring from the same decks with every block from its schematic (`--schematic`) |
 | crossings record | `make crossings`, on the schematic, at the crossings that the five corners leave out |
 | model records | `make yield` and `make caltemp`, the real-number model with its parameters from the model bench at each corner |
 
