@@ -108,7 +108,7 @@ The untrimmed current spans 0.822 uA (ff with high R at -40 C) to 1.192 uA (ss w
 
 With unit mismatch the carries at codes 8 and 16 reach 1.24% of 1 uA in the worst of 20 samples at ss_lowR_cold on the drawn mirror (10 of 20 above 1%, run A), which misses the project's 1% goal for the step over mismatch. Three larger units were tried, and the best reached 1.02% at 27,800 um2 more gate. The goal is recorded as out of reach at this window, because the core's own sigma scales every step.
 
-The real-number model gives the calibration yield. `make yield` draws 1000 dies at each corner, moving I6 by the core's sigma (1.697%), the comparator offset by its sigma (1.148 mV) and every trim leg by the unit's sigma (1.223%), all taken from 30 mismatch samples at tt. No draw fell outside +/-3% at any corner. The after-trim sigma was 0.27 to 0.33%, and the worst draw read -1.88% at ff_highR_hot, where 3 of the 1000 draws ended at code 63 with I6 near the bottom of the window. On transistors, 50 mismatch samples at tt gave an after-trim sigma/mean of 0.31% (run A).
+The real-number model gives the calibration yield. `make yield` draws 1000 dies at each corner, moving I6 by the core's sigma (1.697%), the comparator offset by its sigma (1.158 mV) and every trim leg by the unit's sigma (1.505%), all taken from 30 mismatch samples at tt on the extracted blocks. No draw fell outside +/-3% at any corner. With the half leg the mean after-trim error sits between -0.01% and +0.09%, the sigma was 0.27 to 0.33%, and the worst draw read -1.67% at ff_highR_hot, where 3 of the 1000 draws ended at code 63 with I6 near the bottom of the window. On transistors, 50 mismatch samples at tt gave an after-trim sigma/mean of 0.31% (run A).
 
 ![After-trim error over model draws](../model/yield.png)
 
@@ -122,7 +122,7 @@ The trim word is found at 27 C and 1.8 V and then held while the temperature is 
 
 The second plot shows the untrimmed core current I6 on the extracted core (run B), whose drift by the box method is 163.4, 204.4, 148.8, 206.7 and 153.5 ppm/C at tt, ss_cold, ff_hot, ss_lowR_cold and ff_highR_hot. Over 20 mismatch samples the trimmed output's drift reached 241.0 ppm/C at ss_lowR_cold and 192.9 ppm/C at ff_highR_hot (run A), against the 250 ppm/C limit. A die three sigma out at ss_lowR_cold would come near 257 ppm/C.
 
-A calibration at any temperature in the range trims the output to within -0.88% to -0.04% of 1.00 uA at that temperature (`make caltemp`, model, nominal die at each pairing). The word then drifts with the core, so a die calibrated at 105 C and read at 27 C is up to 2.94% high (ss_cold).
+A calibration at any temperature in the range trims the output to within -0.40% to +0.44% of 1.00 uA at that temperature (`make caltemp`, model, nominal die at each pairing). The word then drifts with the core, so a die calibrated at 105 C and read at 27 C is up to 3.17% high (ss_lowR_cold).
 
 ![After-trim error against calibration temperature](../model/caltemp.png)
 

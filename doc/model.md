@@ -87,7 +87,7 @@ Two make targets run the model over cases too long for CI and write small tables
 
 `make caltemp` calibrates the nominal die of each pairing at seven temperatures from -40 to 105 C at the corner's supply and writes the after-trim error there and at 27 C with the word held, in model/caltemp.txt. It takes under a minute.
 
-In the recorded run no draw failed at any corner. The after-trim sigma was 0.27 to 0.33% and the worst draw read -1.88% (ff_highR_hot, where 3 of the 1000 draws ended at code 63 with I6 near the bottom of the window). Every calibration temperature gave an error between -0.88% and -0.04% at that temperature. Read again at 27 C, the held word moved the output by up to +2.94% (ss_cold calibrated at 105 C), which is the drift of the core.
+In the recorded run, with the half leg and the parameters of the extracted blocks, no draw failed at any corner. The mean after-trim error was -0.01% to +0.09%, the sigma 0.27 to 0.33%, and the worst draw read -1.67% (ff_highR_hot, where 3 of the 1000 draws ended at code 63 with I6 near the bottom of the window). Every calibration temperature gave an error between -0.40% and +0.44% at that temperature. Read again at 27 C, the held word moved the output by up to +3.17% (ss_lowR_cold calibrated at 105 C), which is the drift of the core.
 
 The model leaves out the following, so its records carry these limits:
 
