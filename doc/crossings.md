@@ -2,15 +2,15 @@
 
 The five locked corners of the sign-off leave some crossings of process, resistors, supply and temperature out, as well as a late reset and a slow supply. These runs take the shortest bench of each block and of the whole circuit once at each of those crossings, outside CI, and record what they gave, misses and failures included. Every figure comes from the schematic netlists (signoff sim with --schematic and no mismatch samples). Each figure is judged against the row of signoff/iref.toml that names it, where one exists. A row that the specification binds at tt alone is still judged at a crossing, and the status says so. The late reset and the slow supply are tt corners whose parameters reach the power-up bench: reset_delay releases RST_N that long after the 1.6 V crossing, and ramp_time is the time of the supply ramp from 0 to 1.6 V.
 
-This file was written by scripts/crossings.tcl (run by `make crossings`) from the runs under build/crossings/, one folder a case, on revision d2422b189e0b with no uncommitted changes to the circuits, benches, logic, scripts or sign-off configuration. The configuration is crossings/crossings.toml, and the 41 runs took 10 min 19 s at two at a time.
+This file was written by crossings/run.tcl (run by `make crossings`) from the runs under build/crossings/, one folder a case, on revision 61ea09e79f0f with no uncommitted changes to the circuits, benches, logic, scripts or sign-off configuration. The configuration is crossings/crossings.toml, and the 41 runs took 20 min 55 s at two at a time.
 
 The supply step bench (crossings/supply_step.sp) finds the trim word by the DC search at 1.6 V and the corner's temperature, holds it with CAL low through hd buffers on VDD, loads IOUT as the other benches do, and steps the supply from 1.6 to 2.0 V in 1 us through 1 Ohm at 20 us. It prints the peak deviation of IOUT from its level before the step (step_peak_pct) and the time from the start of the step until IOUT stays within 1% of its final level (step_recover_us).
 
-At ss_cold, with the word at code 47, IOUT moved by +13.0% at its peak and was back within 1% 9.7 us after the step began.
+At ss_cold, with the word at code 47, IOUT moved by +13.0% at its peak and was back within 1% 9.8 us after the step began.
 
 The compliance bench (crossings/compliance.sp) finds the trim word by the DC search at the corner's supply, steers the output into the load and moves the load's level from 0.2 to 1.4 V in 0.1 V steps. It prints the change of IOUT from its value at 1.0 V at 0.8 and 1.2 V (shift_0v8_pct, shift_1v2_pct) the lowest and highest levels swept at which IOUT is within 1% (bottom_within_1pct_v, top_within_1pct_v), and how many levels swept fall outside 1% (outside_1pct_levels).
 
-You can run every case again with `make crossings`, or a few of them with `tclsh scripts/crossings.tcl CASE ...`, which writes this file for those cases alone.
+You can run every case again with `make crossings`, or a few of them with `tclsh crossings/run.tcl CASE ...`, which writes this file for those cases alone.
 
 ## Corners
 
@@ -131,104 +131,106 @@ Every figure with a row met it, and every run completed.
 | Figure | Row | Limit | ss_cold_2v0 | ff_lowR_hot_1v6 | sf | fs |
 |---|---|---|---|---|---|---|
 | i6_ua |  |  | 1.0001 | 1.0003 | 1.0002 | 1.0002 |
-| max_step_pct |  |  | 0.76769 | 0.77588 | 0.75893 | 0.78469 |
-| min_step_pct |  |  | 0.76408 | 0.77085 | 0.75443 | 0.78086 |
-| i_code0_ua |  |  | 0.79974 | 0.79974 | 0.79983 | 0.79978 |
-| i_code32_ua |  |  | 1.0451 | 1.0476 | 1.0423 | 1.0505 |
-| i_code63_ua |  |  | 1.2823 | 1.2873 | 1.2766 | 1.293 |
-| range_ratio |  |  | 1.6034 | 1.6096 | 1.5961 | 1.6167 |
-| carry_step_lsb |  |  | 0.99871 | 0.99611 | 0.99831 | 0.99769 |
-| unit_err_pct |  |  | 0.23111 | 0.26153 | 0.29039 | 0.23299 |
-| msb_err_pct |  |  | 0.098084 | 0.089466 | 0.12863 | 0.093817 |
+| max_step_pct |  |  | 0.77175 | 0.77248 | 0.77145 | 0.77191 |
+| min_step_pct |  |  | 0.76811 | 0.76748 | 0.76683 | 0.76819 |
+| i_code0_ua |  |  | 0.79975 | 0.79973 | 0.79988 | 0.79973 |
+| i_code32_ua |  |  | 1.0464 | 1.0465 | 1.0463 | 1.0464 |
+| i_code63_ua |  |  | 1.2848 | 1.2851 | 1.2845 | 1.2849 |
+| range_ratio |  |  | 1.6065 | 1.607 | 1.6058 | 1.6067 |
+| carry_step_lsb |  |  | 0.99871 | 0.99612 | 0.9983 | 0.99771 |
+| unit_err_pct |  |  | 0.23159 | 0.26074 | 0.29283 | 0.23012 |
+| msb_err_pct |  |  | 0.098395 | 0.089084 | 0.12974 | 0.092587 |
 | i6_ua_080 |  |  | 0.80012 | 0.8002 | 0.80014 | 0.80014 |
-| max_step_pct_080 |  |  | 0.61431 | 0.62101 | 0.60722 | 0.62802 |
-| min_step_pct_080 |  |  | 0.61163 | 0.617 | 0.60397 | 0.62518 |
-| i_code0_ua_080 |  |  | 0.63978 | 0.63976 | 0.63984 | 0.6398 |
-| i_code32_ua_080 |  |  | 0.83612 | 0.83814 | 0.83386 | 0.8405 |
-| i_code63_ua_080 |  |  | 1.026 | 1.03 | 1.0214 | 1.0346 |
+| max_step_pct_080 |  |  | 0.61753 | 0.6182 | 0.61732 | 0.61769 |
+| min_step_pct_080 |  |  | 0.61483 | 0.61422 | 0.61399 | 0.61493 |
+| i_code0_ua_080 |  |  | 0.6398 | 0.63976 | 0.63988 | 0.63976 |
+| i_code32_ua_080 |  |  | 0.83716 | 0.83724 | 0.83713 | 0.83717 |
+| i_code63_ua_080 |  |  | 1.028 | 1.0282 | 1.0277 | 1.0281 |
 | i6_ua_125 |  |  | 1.2502 | 1.2503 | 1.2502 | 1.2502 |
-| max_step_pct_125 |  |  | 0.95935 | 0.9694 | 0.94848 | 0.98046 |
-| min_step_pct_125 |  |  | 0.95441 | 0.96284 | 0.9421 | 0.97523 |
-| i_code0_ua_125 |  |  | 0.99969 | 0.99974 | 0.99984 | 0.99977 |
-| i_code32_ua_125 |  |  | 1.3062 | 1.3094 | 1.3028 | 1.313 |
-| i_code63_ua_125 |  |  | 1.6026 | 1.6087 | 1.5955 | 1.6159 |
-| v_rcal_v |  |  | 0.62704 | 0.62856 | 0.62538 | 0.63032 |
-| v_iout_v |  |  | 1.0035 | 1.0044 | 1.0036 | 1.0041 |
-| v_itrim_v |  |  | 0.96721 | 0.89749 | 0.88972 | 0.96386 |
-| vsd_leg_cal_v |  |  | 0.28246 | 0.35905 | 0.22582 | 0.41569 |
-| vsd_casc_cal_v |  |  | 1.089 | 0.60866 | 0.94639 | 0.75145 |
-| vsd_leg_run_v |  |  | 0.28175 | 0.35746 | 0.22509 | 0.41491 |
-| vsd_casc_run_v |  |  | 0.7055 | 0.2342 | 0.56378 | 0.37721 |
-| steer_error_pct |  |  | -0.0075308 | -0.011927 | -0.0076053 | -0.006196 |
-| rcal_leak_pa |  |  | 2.0002 | 20.94 | 2.1859 | 1.8622 |
-| idd_ua |  |  | 1.2411 | 1.2435 | 1.2386 | 1.2463 |
-| line_pct_per_v |  |  | 0.045488 | 0.03474 | 0.033328 | 0.064104 |
-| drift_ppm |  |  | 2.1358 | 1.071 | 6.5035 | 5.6148 |
+| max_step_pct_125 |  |  | 0.96446 | 0.96527 | 0.96401 | 0.96462 |
+| min_step_pct_125 |  |  | 0.95947 | 0.95876 | 0.95748 | 0.95954 |
+| i_code0_ua_125 |  |  | 0.99971 | 0.99973 | 0.9999 | 0.9997 |
+| i_code32_ua_125 |  |  | 1.3079 | 1.3081 | 1.3078 | 1.3079 |
+| i_code63_ua_125 |  |  | 1.6058 | 1.6061 | 1.6053 | 1.6059 |
+| v_rcal_v |  |  | 0.62783 | 0.6279 | 0.6278 | 0.62784 |
+| v_iout_v |  |  | 1.0038 | 1.0046 | 1.0041 | 1.0042 |
+| v_itrim_v |  |  | 0.96696 | 0.89775 | 0.8888 | 0.96478 |
+| vsd_leg_cal_v |  |  | 0.28262 | 0.35889 | 0.22645 | 0.41509 |
+| vsd_casc_cal_v |  |  | 1.088 | 0.60949 | 0.9433 | 0.75455 |
+| vsd_leg_run_v |  |  | 0.28165 | 0.35691 | 0.22541 | 0.41394 |
+| vsd_casc_run_v |  |  | 0.70528 | 0.23451 | 0.56292 | 0.37814 |
+| steer_error_pct |  |  | 0.43557 | 0.41719 | 0.43747 | 0.43639 |
+| rcal_leak_pa |  |  | 2.0002 | 20.941 | 2.186 | 1.8622 |
+| idd_ua |  |  | 1.2424 | 1.2424 | 1.2425 | 1.2423 |
+| line_pct_per_v |  |  | 0.045571 | 0.034626 | 0.033506 | 0.062914 |
+| drift_ppm |  |  | 1.061 | 0.59851 | 1.4977 | 0.6343 |
 
 ### comp
 
 | Figure | Row | Limit | ss_cold_2v0 | ff_lowR_hot_1v6 | sf | fs |
 |---|---|---|---|---|---|---|
-| trip |  |  | 0.60005 | 0.59989 | 0.59999 | 0.60007 |
+| trip |  |  | 0.59999 | 0.59973 | 0.59995 | 0.59991 |
 | out_lo |  |  | 6.7805e-09 | 1.772e-08 | 5.3013e-09 | 5.7568e-09 |
 | out_hi |  |  | 2 | 1.6 | 1.8 | 1.8 |
-| offset_mv |  |  | 0.05 | -0.1099 | -0.0098 | 0.07 |
+| offset_mv |  |  | -0.01 | -0.2702 | -0.05 | -0.0904 |
 | polarity_ok |  |  | 1 | 1 | 1 | 1 |
 | ibias_v |  |  | 1.0663 | 0.83787 | 0.9556 | 0.92288 |
 | bp_v |  |  | 1.1653 | 1.1292 | 1.0136 | 1.2653 |
-| tail_vsd_v |  |  | 0.73471 | 0.77142 | 0.61334 | 0.8851 |
-| pair_vsd_v |  |  | 0.54764 | 0.20385 | 0.54331 | 0.21598 |
-| cin_ff | comp_input_capacitance | at most 500 fF | 125.35 (met) | 76.57 (met) | 139.93 (met) | 78.549 (met) |
-| t_in_rise |  |  | 2.0222e-05 | 2.0345e-05 | 2.0279e-05 | 2.0294e-05 |
-| t_out_rise |  |  | 2.0986e-05 | 2.1041e-05 | 2.1183e-05 | 2.0958e-05 |
-| t_in_fall |  |  | 5.991e-05 | 5.9888e-05 | 5.9908e-05 | 5.9885e-05 |
-| t_out_fall |  |  | 6.0845e-05 | 6.0447e-05 | 6.0967e-05 | 6.0451e-05 |
+| tail_vsd_v |  |  | 0.73396 | 0.7711 | 0.61263 | 0.8847 |
+| pair_vsd_v |  |  | 0.5389 | 0.19686 | 0.53661 | 0.20668 |
+| cin_ff | comp_input_capacitance | at most 500 fF | 121.3 (met) | 73.478 (met) | 139.73 (met) | 72.918 (met) |
+| t_in_rise |  |  | 2.0222e-05 | 2.0345e-05 | 2.0283e-05 | 2.0293e-05 |
+| t_out_rise |  |  | 2.0903e-05 | 2.0949e-05 | 2.1078e-05 | 2.0876e-05 |
+| t_in_fall |  |  | 5.9906e-05 | 5.989e-05 | 5.9905e-05 | 5.9885e-05 |
+| t_out_fall |  |  | 6.078e-05 | 6.0418e-05 | 6.0887e-05 | 6.0426e-05 |
 | idd_on |  |  | -4.0277e-06 | -4.0533e-06 | -4.0167e-06 | -4.0515e-06 |
-| idd_off |  |  | -1.7876e-11 | -3.7219e-09 | -1.7946e-11 | -3.1356e-10 |
-| out_off |  |  | 2.947e-07 | -2.5848e-08 | 2.5463e-07 | 1.1343e-07 |
-| decision_rise_us | comp_decision_rise | at most 2 us | 0.76412 (met) | 0.69554 (met) | 0.90421 (met) | 0.66387 (met) |
-| decision_fall_us | comp_decision_fall | at most 2 us | 0.9349 (met) | 0.55866 (met) | 1.0584 (met) | 0.56581 (met) |
-| idd_on_ua |  |  | 4.0278 | 4.0533 | 4.0167 | 4.0515 |
-| idd_off_na |  |  | 0.017876 | 3.7219 | 0.017946 | 0.31356 |
-| out_off_v |  |  | 2.947e-07 | -2.5848e-08 | 2.5463e-07 | 1.1343e-07 |
+| idd_off |  |  | -1.7882e-11 | -3.7217e-09 | -1.7953e-11 | -3.1356e-10 |
+| out_off |  |  | 4.6409e-08 | -8.8363e-08 | 3.4735e-07 | 2.4332e-07 |
+| decision_rise_us | comp_decision_rise | at most 2 us | 0.68034 (met) | 0.60426 (met) | 0.79492 (met) | 0.58347 (met) |
+| decision_fall_us | comp_decision_fall | at most 2 us | 0.87453 (met) | 0.52881 (met) | 0.98169 (met) | 0.54014 (met) |
+| decision_us |  |  | 0.87453 | 0.60426 | 0.98169 | 0.58347 |
+| idd_on_ua |  |  | 4.0277 | 4.0533 | 4.0167 | 4.0515 |
+| idd_off_na |  |  | 0.017882 | 3.7217 | 0.017953 | 0.31356 |
+| out_off_v |  |  | 4.6409e-08 | -8.8363e-08 | 3.4735e-07 | 2.4332e-07 |
 
 ### cal
 
 | Figure | Row | Limit | ss_cold_2v0 | ff_lowR_hot_1v6 | sf | fs | tt_reset_late | tt_ramp_10ms |
 |---|---|---|---|---|---|---|---|---|
-| iout_ua | function_typical | 0.97 to 1.03 uA | 0.99618 (met, row at tt only) | 0.99883 (met, row at tt only) | 0.99366 (met, row at tt only) | 0.99257 (met, row at tt only) | 0.99341 (met, row at tt only) | 0.99341 (met, row at tt only) |
-| iout_error_pct | after_trim_error | -3 to 3 % | -0.38212 (met) | -0.1173 (met) | -0.63368 (met) | -0.74343 (met) | -0.65923 (met) | -0.65923 (met) |
-| untrimmed_error_pct | untrimmed_error | none | -10.239 (reported) | 18.241 (reported) | 3.9005 (reported) | 2.312 (reported) | 3.1422 (reported) | 3.1422 (reported) |
+| iout_ua | function_typical | 0.97 to 1.03 uA | 1.0018 (met, row at tt only) | 1.0035 (met, row at tt only) | 1.0016 (met, row at tt only) | 1.001 (met, row at tt only) | 0.99798 (met, row at tt only) | 0.99798 (met, row at tt only) |
+| iout_error_pct | after_trim_error | -3 to 3 % | 0.18095 (met) | 0.34863 (met) | 0.15921 (met) | 0.10529 (met) | -0.20204 (met) | -0.20204 (met) |
+| untrimmed_error_pct | untrimmed_error | none | -10.127 (reported) | 18.119 (reported) | 4.3036 (reported) | 1.9097 (reported) | 3.1412 (reported) | 3.1412 (reported) |
 | settle_us | settle_time | at most 150 us | 110.01 (met) | 110.01 (met) | 110.01 (met) | 110.01 (met) | 142.01 (met) | 112.01 (met) |
-| done_error_pct | done_output_error | -2 to 2 % | -0.42609 (met) | -0.43035 (met) | -0.39731 (met) | -0.43858 (met) | -0.41604 (met) | -0.41628 (met) |
-| idd_ua | supply_current | at most 12 uA | 3.4326 (met, row at tt only) | 5.413 (met, row at tt only) | 4.3137 (met, row at tt only) | 4.2857 (met, row at tt only) | 4.301 (met, row at tt only) | 4.301 (met, row at tt only) |
-| code |  |  | 47 | 11 | 26 | 28 | 27 | 27 |
+| done_error_pct | done_output_error | -2 to 2 % | -0.42842 (met) | -0.43297 (met) | -0.40049 (met) | -0.43976 (met) | -0.41873 (met) | -0.41925 (met) |
+| idd_ua | supply_current | at most 12 uA | 3.4331 (met, row at tt only) | 5.4111 (met, row at tt only) | 4.3183 (met, row at tt only) | 4.2738 (met, row at tt only) | 4.301 (met, row at tt only) | 4.301 (met, row at tt only) |
+| code |  |  | 47 | 11 | 26 | 29 | 27 | 27 |
 | railed | cal_railed_normal | at most 0 | 0 (met) | 0 (met) | 0 (met) | 0 (met) | 0 (met) | 0 (met) |
-| viout_v |  |  | 1.001 | 1.0011 | 1.0008 | 1.0008 | 1.0008 | 1.0008 |
+| viout_v |  |  | 1.0013 | 1.0014 | 1.0013 | 1.0013 | 1.0011 | 1.0011 |
+| reverse_spike_ua |  |  | 1.3938 | 2.866 | 1.3861 | 1.1852 | 1.2253 | 1.2232 |
 
 ### trim
 
 | Figure | Row | Limit | ss_cold_2v0 | ff_lowR_hot_1v6 | sf | fs | ss_lowR_35 | ff_highR_cold |
 |---|---|---|---|---|---|---|---|---|
-| max_step_pct | trim_step | at most 1 % | 0.6594 (met) | 0.8756 (met) | 0.7566 (met) | 0.7643 (met) | 0.9153 (met) | 0.6382 (met) |
-| min_step_pct |  |  | 0.656 | 0.869 | 0.752 | 0.761 | 0.91 | 0.6249 |
-| range_margin_pct | trim_range | at least 0 % | 10.139 (met) | 9.7277 (met) | 20.27 (met) | 22.11 (met) | 4.6933 (met) | 5.854 (met) |
-| code0_ua |  |  | 0.68685 | 0.90272 | 0.7973 | 0.7789 | 0.95307 | 0.65758 |
-| code32_ua |  |  | 0.89761 | 1.1824 | 1.039 | 1.0231 | 1.2454 | 0.86134 |
-| code63_ua |  |  | 1.1014 | 1.4528 | 1.2725 | 1.2593 | 1.5279 | 1.0585 |
+| max_step_pct | trim_step | at most 1 % | 0.6629 (met) | 0.8718 (met) | 0.769 (met) | 0.7518 (met) | 0.9192 (met) | 0.6347 (met) |
+| min_step_pct |  |  | 0.6597 | 0.866 | 0.764 | 0.748 | 0.913 | 0.6216 |
+| range_margin_pct | trim_range | at least 0 % | 10.358 (met) | 9.7287 (met) | 20.265 (met) | 22.115 (met) | 4.6916 (met) | 5.639 (met) |
+| code0_ua |  |  | 0.68687 | 0.90271 | 0.79735 | 0.77885 | 0.95308 | 0.65757 |
+| code32_ua |  |  | 0.89873 | 1.1812 | 1.043 | 1.0191 | 1.2467 | 0.86025 |
+| code63_ua |  |  | 1.1036 | 1.4505 | 1.2804 | 1.2514 | 1.5304 | 1.0564 |
 
 ### supply_step
 
 | Figure | Row | Limit | ss_cold |
 |---|---|---|---|
-| iout_before_a |  |  | 9.9616e-07 |
-| iout_before_ua |  |  | 0.99616 |
-| iout_after_ua |  |  | 0.99618 |
-| step_peak_pct |  |  | 13.022 |
-| step_recover_us |  |  | 9.65 |
-| step_shift_pct |  |  | 0.0017664 |
+| iout_before_a |  |  | 1.0018e-06 |
+| iout_before_ua |  |  | 1.0018 |
+| iout_after_ua |  |  | 1.0018 |
+| step_peak_pct |  |  | 12.971 |
+| step_recover_us |  |  | 9.75 |
+| step_shift_pct |  |  | 0.0018523 |
 | vdd_after_v |  |  | 2 |
-| viout_v |  |  | 1.001 |
+| viout_v |  |  | 1.0013 |
 | step_code |  |  | 47 |
 
 ### compliance
@@ -239,6 +241,6 @@ Every figure with a row met it, and every run completed.
 | bottom_within_1pct_v |  |  | 0.2 | 0.2 |
 | top_within_1pct_v |  |  | 1.4 | 1.3 |
 | outside_1pct_levels |  |  | 0 | 1 |
-| shift_0v8_pct |  |  | 0.0032795 | 0.0044159 |
-| shift_1v2_pct |  |  | -0.0053727 | -0.027336 |
-| viout_1v2_v |  |  | 1.2008 | 1.201 |
+| shift_0v8_pct |  |  | 0.0032645 | 0.0044314 |
+| shift_1v2_pct |  |  | -0.0053881 | -0.02753 |
+| viout_1v2_v |  |  | 1.2011 | 1.2013 |

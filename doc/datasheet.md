@@ -126,7 +126,7 @@ A calibration at any temperature in the range trims the output to within -0.40% 
 
 ![After-trim error against calibration temperature](../model/caltemp.png)
 
-A supply step from 1.6 to 2.0 V in 1 us at ss_cold, with the word held at code 47, moves IOUT by +13.0% at its peak, and IOUT is back within 1% 9.7 us after the step begins (supply step bench, schematic, crossings record).
+A supply step from 1.6 to 2.0 V in 1 us at ss_cold, with the word held at code 47, moves IOUT by +13.0% at its peak, and IOUT is back within 1% 9.8 us after the step begins (supply step bench, schematic, crossings record).
 
 ## Power-up
 
