@@ -8,23 +8,14 @@ set unit 200
 set top_cell iref_comp
 set supplies {VDD VSS}
 
-# Wire and via sizes, internal units, as in the core
-set strap_w      60
+# Wire sizes of this block, internal units
 set metal2_space 28
-set via1_size    52
-set via2_size    56
-set via3_size    64
-set track_w      68
 set supply_w     160
-set track_gap    80
 set track_reach  40
 set track_min    160
 set segment_gap  160
-set trunk_w      80
 set supply_trunk 200
 set trunk_gap    120
-set trunk_step   20
-set channel_edge 200
 
 # Cells of one group abut well to well. Groups on other wells, or of
 # another threshold implant, keep 1.5 um apart.

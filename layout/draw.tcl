@@ -2,7 +2,17 @@
 
 # Coordinates are Magic internal units of 5 nm, the kit's manufacturing grid.
 # A script sets layout_name before it sources this file, for its messages.
-set via_size {1 52 2 56 3 64}
+
+# Wire and via sizes of both blocks, as in the core
+set via1_size    52
+set via2_size    56
+set via3_size    64
+set strap_w      60
+set track_w      68
+set trunk_w      80
+set trunk_step   20
+set track_gap    80
+set channel_edge 200
 
 proc report {text} {
     puts stdout "layout_$::layout_name: $text"
@@ -28,7 +38,7 @@ proc centred {layer x y w h} {
 
 # Draw the square cut of one via level centred on a point
 proc via {level x y} {
-    set size [dict get $::via_size $level]
+    set size [set ::via${level}_size]
     centred via$level $x $y $size $size
 }
 

@@ -1,6 +1,8 @@
 # iref_trim layout
 
 set script_dir [file dirname [file normalize [info script]]]
+set layout_name trim
+source [file join $script_dir draw.tcl]
 source [file join $script_dir trim_placement.tcl]
 
 set top_cell iref_trim
@@ -18,16 +20,10 @@ set slot_count 11
 set tap_y 927
 set gate_column 5
 
-# Wires
-set track_w 68
-set trunk_w 80
+# Wires of this block
 set trunk_gap 100
-set trunk_step 20
-set strap_w 60
 set track_reach 80
-set track_gap 80
 set segment_gap 200
-set channel_edge 200
 set device_gap 280
 set block_gap 1400
 
@@ -73,9 +69,7 @@ set small_rows {
     }
 }
 
-# Drawing procedures
-set layout_name trim
-source [file join [file dirname [file normalize [info script]]] draw.tcl]
+# Procedures of this layout
 
 proc mid {a b} {
     return [expr {($a + $b) / 2}]
@@ -86,13 +80,7 @@ proc mid {a b} {
 proc device_geometry {cell} {
     set rects [read_mag $cell.mag]
     set bbox {}
-    foreach rect [concat {*}[dict values $rects]] {
-        lassign $rect x1 y1 x2 y2
-        if {$bbox eq ""} {set bbox $rect; continue}
-        lassign $bbox u1 v1 u2 v2
-        set bbox [list [expr {min($x1, $u1)}] [expr {min($y1, $v1)}] \
-                       [expr {max($x2, $u2)}] [expr {max($y2, $v2)}]]
-    }
+    foreach rect [concat {*}[dict values $rects]] {set bbox [union_box $bbox $rect]}
     set stripes [lsort -integer -index 0 [layer_rects $rects {^[np]diffc$}]]
     if {[llength $stripes] != 2} {fail "$cell has [llength $stripes] diffusion stripes"}
     set gate [layer_rects $rects {^polycont$}]

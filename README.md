@@ -36,7 +36,7 @@ gotcal-iref is a 1.00 uA self-calibrating current reference for a SKY130 power-m
 | iref_top | circuits/iref_top.spice, written by scripts/assemble.tcl | the three blocks and the sky130_fd_sc_hd buffers on the trim word, CAL and CMPO |
 | iref_sar | rtl/iref_sar.sv, rtl/iref_sar_cosim.sv | search logic and its d_cosim wrapper |
 
-While CAL is high the output into RCAL is I6 x (103 + code) / 129, so a core current I6 from 0.777 to 1.252 uA can be trimmed to 1.00 uA. The search keeps the largest code whose current does not pass 1.00 uA. Once CAL falls, a half leg of two units in series joins the output, so Iout = I6 x (103 + code + h) / 129 with h = 0.59 at tt (model bench), and the trimmed output lies within about half a step of 1.00 uA instead of up to one step below it. From reset the word is 32 and the output is steered into RCAL. Two clock periods synchronise the release of RST_N, five more let the core settle, and six rising edges then decide one bit each, MSB first. CMPO high means V(RCAL) > V(VREF), so the bit under trial is cleared. The edge that decides the last bit steers the output into IOUT and turns the comparator off, and DONE rises one period later. From the release of RST_N to DONE takes at most 15 clock periods (120 us).
+While CAL is high the output into RCAL is I6 x (103 + code) / 129, so a core current I6 from 0.777 to 1.252 uA can be trimmed to 1.00 uA. The search keeps the largest code whose current does not pass 1.00 uA. Once CAL falls, a half leg of two units in series joins the output, so Iout = I6 x (103 + code + h) / 129 with h = 0.59 at tt (model bench on the extracted blocks, in the sign-off run of the Results section), and the trimmed output lies within about half a step of 1.00 uA instead of up to one step below it. From reset the word is 32 and the output is steered into RCAL. Two clock periods synchronise the release of RST_N, five more let the core settle, and six rising edges then decide one bit each, MSB first. CMPO high means V(RCAL) > V(VREF), so the bit under trial is cleared. The edge that decides the last bit steers the output into IOUT and turns the comparator off, and DONE rises one period later. From the release of RST_N to DONE takes at most 15 clock periods (120 us).
 
 The search reaches code 0 only if all six decisions cleared their bit, and code 63 only if all six kept it. RAILED is registered on the edge that raises DONE and is high when the final word is 0 or 63. It tells the chip that the calibration failed, because with RCAL open the search ends at code 0 and IOUT sits about 21% low, and with RCAL shorted it ends at code 63 and IOUT sits about 27% high, with DONE high in both cases. A die whose untrimmed current lay outside the trim window would raise it too, and the row untrimmed_window keeps every corner and mismatch sample inside the window. Reset clears RAILED with the other flip-flops.
 
@@ -54,7 +54,7 @@ Every analog block is drawn in Magic by a Tcl script of its own in layout/, whic
 | iref_trim | layout/trim.tcl | 134.0 by 241.4 | 32,346 | fourteen rows of reference and base units interleaved and mirrored about each row's middle, the 8 x 8 common-centroid leg array with one dummy, a ring of dummies holding the half leg at two mirrored places, then the cascodes, steering switches and inverters |
 | iref_comp | layout/comp.tcl | 108.2 by 57.9 | 6,263 | the input pair as a common-centroid quad (A B over B A) with dummies, the load mirror interdigitated A B B A with end dummies, the bias on one side and the second stage and inverter on the other, so that no output wire runs beside the inputs or the bias |
 
-The areas are the sign-off's area figures. The trim mirror and comparator scripts share the small file of drawing procedures layout/draw.tcl (a rectangle, a via stack, a generator placed, a port label, track packing and trunk search), and the trim mirror takes its unit placement from layout/trim_placement.tcl, which the netlist generator reads too. Neither script reads the netlist to route it. `make pictures` renders doc/core_layout.png, doc/trim_layout.png and doc/comp_layout.png with layout/png.py.
+The sizes are those the scripts print, and the areas are the area figures of the runs of signoff/core.toml, signoff/trim.toml and signoff/comp.toml of 25 December 2026 on revision bec0ca4. The trim mirror and comparator scripts share the small file of drawing procedures layout/draw.tcl (a rectangle, a via stack, a generator placed, a port label, track packing and trunk search), and the trim mirror takes its unit placement from layout/trim_placement.tcl, which the netlist generator reads too. Neither script reads the netlist to route it. `make pictures` renders doc/core_layout.png, doc/trim_layout.png and doc/comp_layout.png with layout/png.py.
 
 ![iref_core layout](doc/core_layout.png) ![iref_trim layout](doc/trim_layout.png) ![iref_comp layout](doc/comp_layout.png)
 
@@ -211,7 +211,7 @@ The delays and loads are set on all_inputs and all_outputs, so a new port is con
 | setup_slack_ns | worst setup or recovery slack over both corners |
 | hold_slack_ns | worst hold or removal slack over both corners |
 
-The last run printed `violations = 0`, `setup_slack_ns = 3997.268` and `hold_slack_ns = 0.152`, with the hold limited by the fast corner. The run took 73 s. The KLayout DRC deck and LVS are not run on this layout.
+In the sign-off run of the Results section (revision bec0ca4) it printed `violations = 0`, `setup_slack_ns = 3997.264` and `hold_slack_ns = 0.130`, with the hold limited by the fast corner, and took 62 s. The KLayout DRC deck and LVS are not run on this layout.
 
 ## Documents
 
