@@ -23,6 +23,10 @@ Vreset reset_source 0 pwl(0 0 {crossing + reset_delay} 0 {crossing + reset_delay
 Rreset reset_source reset_pin 1k
 Xreset_buffer reset_pin 0 0 vdd vdd reset_logic sky130_fd_sc_hd__buf_1
 
+* Enable tied high through 1 kOhm, which gives the power-up calibration
+Ren vdd en_pin 1k
+Xen_buffer en_pin 0 0 vdd vdd en_logic sky130_fd_sc_hd__buf_1
+
 * Clock at 125 kHz from time zero
 * The model's outputs sit at 0 until its first input event, while real flip-flops take
 * their reset state as soon as they have supply. The clock therefore reaches the logic
@@ -54,18 +58,19 @@ Elift lift 0 replica_source 0 1
 Rlift lift load_source 1k
 
 * Device under test
-Xiref vdd 0 iout rcal vref trim0 trim1 trim2 trim3 trim4 trim5 cal cmpo iref_top
+Xiref vdd 0 iout rcal vref trim0 trim1 trim2 trim3 trim4 trim5 cal stby cmpo iref_top
 
 * Search logic
-Abridge_in [cmpo reset_logic clock_logic] [cmpo_d reset_d clock_d] logic_in
+Abridge_in [en_logic cmpo reset_logic clock_logic] [en_d cmpo_d reset_d clock_d] logic_in
 .model logic_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1n fall_delay=1n
-Asearch [cmpo_d reset_d clock_d] [railed_d done_d cal_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d] search
+Asearch [en_d cmpo_d reset_d clock_d] [stby_d railed_d done_d cal_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d] search
 .model search d_cosim simulation="$ROOT/build/cosim/iref_sar_cosim.so"
-Abridge_out [railed_d done_d cal_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d] [railed done cal_logic trim5_logic trim4_logic trim3_logic trim2_logic trim1_logic trim0_logic] logic_out
+Abridge_out [stby_d railed_d done_d cal_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d] [stby_logic railed done cal_logic trim5_logic trim4_logic trim3_logic trim2_logic trim1_logic trim0_logic] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=5n t_fall=5n
 
-* Drive the word and CAL from VDD, as the logic's own output cells do
+* Drive the word, CAL and STBY from VDD, as the logic's own output cells do
 Xcal_driver cal_logic 0 0 vdd vdd cal sky130_fd_sc_hd__buf_1
+Xstby_driver stby_logic 0 0 vdd vdd stby sky130_fd_sc_hd__buf_1
 Xtrim5_driver trim5_logic 0 0 vdd vdd trim5 sky130_fd_sc_hd__buf_1
 Xtrim4_driver trim4_logic 0 0 vdd vdd trim4 sky130_fd_sc_hd__buf_1
 Xtrim3_driver trim3_logic 0 0 vdd vdd trim3 sky130_fd_sc_hd__buf_1

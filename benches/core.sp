@@ -3,7 +3,7 @@
 * Supply, with an ammeter on the core alone
 VDD VDD 0 {vdd}
 VMD VDD VDDC 0
-XCORE VDDC 0 ITRIM ICMP SENSE SENSE iref_core
+XCORE VDDC 0 ITRIM ICMP SENSE SENSE 0 VDDC iref_core
 
 * Load ITRIM with a PMOS diode like the trim reference (half its width, so
 * ITRIM sits a little lower than in the assembled circuit)

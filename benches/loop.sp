@@ -1,7 +1,7 @@
 * iref_core A1 loop gain
 
 VDD VDD 0 {vdd}
-XCORE VDD 0 ITRIM ICMP SENSE SENSE_IN iref_core
+XCORE VDD 0 ITRIM ICMP SENSE SENSE_IN 0 VDD iref_core
 
 * Output loads as in the core bench
 XLT ITRIM ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=576 l=6 nf=72 ad=83.52 as=83.52 pd=1161 ps=1161

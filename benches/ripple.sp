@@ -58,7 +58,11 @@ Elift lift 0 replica_source 0 1
 Rlift lift load_source 1k
 Xcmpo_load cmpo 0 0 vdd vdd cmpo_logic sky130_fd_sc_hd__buf_1
 
-Xiref vdd 0 iout rcal vref trim0 trim1 trim2 trim3 trim4 trim5 cal cmpo iref_top
+* Standby line held low through 1 kOhm, as the logic holds it in operation
+Vstby stby_source 0 0
+Rstby stby_source stby 1k
+
+Xiref vdd 0 iout rcal vref trim0 trim1 trim2 trim3 trim4 trim5 cal stby cmpo iref_top
 
 .control
 set num_threads=1

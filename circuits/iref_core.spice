@@ -1,5 +1,5 @@
 * iref core
-.subckt iref_core VDD VSS ITRIM ICMP D8 D8S
+.subckt iref_core VDD VSS ITRIM ICMP D8 D8S STBY STBYB
 
 * PMOS mirror, lvt for headroom at 1.6 V and -40 C
 XM7_0 D7 D7 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ diode on its own drain, so D7 is the bias that A1 holds D8 to
@@ -81,13 +81,19 @@ XMA1 NA D7 TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.
 XMA2 G D8S TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMA3 NA NA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lvt, so G can sit near 0.2 V at ss and -40 C
 XMA4 G NA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCPM VDD G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ dominant pole of the A1 loop, inverted at every corner
-XCNM VSS A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ holds node A against fast steps
+XCPM VDD G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ dominant pole of the A1 loop, inverted at every corner; grown to win back the phase that XCD8 costs
+XCNM VSS A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ holds node A against fast steps and against supply ripple above the A1 loop's bandwidth
+
+* supply ripple balance
+* Ripple on VDD drives current into the left arm's capacitance to VSS at B and D7, which M8
+* copies into node A, and into A through the start-up's gates. XCD8 draws the same current
+* out of D8. It is sized on the extracted core, so the schematic alone is overcompensated.
+XCD8 VSS D8 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=13 l=13 ad=3.77 as=3.77 pd=26.58 ps=26.58  $ about 1.2 pF, inverted at every corner
 
 * start-up
 XMS1 X D7 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ senses I5 / 8 at M7's length
 XMS2 X A VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=8 ad=1.856 as=1.856 pd=13.38 ps=13.38  $ 0.4 I6, so X stays high while I5 > 3.2 I6
-XMS9_0 X9A A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ pull-up that I6 must outrun before the start-up lets go; lvt so it acts at ss and -40 C
+XMS9_0 X9A A X9S VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ pull-up that I6 must outrun before the start-up lets go; lvt so it acts at ss and -40 C
 XMS9_1 X9B A X9A VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ six in series keep it below a quarter of I6 at ff, high R and 2.0 V
 XMS9_2 X9C A X9B VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMS9_3 X9D A X9C VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -126,5 +132,17 @@ XMKS_3 KS3 A VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps
 XMKP KG KN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMKN KG KN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMK ITRIM KG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ about 15 uA, slews the line in 2 us
+
+* standby
+* STBY high holds every gate line at its off rail, so the core draws only leakage.
+* X is held low rather than Y, because Y is driven by an inverter and a switch on
+* it would fight that inverter; X low gives Y low, so neither MS5 nor MS6 acts.
+XMQS X9S STBY VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ opens the MS9 chain, which A low would turn fully on
+XMQX X STBY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds X low, so Y stays low and nothing injects into A
+XMQA A STBY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds node A low; standard Vt and long, so it leaks well under 1 nA at ff_hot
+XMQD D7 STBYB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds D7 high, which cuts M7, M8, M15, MA5 and MS1
+XMQG G STBYB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds the cascode gates high
+XMQT ITRIM STBYB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds ITRIM high, so every trim leg is off
+XMQK KN STBYB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds KN high, so KG stays low and MK cannot sink ITRIM
 
 .ends

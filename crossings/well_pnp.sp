@@ -13,14 +13,14 @@ iref core with the parasitic PNPs of the M9 and M12 well
 VDD VDD 0 {vdd}
 
 * Core as drawn, loaded as in the core bench
-XCORE VDD 0 ITRIM ICMP SENSE SENSE iref_core
+XCORE VDD 0 ITRIM ICMP SENSE SENSE 0 VDD iref_core
 VMT ITRIML ITRIM 0
 XLT ITRIML ITRIML VDD VDD sky130_fd_pr__pfet_01v8 w=576 l=6 nf=72 ad=83.52 as=83.52 pd=1161 ps=1161
 VMC ICMPL ICMP 0
 XLC ICMPL ICMPL VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Same core and loads with the PNPs added
-XPCORE VDD 0 PITRIM PICMP PSENSE PSENSE iref_core
+XPCORE VDD 0 PITRIM PICMP PSENSE PSENSE 0 VDD iref_core
 VPMT PITRIML PITRIM 0
 XPLT PITRIML PITRIML VDD VDD sky130_fd_pr__pfet_01v8 w=576 l=6 nf=72 ad=83.52 as=83.52 pd=1161 ps=1161
 VPMC PICMPL PICMP 0

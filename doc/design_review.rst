@@ -182,7 +182,7 @@ The core's compensator was changed to bring its process spread inside the trim w
 Review of the amendment beyond the specification
 ------------------------------------------------
 
-The plan gained a section beyond the specification: the trim centred by a half leg, the trim mirror and comparator drawn, a supply ripple target, standby with a held word, and a stored word. One reader with no part in it read the amendment against the specification and the landed netlists. The trim, the drawn blocks and the ripple and noise measurements are built now. Standby and the stored word come later in the plan, so the findings on them are not yet covered by any test.
+The plan gained a section beyond the specification: the trim centred by a half leg, the trim mirror and comparator drawn, a supply ripple target, standby with a held word, and a stored word. One reader with no part in it read the amendment against the specification and the landed netlists. The trim, the drawn blocks, the ripple and noise measurements, and standby with its wake are built now. The stored word comes later in the plan, so the findings on it are not yet covered by any test.
 
 .. list-table::
    :header-rows: 1
@@ -197,12 +197,12 @@ The plan gained a section beyond the specification: the trim centred by a half l
      - Holding node A low and D7 high for standby turns the start-up and the slew assist on, so the start-up drives node A from VDD and the slew assist can sink about 15 uA from ITRIM for the whole standby.
      - high
      - In standby the start-up's Y and the slew assist's KG are held low too, and both are released with the wake.
-     - not covered yet: standby is not built
+     - X is held low (so Y is low) with the MS9 chain opened, and KN is held high (so KG is low). Rows standby_current and standby_current_typical at the five corners, the wake case of the startup bench at every corner, and the planted fault standby_startup_unheld (the start-up's two standby devices on VSS), which the row standby_current catches at about 31 uA
    * - AM2
      - EN reached the analog blocks and the logic at different times, so a word decided on a comparator without bias could be held, and a short EN pulse could be missed while the core collapsed.
      - high
      - EN goes through the logic's synchroniser, one registered standby line drives every standby switch, and EN falling during a calibration stops it before the next decision.
-     - not covered yet: standby is not built
+     - the logic's bench (EN edges at every period of the search and of a wake, both ways, pulses shorter than a period, EN low through reset, EN never high for a whole calibration), the reset test, and the wake rows of the wake bench at the five corners
    * - AM3
      - A stored word loaded at another temperature carries the whole drift box, about -3.9% at ss and -40 C with a word found at 27 C.
      - high
@@ -227,18 +227,18 @@ The lesser points, and where each stands:
    * - The DC searches end with CAL high, so a bench that reads the trimmed output with CAL high leaves out the half leg.
      - every bench that reads the trimmed output sets CAL low first (mismatch, drift, line, model, ripple, noise, compliance, supply step), the row trimmed_mean and the unit test of the model's half leg
    * - RAILED follows the final word, so a wake keeps the last calibration's RAILED.
-     - not covered yet: standby is not built
+     - the logic's bench checks RAILED across wakes at codes 63 and 0 as well as inside the window
    * - The flow's input delay would time EN and RST_N as synchronous pins.
-     - not covered yet: EN is not built
+     - the flow's constraints give the input delay to CMPO alone, time EN only to its first synchroniser flop and cut RST_N, and the flow rows stay met
    * - The ripple case at ss_cold, centred on 1.6 V, takes VDD outside its range.
      - the ripple bench centres the ripple at no less than 1.65 V and no more than 1.95 V
    * - A wake that steers into IOUT while the core restarts hands the load the start-up transient.
-     - not covered yet: standby is not built
+     - the wake keeps CAL high for five periods after the standby line falls, and the rows wake_output_error and wake_repeat at the five corners
    * - Waking from standby is a start-up case of its own, to run at every corner.
-     - not covered yet: standby is not built
+     - the wake case of the startup bench, in the locked row core_startup at the five corners and in its mismatch row
    * - An EN high time always shorter than a calibration restarts the search at every rise.
-     - not covered yet: standby is not built
+     - the logic's bench runs EN high for 4, 12 and 13 periods, and the datasheet states that DONE stays low
    * - Each standby switch leaks up to 1 nA at ff_hot.
-     - not covered yet: standby is not built
+     - the row standby_switch_leak at the five corners, from copies of the switches at the operating point's voltages
    * - A brown-out recalibration in a fused part would search without RCAL.
      - not covered yet: the stored word is not built

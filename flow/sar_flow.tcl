@@ -89,7 +89,8 @@ foreach {match name value} [regexp -all -inline -line {^figure (\w+) (\S+)$} $ou
     if {![string is double -strict $value]} { fail "unparsed figure $name = $value" }
     dict set figures $name $value
 }
-foreach name {unconstrained_lines setup_slow hold_slow setup_fast hold_fast antenna_nets final_check_done} {
+foreach name {unconstrained_lines setup_slow hold_slow setup_fast hold_fast leakage_typical_na leakage_hot_na antenna_nets
+        final_check_done} {
     if {![dict exists $figures $name]} { fail "final check gave no $name" }
 }
 if {[dict get $figures unconstrained_lines] != 0} {
@@ -112,7 +113,11 @@ foreach corner {slow fast} {
         [dict get $figures setup_$corner] [dict get $figures hold_$corner]]
 }
 puts "sar_flow: route DRC $route_drc, final DRC $final_drc, antenna nets $antenna_nets"
+puts [format "sar_flow: leakage %.3f nA at tt, 25 C, 1.80 V and %.1f nA at ff, 100 C, 1.95 V" \
+    [dict get $figures leakage_typical_na] [dict get $figures leakage_hot_na]]
 puts "violations = $violations"
 puts [format "setup_slack_ns = %.3f" $setup]
 puts [format "hold_slack_ns = %.3f" $hold]
+puts [format "leakage_typical_na = %.4f" [dict get $figures leakage_typical_na]]
+puts [format "leakage_hot_na = %.2f" [dict get $figures leakage_hot_na]]
 puts "sar_flow: done in [expr {[clock seconds] - $started}] s"

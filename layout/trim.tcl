@@ -27,12 +27,25 @@ set segment_gap 200
 set device_gap 280
 set block_gap 1400
 
+# VDD guards beside the wires of SUM, X and the legs. These nets follow the
+# supply, so a wire's fringe to the substrate draws supply ripple out of
+# IOUT, while its coupling to a VDD guard on the same metal carries none.
+# Magic books part of a wire's fringe to the substrate even over the n-well
+# or a metal plate, and only a neighbour on the same layer takes it. Every
+# unit row and the bus get guard tracks, the channels only beside SUM and X,
+# and the trunks of SUM, X and the long half leg a guard wire on each side.
+set guarded_tracks {SUM X}
+set guarded_trunks {SUM X DH}
+set guard_gap 60
+set guard_reach 200
+set guard_tracks {}
+
 # Small devices: name, generator, size, nets as left stripe, gate, right stripe, body
 set small_rows {
     {
-        {XMCREF  pfet_01v8_lvt {w 32 l 8}      {ITRIM ITRIM X X}}
-        {XMCOUT  pfet_01v8_lvt {w 32 l 8}      {OC ITRIM SUM SUM}}
-        {XMCDMP  pfet_01v8_lvt {w 32 l 8}      {VSS ITRIM DUMP DUMP}}
+        {XMCREF  pfet_01v8_lvt {w 32 l 8}      {ITRIM ITRIM X VDD}}
+        {XMCOUT  pfet_01v8_lvt {w 32 l 8}      {OC ITRIM SUM VDD}}
+        {XMCDMP  pfet_01v8_lvt {w 32 l 8}      {VSS ITRIM DUMP VDD}}
         {XMSCALN nfet_01v8     {w 2 l 0.5}     {OC CAL RCAL VSS}}
         {XMSCALP pfet_01v8_lvt {w 4 l 0.5}     {OC CALB RCAL VDD}}
         {XMSRUN  pfet_01v8_lvt {w 4 l 0.5}     {IOUT CAL OC VDD}}
@@ -178,7 +191,10 @@ for {set row 0} {$row < $row_count} {incr row} {
             lappend unit_pins [list $row $net $x]
             if {![dict exists $unit_slots $row $net]} {
                 set used [expr {[dict exists $unit_slots $row] ? [dict size [dict get $unit_slots $row]] : 0}]
-                if {$used >= $slot_count} {fail "unit row $row needs more than $slot_count tracks"}
+                incr used
+                if {$used + 1 >= $slot_count} {
+                    fail "unit row $row needs more than $slot_count tracks"
+                }
                 dict set unit_slots $row $net $used
             }
         }
@@ -190,11 +206,13 @@ report "laid out $row_count unit rows, $reference_count of reference and base"
 # Place a trunk on metal4 in a region, clear of the trunks already there
 set trunk_spans {}
 proc place_trunk {net lo hi preferred xmin xmax} {
-    global trunk_spans trunk_w trunk_gap trunk_step
+    global trunk_spans trunk_w trunk_gap trunk_step guarded_trunks guard_gap
     set preferred [expr {$preferred / $trunk_step * $trunk_step}]
-    set x [clear_trunk $preferred $trunk_w $lo $hi $trunk_spans $trunk_step $trunk_gap $xmin $xmax]
+    set width $trunk_w
+    if {$net in $guarded_trunks} {set width [expr {3 * $trunk_w + 2 * $guard_gap}]}
+    set x [clear_trunk $preferred $width $lo $hi $trunk_spans $trunk_step $trunk_gap $xmin $xmax]
     if {$x eq ""} {fail "no room for the trunk of $net"}
-    lappend trunk_spans [list $x $trunk_w $lo $hi]
+    lappend trunk_spans [list $x $width $lo $hi]
     return $x
 }
 
@@ -365,14 +383,32 @@ set net_track [dict create]
 set reference_top [expr {$reference_count * $pitch_y}]
 set y [expr {$reference_top + $block_gap}]
 proc stack_channel {key members_list} {
-    global track_list net_track y track_w track_gap
+    global track_list net_track y track_w track_gap guarded_tracks guard_tracks guard_reach
+    set last_guard 0
     foreach members $members_list {
+        set guarded_span {}
+        foreach interval $members {
+            if {[lindex $interval 0] in $guarded_tracks} {
+                set guarded_span [union_box $guarded_span [list [lindex $interval 1] 0 [lindex $interval 2] 0]]
+            }
+        }
+        if {$guarded_span ne "" && !$last_guard} {
+            lappend guard_tracks [list [expr {$y + $track_w / 2}] \
+                [expr {[lindex $guarded_span 0] - $guard_reach}] [expr {[lindex $guarded_span 2] + $guard_reach}]]
+            incr y [expr {$track_w + $track_gap}]
+        }
         set centre [expr {$y + $track_w / 2}]
         incr y [expr {$track_w + $track_gap}]
         foreach interval $members {
             lassign $interval net lo hi
             lappend track_list [list $net $centre $lo $hi]
             dict set net_track $net $key $centre
+        }
+        set last_guard [expr {$guarded_span ne ""}]
+        if {$last_guard} {
+            lappend guard_tracks [list [expr {$y + $track_w / 2}] \
+                [expr {[lindex $guarded_span 0] - $guard_reach}] [expr {[lindex $guarded_span 2] + $guard_reach}]]
+            incr y [expr {$track_w + $track_gap}]
         }
     }
 }
@@ -392,7 +428,21 @@ for {set row 0} {$row < $small_row_count} {incr row} {
 }
 set array_top [expr {$row_count * $pitch_y}]
 set y [expr {max($y, $array_top) + $block_gap}]
+set bus_span {}
+foreach track $bus_tracks {
+    foreach interval $track {
+        set bus_span [union_box $bus_span [list [lindex $interval 1] 0 [lindex $interval 2] 0]]
+    }
+}
+set bus_lo [expr {[lindex $bus_span 0] - $guard_reach}]
+set bus_hi [expr {[lindex $bus_span 2] + $guard_reach}]
+lappend guard_tracks [list [expr {$y + $track_w / 2}] $bus_lo $bus_hi]
+dict set net_track VDD guard_below [expr {$y + $track_w / 2}]
+incr y [expr {$track_w + $track_gap}]
 stack_channel bus $bus_tracks
+lappend guard_tracks [list [expr {$y + $track_w / 2}] $bus_lo $bus_hi]
+dict set net_track VDD guard_above [expr {$y + $track_w / 2}]
+incr y [expr {$track_w + $track_gap}]
 set top_y [expr {$y - $track_gap}]
 
 # Give the unit rows their tracks at their slots
@@ -414,6 +464,18 @@ for {set row 0} {$row < $row_count} {incr row} {
         set centre [expr {[unit_y $row] + $slot_base + $slot * $slot_step}]
         lappend track_list [list $net $centre [expr {$lo - $track_reach}] [expr {$hi + $track_reach}]]
         dict set net_track $net [list unit $row] $centre
+    }
+
+    # Guard the row's tracks below and above
+    set row_span {}
+    foreach track [lrange $track_list end-[expr {[dict size [dict get $unit_slots $row]] - 1}] end] {
+        lassign $track net centre lo hi
+        set row_span [union_box $row_span [list $lo 0 $hi 0]]
+    }
+    set lo [expr {[lindex $row_span 0] - $guard_reach}]
+    set hi [expr {[lindex $row_span 2] + $guard_reach}]
+    foreach slot [list 0 [expr {[dict size [dict get $unit_slots $row]] + 1}]] {
+        lappend guard_tracks [list [expr {[unit_y $row] + $slot_base + $slot * $slot_step}] $lo $hi $row]
     }
 }
 
@@ -537,6 +599,7 @@ proc draw_trunk {x ys} {
     rect metal4 [expr {$x - $::trunk_w / 2}] [expr {$lo - 40}] [expr {$x + $::trunk_w / 2}] [expr {$hi + 40}]
     foreach y $ys {centred via3 $x $y 64 64}
 }
+set trunk_ys [dict create]
 dict for {net x} $array_trunks {
     set ys {}
     dict for {key centre} [dict get $net_track $net] {
@@ -544,6 +607,7 @@ dict for {net x} $array_trunks {
             lappend ys $centre
         }
     }
+    dict set trunk_ys [list array $net] $ys
     if {$net in {ITRIM VDD}} {
         set hi [tcl::mathfunc::max {*}$ys]
         set lo [expr {[unit_y 0] + ($net eq "VDD" ? $tap_y : $bar_y)}]
@@ -558,9 +622,53 @@ dict for {net x} $small_trunks {
     dict for {key centre} [dict get $net_track $net] {
         if {[lindex $key 0] ne "unit" || [lindex $key 1] < $reference_count} {lappend ys $centre}
     }
+    dict set trunk_ys [list small $net] $ys
     draw_trunk $x $ys
 }
 report "drew [llength $track_list] tracks"
+
+# Draw the VDD guards: tracks tied to the units' source stripes in the unit
+# rows, and a metal4 wire on each side of a guarded trunk, tied to every VDD
+# track that it crosses
+foreach guard $guard_tracks {
+    lassign $guard centre lo hi row
+    rect metal3 $lo [expr {$centre - $track_w / 2}] $hi [expr {$centre + $track_w - $track_w / 2}]
+    if {$row eq ""} continue
+    set col 0
+    foreach entry [lindex $unit_rows $row] {
+        set x [expr {[unit_x $col] - $stripe_x}]
+        if {[lindex $entry 0] eq "VDD" && $x > $lo + $track_reach && $x < $hi - $track_reach} {
+            via_stack $x $centre 1 3
+        }
+        incr col
+    }
+}
+set vdd_tracks [concat $guard_tracks [lmap track $track_list {
+    if {[lindex $track 0] ne "VDD"} continue
+    lrange $track 1 3
+}]]
+set guard_wires 0
+foreach {kind trunks} [list array $array_trunks small $small_trunks] {
+    dict for {net x} $trunks {
+        if {$net ni $guarded_trunks} continue
+        set ys [dict get $trunk_ys [list $kind $net]]
+        set lo [expr {[tcl::mathfunc::min {*}$ys] - $guard_reach}]
+        set hi [expr {[tcl::mathfunc::max {*}$ys] + $guard_reach}]
+        foreach side {-1 1} {
+            set guard_x [expr {$x + $side * ($trunk_w + $guard_gap)}]
+            rect metal4 [expr {$guard_x - $trunk_w / 2}] $lo [expr {$guard_x + $trunk_w / 2}] $hi
+            incr guard_wires
+            foreach track $vdd_tracks {
+                lassign $track centre track_lo track_hi
+                if {$centre - 40 > $lo && $centre + 40 < $hi && \
+                    $guard_x - 40 > $track_lo && $guard_x + 40 < $track_hi} {
+                    centred via3 $guard_x $centre 64 64
+                }
+            }
+        }
+    }
+}
+report "drew [llength $guard_tracks] guard tracks and $guard_wires guard wires"
 
 # Label the ports and the probed nets at the left end of their lowest track
 set index 0

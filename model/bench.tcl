@@ -63,7 +63,7 @@ proc run_deck {name title body} {
 # Core at the corner, loaded by a copy of the trim reference and the comparator bias
 set core_log [run_deck model_core "iref model parameters, core" [string map [list @SUPPLY@ $supply @TEMP@ $temperature] {
 VDD vdd 0 {vdd}
-XCORE vdd 0 itrim icmp sense sense iref_core
+XCORE vdd 0 itrim icmp sense sense 0 vdd iref_core
 
 VMT itrim_load itrim 0
 XREF0 ref_x itrim_load vdd vdd sky130_fd_pr__pfet_01v8 w=512 l=6 nf=64 ad=148.5 as=148.5 pd=1025 ps=1025

@@ -35,10 +35,14 @@ module iref_model #(
   parameter real CCHIP_FF      = 0.0,
   parameter real VREF_V        = 0.6,
 
+  // Core start from standby, a ramp from zero to I6
+  parameter real WAKE_US       = 20.0,
+
   parameter real STEP_NS       = 10.0
 ) (
   input  logic [5:0] trim,
   input  logic       cal,
+  input  logic       stby,
   output logic       cmpo,
   output real        v_rcal,
   output real        i_rcal_ua,
@@ -49,8 +53,10 @@ module iref_model #(
   localparam real SettleFraction = 1.0 - $exp(-STEP_NS / TauNs);
 
   real i6_ua;
+  real core_fraction;
   real v_diff;
   logic decision;
+  logic core_off;
 
   // Core output at the operating point
   function automatic real core_ua(input real temp_c, input real vdd_v);
@@ -93,21 +99,32 @@ module iref_model #(
 
   initial begin
     i6_ua = core_ua(TEMP_C, VDD_V);
+    core_fraction = 1.0;
     v_rcal = 0.0;
     v_diff = -VREF_V;
     decision = 1'b0;
     cmpo = 1'b0;
   end
 
-  // Steer the mirror output
-  assign i_rcal_ua = (cal === 1'b1) ? mirror_ua(i6_ua, trim) : 0.0;
-  assign i_out_ua = (cal === 1'b1) ? 0.0 : output_ua(i6_ua, trim);
+  // Steer the mirror output, none of it in standby
+  // An unknown or open STBY counts as running, so benches without the line see the core on.
+  assign core_off = (stby === 1'b1);
+  assign i_rcal_ua = (cal === 1'b1 && !core_off) ? mirror_ua(i6_ua * core_fraction, trim) : 0.0;
+  assign i_out_ua = (cal === 1'b1 || core_off) ? 0.0 : output_ua(i6_ua * core_fraction, trim);
 
-  // Settle RCAL one step at a time
+  // Settle the core and RCAL one step at a time
+  // The core is held off in standby and ramps back to I6 in WAKE_US.
   always #(STEP_NS) begin
+    if (core_off)
+      core_fraction = 0.0;
+    else if (WAKE_US <= 0.0 || core_fraction + STEP_NS * 1.0e-3 / WAKE_US >= 1.0)
+      core_fraction = 1.0;
+    else
+      core_fraction = core_fraction + STEP_NS * 1.0e-3 / WAKE_US;
+
     v_rcal = v_rcal + (i_rcal_ua * 1.0e-6 * RCAL_OHM - v_rcal) * SettleFraction;
     v_diff = v_rcal - VREF_V - OFFSET_MV * 1.0e-3;
-    decision = (cal === 1'b1) && (v_diff > 0.0);
+    decision = (cal === 1'b1) && !core_off && (v_diff > 0.0);
   end
 
   // Pass each decision on after the comparator's delay

@@ -27,6 +27,7 @@ module iref_model_cal #(
   parameter real CCAL_PF       = 2.0,
   parameter real CCHIP_FF      = 0.0,
   parameter real VREF_V        = 0.6,
+  parameter real WAKE_US       = 20.0,
   parameter real STEP_NS       = 10.0,
 
   // Bench timing, as in the power-up bench
@@ -44,6 +45,7 @@ module iref_model_cal #(
   logic       cmpo;
   logic [5:0] trim;
   logic       cal;
+  logic       stby;
   logic       done;
   logic       railed;
   real        v_rcal;
@@ -58,7 +60,7 @@ module iref_model_cal #(
   int         decisions;
   int         periods;
 
-  iref_sar sar (.clk, .rst_n, .cmpo, .trim, .cal, .done, .railed);
+  iref_sar sar (.clk, .rst_n, .en(1'b1), .cmpo, .trim, .cal, .stby, .done, .railed);
 
   iref_model #(
     .I6_UA(I6_UA), .I6_TC1_PPM(I6_TC1_PPM), .I6_TC2_PPM(I6_TC2_PPM),
@@ -70,8 +72,8 @@ module iref_model_cal #(
     .HALF_UNITS(HALF_UNITS), .STEER_RATIO(STEER_RATIO),
     .OFFSET_MV(OFFSET_MV), .DELAY_RISE_US(DELAY_RISE_US), .DELAY_FALL_US(DELAY_FALL_US),
     .RCAL_OHM(RCAL_OHM), .CCAL_PF(CCAL_PF), .CCHIP_FF(CCHIP_FF), .VREF_V(VREF_V),
-    .STEP_NS(STEP_NS)
-  ) analog (.trim, .cal, .cmpo, .v_rcal, .i_rcal_ua, .i_out_ua);
+    .WAKE_US(WAKE_US), .STEP_NS(STEP_NS)
+  ) analog (.trim, .cal, .stby, .cmpo, .v_rcal, .i_rcal_ua, .i_out_ua);
 
   // Clock from time zero, rising at zero as the bench's pulse source does
   initial begin

@@ -79,6 +79,61 @@ proc cal_figures {folder} {
     print_figure reverse_spike_ua [expr {$reverse * 1e6}]
 }
 
+# Standby and wake after the power-up calibration
+proc wake_figures {folder} {
+    set table [measure::read_table [file join $folder wake.dat]]
+    set times [measure::column $table time]
+    set supply [measure::column $table v(vdd)]
+    set enable [measure::column $table v(en_pin)]
+    set done [measure::column $table v(done)]
+    set output [measure::column $table i(viout)]
+    set supply_current [measure::column $table i(vidd)]
+    set level [expr {[lindex $supply end] / 2}]
+    set end_time [lindex $times end]
+
+    # Find the calibration's DONE, the fall and rise of EN, and DONE after the wake
+    set first_done [measure::first_crossing $times $done $level rise]
+    set sleep [measure::first_crossing $times $enable $level fall $first_done]
+    set wake [measure::first_crossing $times $enable $level rise $sleep]
+    set wake_done [measure::first_crossing $times $done $level rise $wake]
+    puts "figures: done at [format %.2f [expr {$first_done * 1e6}]] us, EN falls at [format %.2f [expr {$sleep * 1e6}]] us,\
+          rises at [format %.2f [expr {$wake * 1e6}]] us, done again at [format %.2f [expr {$wake_done * 1e6}]] us"
+
+    # Look at the standby from three clock periods after EN falls, when the line has switched
+    set standby_start [expr {$sleep + 24e-6}]
+    set standby_stop $wake
+    if {$standby_stop - $standby_start < 10e-6} {
+        error "figures: the standby is too short to read"
+    }
+    set done_high 0
+    foreach time $times value $done {
+        if {$time >= $standby_start && $time <= $standby_stop && $value > $level} {set done_high 1}
+    }
+    set window_start [expr {$standby_stop - 10e-6}]
+    set standby_output [measure::mean_between $times [lmap value $output {expr {abs($value)}}] $window_start $standby_stop]
+    set standby_supply [measure::mean_between $times $supply_current $window_start $standby_stop]
+
+    # Compare the word and the output before the standby with those after the wake
+    set codes [measure::codes $table $level]
+    set code_before [lindex $codes [lsearch -bisect -real $times $sleep]]
+    set code_after [lindex $codes end]
+    set before [measure::mean_between $times $output [expr {$sleep - 10e-6}] $sleep]
+    if {$end_time - $wake_done < 40e-6} {
+        error "figures: the run ends too soon after the wake"
+    }
+    set after [measure::mean_between $times $output [expr {$end_time - 10e-6}] $end_time]
+    set at_done [measure::value_at $times $output $wake_done]
+
+    print_figure wake_us [expr {($wake_done - $wake) * 1e6}]
+    print_figure wake_error_pct [expr {($at_done - $after) / $after * 100}]
+    print_figure wake_repeat_pct [expr {($after - $before) / $before * 100}]
+    print_figure standby_done $done_high
+    print_figure standby_iout_na [expr {$standby_output * 1e9}]
+    print_figure standby_supply_na [expr {$standby_supply * 1e9}]
+    print_figure word_held [expr {$code_before == $code_after ? 1 : 0}]
+    print_figure code $code_after
+}
+
 # Read a sweep with the word frozen and its value at the trim point
 proc frozen_sweep {folder file column point} {
     set table [measure::read_table [file join $folder $file]]
@@ -116,7 +171,7 @@ proc trim_figures {folder} {
     print_figure code63_ua [expr {[lindex $ordered end] * 1e6}]
 }
 
-if {$bench ni {cal drift line trim}} {
+if {$bench ni {cal wake drift line trim}} {
     puts stderr "figures: unknown bench '$bench'"
     exit 2
 }

@@ -120,6 +120,31 @@ bottom.grid(True, alpha=0.3)
 top.set_title("Power-up calibration at tt")
 save(figure, "powerup.png")
 
+# Plot a standby and wake at tt
+table = read_table(os.path.join(IREF_RUN, "wake", "tt", "wake.dat"))
+time_us = [value * 1e6 for value in table["time"]]
+figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6, 5.6), sharex=True)
+top.plot(time_us, table["v(en_pin)"], label="EN")
+top.plot(time_us, table["v(stby)"], label="STBY")
+top.plot(time_us, table["v(done)"], label="DONE", linestyle="--")
+top.set_ylabel("V")
+top.legend(fontsize=8)
+top.grid(True, alpha=0.3)
+middle.plot(time_us, [value * 1e6 for value in table["i(vrcal)"]], label="into RCAL")
+middle.plot(time_us, [value * 1e6 for value in table["i(viout)"]], label="into IOUT")
+middle.set_ylim(-0.1, 1.6)
+middle.set_ylabel("uA")
+middle.legend(fontsize=8)
+middle.grid(True, alpha=0.3)
+bottom.plot(time_us, [max(value * 1e6, 1e-4) for value in table["i(vidd)"]], label="supply of iref_top")
+bottom.set_yscale("log")
+bottom.set_xlabel("Time (us)")
+bottom.set_ylabel("uA")
+bottom.legend(fontsize=8)
+bottom.grid(True, alpha=0.3)
+top.set_title("Calibration, standby and wake at tt")
+save(figure, "standby_wake.png")
+
 # Plot the after-trim error over the model's draws
 header, rows = read_record(os.path.join(MODEL, "yield_histogram.txt"))
 if header[:2] != ["low_pct", "high_pct"] or header[2:] != CORNERS:

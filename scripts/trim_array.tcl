@@ -119,9 +119,11 @@ foreach units [reference_rows] {
 # Emit the reference cascode
 emit ""
 emit "* Reference cascode"
-emit "* Low-Vt with its body on its source, so its Vsg sits about 0.3 V below the unit's."
+emit "* Low-Vt, so its Vsg sits about 0.2 V below the unit's even with the body effect."
 emit "* That holds every unit in saturation from the one gate line with no bias current."
-mos XMCREF ITRIM ITRIM X X pfet_01v8_lvt $casc_w $casc_l "" \
+emit "* The cascodes' wells are on VDD. A well on SUM or X, which follow the supply,"
+emit "* would draw supply ripple out of the output through its capacitance to the substrate."
+mos XMCREF ITRIM ITRIM X VDD pfet_01v8_lvt $casc_w $casc_l "" \
     "long channel holds SUM to a few mV from 0.6 to 1.0 V out"
 
 # Emit the unit array
@@ -180,8 +182,8 @@ foreach leg {0 1 2 3 4 5} {
 # Emit the output and dump cascodes
 emit ""
 emit "* Output and dump cascodes"
-mos XMCOUT OC ITRIM SUM SUM pfet_01v8_lvt $casc_w $casc_l "" "copy of XMCREF"
-mos XMCDMP VSS ITRIM DUMP DUMP pfet_01v8_lvt $casc_w $casc_l "" "copy of XMCREF"
+mos XMCOUT OC ITRIM SUM VDD pfet_01v8_lvt $casc_w $casc_l "" "copy of XMCREF"
+mos XMCDMP VSS ITRIM DUMP VDD pfet_01v8_lvt $casc_w $casc_l "" "copy of XMCREF"
 
 # Emit the output steering
 emit ""

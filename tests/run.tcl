@@ -379,6 +379,36 @@ test model-cal-high {a core above the window ends at code 0} -body {
     lrange [run_model {I6_UA 1.30}] 0 0
 } -result 0
 
+# Copies of the standby switches in the standby bench
+proc device_sizes {path names} {
+    set channel [open $path]
+    set sizes {}
+    foreach line [split [read $channel] \n] {
+        set fields [split [regsub -all {\s+} [string trim $line] " "] " "]
+        set name [lindex $fields 0]
+        if {$name ni $names} continue
+        regexp {\sw=(\S+)} $line -> width
+        regexp {\sl=(\S+)} $line -> length
+        set model [lsearch -inline -glob $fields sky130_fd_pr__*]
+        dict set sizes $name [list $model $width $length]
+    }
+    close $channel
+    return $sizes
+}
+
+test standby-copies {the standby bench's switch copies match the core's switches} -body {
+    set core [device_sizes [file join $root circuits iref_core.spice] {XMQA XMQX XMQD XMQG XMQT XMQK}]
+    set bench [device_sizes [file join $root benches standby.sp] {XQA XQX XQD XQG XQT XQK}]
+    set differ {}
+    foreach {copy original} {XQA XMQA XQX XMQX XQD XMQD XQG XMQG XQT XMQT XQK XMQK} {
+        if {![dict exists $core $original] || ![dict exists $bench $copy]
+                || [dict get $core $original] ne [dict get $bench $copy]} {
+            lappend differ $copy
+        }
+    }
+    set differ
+} -result {}
+
 set failed $tcltest::numTests(Failed)
 set passed $tcltest::numTests(Passed)
 cleanupTests

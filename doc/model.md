@@ -1,6 +1,6 @@
 # Real-number model
 
-The model describes the current reference by its equations and runs the search logic itself around them, so a calibration takes a fraction of a second in Icarus. It has two modules. `iref_model` (model/iref_model.sv) holds the analog part: the core current, the trim mirror, the steering, the RCAL pole and the comparator. `iref_model_cal` (model/iref_model_cal.sv) instantiates `iref_sar` from rtl/iref_sar.sv together with `iref_model`, runs one power-up calibration with the clock and reset of the power-up bench, and prints its results.
+The model describes the current reference by its equations and runs the search logic itself around them, so a calibration takes a fraction of a second in Icarus. It has two modules. `iref_model` (model/iref_model.sv) holds the analog part: the core current, the trim mirror, the steering, the RCAL pole and the comparator. `iref_model_cal` (model/iref_model_cal.sv) instantiates `iref_sar` from rtl/iref_sar.sv together with `iref_model`, runs one power-up calibration with the clock and reset of the power-up bench and EN tied high, and prints its results. The logic's bench (model/iref_sar_bench.sv) runs the same two modules through EN edges, standby and wakes.
 
 ## Equations
 
@@ -16,7 +16,11 @@ With the ideal weights (103, 1, 2, 4, 8, 16, 32 and 129) this is Iout = I6 x (10
 
 Iout = STEER_RATIO x I6 x (BASE_UNITS + sum of WEIGHTk + HALF_UNITS) / NREF.
 
-The half leg lifts the trimmed output by half a step on average, so the output lies within half a step of its target rather than up to one step below it. RCAL is a single pole of RCAL_OHM and CCAL_PF plus CCHIP_FF, settled exactly once every STEP_NS. The comparator decides on V(RCAL) - VREF_V - OFFSET_MV. A change of its decision reaches CMPO after DELAY_RISE_US or DELAY_FALL_US, as a transport delay, and CMPO is low while CAL is low, as the comparator is then off.
+The half leg lifts the trimmed output by half a step on average, so the output lies within half a step of its target rather than up to one step below it.
+
+The input `stby` is the logic's standby line. While it is high the core current is 0, so neither RCAL nor IOUT carries current and CMPO is low. When it falls, the core current ramps linearly from 0 back to I6 over WAKE_US, which stands for the core's start-up from its off state. An unknown or floating `stby` counts as running.
+
+RCAL is a single pole of RCAL_OHM and CCAL_PF plus CCHIP_FF, settled exactly once every STEP_NS. The comparator decides on V(RCAL) - VREF_V - OFFSET_MV. A change of its decision reaches CMPO after DELAY_RISE_US or DELAY_FALL_US, as a transport delay, and CMPO is low while CAL is low, as the comparator is then off.
 
 ## Parameters
 
@@ -39,6 +43,7 @@ Each parameter in the table below is a `real` parameter of both modules, and `ir
 | RCAL_OHM, CCAL_PF, VREF_V | 600e3, 2.0, 0.6 | external resistor, stray and reference | the specification |
 | CCHIP_FF | 0 | on-chip capacitance at RCAL (fF) | comparator bench input capacitance plus the trim mirror's RCAL pin at 100 kHz |
 | STEP_NS | 10 | time step of the RCAL pole (ns) | |
+| WAKE_US | 20 | time for the core current to ramp back to I6 when `stby` falls (us) | the design value; the wake case of the startup bench settles within about 31 us on the extracted core |
 
 `iref_model_cal` adds the bench timing (CLOCK_PERIOD_US = 8, RESET_RELEASE_US = 10, TIMEOUT_PERIODS = 40) and the point at which the held word is read again (HOLD_TEMP_C = 27, HOLD_VDD_V = 1.8).
 
