@@ -14,6 +14,11 @@ VOFF DOFF SENSE_IN 0
 CINJ INJ SENSE_IN 1
 VINJ INJ 0 dc 0 ac 1
 
+* Start the operating point with A1's input and D8 at mid-supply. Without it the
+* schematic core at sf, 1.6 V and -40 C fell out of the stepping with D8 and A1's
+* input half a volt apart, which the inductor forbids at DC.
+.nodeset v(sense)={vdd / 2} v(sense_in)={vdd / 2}
+
 .control
 set num_threads=1
 
