@@ -242,3 +242,55 @@ The lesser points, and where each stands:
      - the row standby_switch_leak at the five corners, from copies of the switches at the operating point's voltages
    * - A brown-out recalibration in a fused part would search without RCAL.
      - not covered yet: the stored word is not built
+
+Review of the core's supply-ripple change
+-----------------------------------------
+
+The core's supply-ripple change adds XCD8, a MOS capacitor of about 1.3 pF from D8 to VSS that balances the capacitance of the mirror's left arm, and grows CPM from 12 by 12 to 16 by 16 um. One reader with no part in it worked cases through it on the working tree of that change and again on revision e3b3518, which also grows CNM and guards the trim mirror's wiring. The reader ran the project's core, loop and startup benches on the extracted core and plain ngspice decks of its own, and estimated the D8 pole, XCD8's charge and the corner shifts of the junction and field-oxide capacitances by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - ID
+     - Failing or stressing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RP1
+     - XCD8 over-balances from about 200 kHz up, because the left arm's current that it cancels is copied through M7 and M8, whose gate node D7 rolls the copy off. The ripple bench reads 1.42% and 1.71% at 300 and 500 kHz at tt and 1.64% and 1.96% at ss_cold, and 2.58% at 700 kHz at ss_lowR_cold (reader's .ac). No value of XCD8 and no series resistor holds 1% over the band.
+     - high
+     - Remove the imbalance where it starts (the cascodes' wells, the wiring at B and D7, XMS9's gate) rather than cancel it after the mirror.
+     - the row ripple_rejection now runs at 300 and 500 kHz as well, and misses there; it is listed as out of reach after three recorded attempts, and open in signoff/pending
+   * - RP2
+     - The core's wake at ff_highR_hot sits near the 40 us limit: 38.3 us in the startup bench, 39.5 us with a 200 ns time step, and 41.1 us with D8 preset to VSS in standby. The start-up pulls G to VSS and A1's tail slews it back into the larger CPM.
+     - high
+     - Hold D8 at VDD in standby, and speed or shorten G's slew.
+     - the wake case of the startup bench at the five corners and over 30 mismatch samples at tt (38.7 us worst); the margin is open in signoff/pending
+   * - RP3
+     - D8 floats in standby, so XCD8 keeps whatever charge leakage leaves (0.71 V at ss_cold, 1.38 V at ff_highR_hot), and the wake time moves by up to 3.7 us with it.
+     - medium
+     - Hold D8 at VDD, or tie it to D7, in standby.
+     - not covered yet: open in signoff/pending with RP2
+   * - RP4
+     - About 60% of what XCD8 cancels is junction, well and wire capacitance, which the kit moves by 15 to 19% over the corners while XCD8's oxide capacitance stays. With the smaller CNM the balance window at ss was a knife edge; with CNM grown it is about +/-15% of XCD8.
+     - medium
+     - Keep the larger CNM, and remove the wiring share in layout.
+     - the row ripple_rejection at tt and ss_cold on the extracted blocks; Magic extracts wiring at nominal, so a corner of the wiring is not run
+   * - RP5
+     - Cold starts got slower with XCD8 holding D8 high: from zero at ss, 2.0 V and -40 C in 33.7 us on revision e3b3518, against 22.0 us without XCD8 and with the smaller CPM (reader's decks, extracted core).
+     - medium
+     - As RP2.
+     - core_startup at the five corners on the extracted core; ss at 2.0 V runs on the schematic in the crossings record only
+   * - RP6
+     - The schematic no longer represents the ripple, because XCD8 is sized for the drawn core's imbalance: 2.04% and 2.24% at 100 kHz at tt and ss_cold from the schematic, against 0.46% and 0.29% extracted.
+     - low
+     - State that the ripple is judged on the extracted blocks.
+     - the row ripple_rejection runs on the extracted blocks, and the README and the datasheet say so
+   * - RP7
+     - Any further growth of XCD8 uses up the A1 loop's margin with +10 mV at its input (47.7 deg worst, 46.1 deg at sf, 1.6 V and -40 C).
+     - low
+     - Recheck sf, 1.6 V and -40 C after any change at D8.
+     - loop_offset_positive at the five corners, and the loop case at sf_cold in the crossings record
+
+What held: XCD8 is inverted at every corner and supply (1.25 to 1.30 pF), the mismatch between the two capacitances is negligible at these areas, the supply step at ss_cold improved from +19.0% and 9.7 us to -2.6% and +1.6% with 2.9 us to recover without retriggering the start-up, the mean of IOUT shifts by at most 0.04% under ripple, and the DC rows are unchanged.

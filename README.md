@@ -1,6 +1,6 @@
 # gotcal-iref
 
-gotcal-iref is a 1.00 uA self-calibrating current reference for a SKY130 power-management chip. A cascoded beta multiplier with PTAT-subtracting temperature compensation sets the current, a 6-bit binary-weighted PMOS trim mirror scales it, and at every power-up a comparator and a successive-approximation search in SystemVerilog trim the output against an external 600 kOhm resistor and an external 0.600 V reference. The output is then steered into the load, the comparator is powered down and DONE is asserted. The IP runs from 1.6 to 2.0 V over -40 to 105 C on 1.8 V devices only.
+gotcal-iref is a 1.00 uA self-calibrating current reference for a SKY130 power-management chip. A cascoded beta multiplier with PTAT-subtracting temperature compensation sets the current, a 6-bit binary-weighted PMOS trim mirror scales it, and at every power-up a comparator and a successive-approximation search in SystemVerilog trim the output against an external 600 kOhm resistor and an external 0.600 V reference. The output is then steered into the load, the comparator is powered down and DONE is asserted. With EN low the IP sleeps with its word held and draws only leakage, and EN rising wakes it without a new search. The IP runs from 1.6 to 2.0 V over -40 to 105 C on 1.8 V devices only.
 
 ```
            +-------------------- iref_top (assembled netlist) ---------------------+
@@ -8,9 +8,9 @@ gotcal-iref is a 1.00 uA self-calibrating current reference for a SKY130 power-m
            |   beta multiplier      64-level       +--[S_cal]--> RCAL --+--> 600k   |
            |   PTAT subtraction     PMOS mirror                         |    || 2p  |
            |   A1, start-up    --ICMP--> iref_comp (+ RCAL, - VREF) --> CMPO        |
-           |                             hd buffers on TRIM[5:0], CAL, CMPO         |
+           |                   hd buffers on TRIM[5:0], CAL, STBY, CMPO         |
            +-----------------------------------------------------------------------+
- CLK, RST_N --> iref_sar (SystemVerilog) --> TRIM[5:0], CAL, DONE, RAILED ; CMPO --> iref_sar
+ CLK, RST_N, EN --> iref_sar (SystemVerilog) --> TRIM[5:0], CAL, STBY, DONE, RAILED ; CMPO --> iref_sar
 ```
 
 ## Ports
@@ -24,7 +24,10 @@ gotcal-iref is a 1.00 uA self-calibrating current reference for a SKY130 power-m
 | CLK | input | 125 kHz calibration clock |
 | RST_N | input | active-low reset. It must stay low until VDD has reached 1.6 V, because the flip-flops cannot hold a reset state without supply. Its release starts a calibration. |
 | DONE | output | high once the trim word is held and IOUT has carried the trimmed current for one clock period |
-| RAILED | output | rises with DONE when the search ended at code 0 or 63, which an open or shorted RCAL gives. Low from reset. |
+| RAILED | output | rises with DONE when the search ended at code 0 or 63, which an open or shorted RCAL gives. Low from reset, held through a standby. |
+| EN | input | active high. Low puts the IP in standby with its word held, and high wakes it (see Modes). Tie it high for a calibration at every power-up and no standby. |
+
+EN is a pin of the search logic. The logic passes the mode to the analog top iref_top as its registered standby line STBY, beside TRIM[5:0] and CAL.
 
 ## Blocks
 
@@ -33,12 +36,28 @@ gotcal-iref is a 1.00 uA self-calibrating current reference for a SKY130 power-m
 | iref_core | circuits/iref_core.spice, drawn by layout/core.tcl | M5 to M8 with cascodes, R1 in res_high_po, error amplifier A1 with MOS capacitors, start-up, PTAT-subtracting compensator M9 to M11 with the divider M12 to M16, cascoded outputs ITRIM and ICMP, ITRIM slew assist |
 | iref_trim | circuits/iref_trim.spice, typed out by scripts/trim_array.tcl, drawn by layout/trim.tcl | reference diode (Nref = 129 units), base leg of 103 units, binary legs of 1 to 32 units, a half leg of two units in series that feeds IOUT while CAL is low, common cascode, steering into RCAL or IOUT |
 | iref_comp | circuits/iref_comp.spice, drawn by layout/comp.tcl | uncompensated two-stage comparator with an lvt PMOS input pair, off state with no current and a low output |
-| iref_top | circuits/iref_top.spice, written by scripts/assemble.tcl | the three blocks and the sky130_fd_sc_hd buffers on the trim word, CAL and CMPO |
-| iref_sar | rtl/iref_sar.sv, rtl/iref_sar_cosim.sv | search logic and its d_cosim wrapper |
+| iref_top | circuits/iref_top.spice, written by scripts/assemble.tcl | the three blocks and the sky130_fd_sc_hd cells on the trim word, CAL, STBY and CMPO, with a NOR gate that enables the comparator only while CAL is high and STBY low |
+| iref_sar | rtl/iref_sar.sv, rtl/iref_sar_cosim.sv | search logic with the EN synchroniser and the standby line, and its d_cosim wrapper |
 
 While CAL is high the output into RCAL is I6 x (103 + code) / 129, so a core current I6 from 0.777 to 1.252 uA can be trimmed to 1.00 uA. The search keeps the largest code whose current does not pass 1.00 uA. Once CAL falls, a half leg of two units in series joins the output, so Iout = I6 x (103 + code + h) / 129 with h = 0.59 at tt (model bench on the extracted blocks, in the sign-off run of the Results section), and the trimmed output lies within about half a step of 1.00 uA instead of up to one step below it. From reset the word is 32 and the output is steered into RCAL. Two clock periods synchronise the release of RST_N, five more let the core settle, and six rising edges then decide one bit each, MSB first. CMPO high means V(RCAL) > V(VREF), so the bit under trial is cleared. The edge that decides the last bit steers the output into IOUT and turns the comparator off, and DONE rises one period later. From the release of RST_N to DONE takes at most 15 clock periods (120 us).
 
 The search reaches code 0 only if all six decisions cleared their bit, and code 63 only if all six kept it. RAILED is registered on the edge that raises DONE and is high when the final word is 0 or 63. It tells the chip that the calibration failed, because with RCAL open the search ends at code 0 and IOUT sits about 21% low, and with RCAL shorted it ends at code 63 and IOUT sits about 27% high, with DONE high in both cases. A die whose untrimmed current lay outside the trim window would raise it too, and the row untrimmed_window keeps every corner and mismatch sample inside the window. Reset clears RAILED with the other flip-flops.
+
+## Modes
+
+| EN | Mode | Core, trim mirror and comparator | Output | DONE | Word and RAILED |
+|---|---|---|---|---|---|
+| any, RST_N low | reset | the core starts with the supply, the comparator is on | into RCAL at code 32 | low | 32 and low |
+| high | calibration, then operation | on, and the comparator off once the search ends | into RCAL while searching, into IOUT after | high from one period after the last decision | the word found |
+| low | standby | off, with every gate line at its off rail | open | low | held |
+| rising, word held | wake | the core starts from its off state | into RCAL for five periods, then into IOUT | high one period after the output reaches IOUT | kept |
+| rising, no word held | calibration | as after reset | as after reset | as after reset | from code 32 |
+
+The logic samples EN with two flip-flops, and its registered standby line STBY changes only when EN was the same at two rising edges in a row. A pulse on EN shorter than one clock period therefore changes nothing. STBY drives every standby switch of the analog blocks through hd cells and changes on the same edge as the search, so a search never decides on a comparator that has lost its bias: EN falling during a calibration stops it before its next decision, and the next rise of EN starts it again from code 32. A word counts as held once a calibration has raised DONE since the last reset.
+
+In standby the core holds node A low and D7, G and ITRIM high, so the core and the trim mirror carry no current. It also holds the start-up's X low, with the start-up's pull-up chain opened, so Y stays low and nothing injects into node A, and the slew assist's KN high, so KG stays low and MK cannot sink ITRIM. The comparator is enabled only while CAL is high and STBY low. The logic holds CAL high in standby, so S_run is open and IOUT carries no current.
+
+A wake takes eight to nine clock periods from the rise of EN: two or three to synchronise it and change STBY, five while the core starts with its output in RCAL, and one more before DONE rises. If EN is never high for a whole calibration (13 clock periods from its rise), every rise starts the search again and DONE stays low. A word found at one temperature and woken at another is off by the core's drift between the two, as it would be had the IP stayed on.
 
 ## Core
 
@@ -50,58 +69,65 @@ Every analog block is drawn in Magic by a Tcl script of its own in layout/, whic
 
 | Block | Script | Size (um) | Area (um2) | Arrangement |
 |---|---|---|---|---|
-| iref_core | layout/core.tcl | 198.6 by 191.7 | 38,103 | reads the schematic and places devices in rows, with M5 and M6 in one common-centroid row with dummies, M7 and M8 as ABBA halves, and R1 and R9 in one resistor array. A1's sense wire leaves the cell as the ports D8 and D8S, which iref_top joins and the loop bench breaks. |
-| iref_trim | layout/trim.tcl | 134.0 by 241.4 | 32,346 | fourteen rows of reference and base units interleaved and mirrored about each row's middle, the 8 x 8 common-centroid leg array with one dummy, a ring of dummies holding the half leg at two mirrored places, then the cascodes, steering switches and inverters |
+| iref_core | layout/core.tcl | 199.2 by 209.1 | 41,666 | reads the schematic and places devices in rows, with M5 and M6 in one common-centroid row with dummies, M7 and M8 as ABBA halves, and R1 and R9 in one resistor array. A1's sense wire leaves the cell as the ports D8 and D8S, which iref_top joins and the loop bench breaks. |
+| iref_trim | layout/trim.tcl | 134.0 by 242.9 | 32,553 | fourteen rows of reference and base units interleaved and mirrored about each row's middle, the 8 x 8 common-centroid leg array with one dummy, a ring of dummies holding the half leg at two mirrored places, then the cascodes, steering switches and inverters. VDD guard tracks and wires run beside the wires of SUM, X and the legs, which follow the supply, so that their fringe goes to VDD and not to the substrate. |
 | iref_comp | layout/comp.tcl | 108.2 by 57.9 | 6,263 | the input pair as a common-centroid quad (A B over B A) with dummies, the load mirror interdigitated A B B A with end dummies, the bias on one side and the second stage and inverter on the other, so that no output wire runs beside the inputs or the bias |
 
-The sizes are those the scripts print, and the areas are the area figures of the runs of signoff/core.toml, signoff/trim.toml and signoff/comp.toml of 25 December 2026 on revision bec0ca4. The trim mirror and comparator scripts share the small file of drawing procedures layout/draw.tcl (a rectangle, a via stack, a generator placed, a port label, track packing and trunk search), and the trim mirror takes its unit placement from layout/trim_placement.tcl, which the netlist generator reads too. Neither script reads the netlist to route it. `make pictures` renders doc/core_layout.png, doc/trim_layout.png and doc/comp_layout.png with layout/png.py.
+The sizes are those the scripts print, and the areas are the area figures of the runs of signoff/core.toml, signoff/trim.toml and signoff/comp.toml of 25 December 2026 on revision e3b3518. The trim mirror and comparator scripts share the small file of drawing procedures layout/draw.tcl (a rectangle, a via stack, a generator placed, a port label, track packing and trunk search), and the trim mirror takes its unit placement from layout/trim_placement.tcl, which the netlist generator reads too. Neither script reads the netlist to route it. `make pictures` renders doc/core_layout.png, doc/trim_layout.png and doc/comp_layout.png with layout/png.py.
 
 ![iref_core layout](doc/core_layout.png) ![iref_trim layout](doc/trim_layout.png) ![iref_comp layout](doc/comp_layout.png)
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/iref.toml` of 25 December 2026 on revision bec0ca4, which ended SIGNOFF OPEN with only the two rows that are out of reach. iref_core, iref_trim and iref_comp are extracted from their layouts (capacitance only), and the hd buffers and inverter of iref_top from the kit's own layout, so every row on transistors runs on extracted netlists: the whole-circuit rows (function_typical, after_trim_error, untrimmed_error, settle_time, supply_current, drift, line_regulation, trimmed_sigma, trimmed_mean, trim_step, trim_range, step_mismatch, drift_mismatch and the cal rows), the core rows (loop, core_startup and their mismatch rows, untrimmed_window, core_sigma), the comparator rows and the model's agreement. The five corners are tt (1.8 V, 27 C), ss_cold (ss, high R and C, 1.6 V, -40 C), ff_hot (ff, low R and C, 2.0 V, 105 C), ss_lowR_cold (ss, low R and C, 1.6 V, -40 C) and ff_highR_hot (ff, high R and C, 1.6 V, 105 C). Drift and line regulation start from 1.8 V and 27 C at each corner. Only the agreement row compares the model with the transistors, and the logic rows come from RTL simulation and the OpenROAD flow.
+Every figure below comes from the `signoff run signoff/iref.toml` of 25 December 2026 on revision e3b3518, which ended SIGNOFF OPEN with only the two rows that are out of reach. It took 37 min 30 s with 6 parallel runs. iref_core, iref_trim and iref_comp are extracted from their layouts (capacitance only), and the hd cells of iref_top from the kit's own layout, so every row on transistors runs on extracted netlists: the whole-circuit rows (function_typical, after_trim_error, untrimmed_error, settle_time, supply_current, drift, line_regulation, trimmed_sigma, trimmed_mean, trim_step, trim_range, step_mismatch, drift_mismatch, the cal rows, and the standby, wake and ripple rows), the core rows (loop, core_startup and their mismatch rows, untrimmed_window, core_sigma), the comparator rows and the model's agreement. The five corners are tt (1.8 V, 27 C), ss_cold (ss, high R and C, 1.6 V, -40 C), ff_hot (ff, low R and C, 2.0 V, 105 C), ss_lowR_cold (ss, low R and C, 1.6 V, -40 C) and ff_highR_hot (ff, high R and C, 1.6 V, 105 C). Drift and line regulation start from 1.8 V and 27 C at each corner. Only the agreement row compares the model with the transistors, and the logic rows come from RTL simulation and the OpenROAD flow.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_lowR_cold | ff_highR_hot | Status |
 |---|---|---|---|---|---|---|---|
 | Trimmed output, whole circuit (uA) | 0.97 to 1.03 | 0.9974 | | | | | met |
-| After-trim error (%) | -3 to 3 | -0.26 | +0.09 | +0.17 | -0.00 | -0.18 | met |
+| After-trim error (%) | -3 to 3 | -0.26 | +0.10 | +0.16 | -0.01 | -0.17 | met |
 | Before-trim error, code 32 (%) | reported | +3.1 | -10.2 | +17.9 | +23.0 | -13.9 | reported |
 | 1.6 V crossing to DONE, output within 2% (us) | at most 150 | 110.0 | 110.0 | 110.0 | 110.0 | 110.0 | met |
 | Supply current after calibration, output excluded (uA) | at most 12 | 4.30 | | | | | met |
-| Drift, box method, -40 to 105 C (ppm/C) | at most 250 (stretch 150) | 164 | 206 | 149 | 207 | 153 | met, stretch missed at four corners |
-| Line regulation, 1.6 to 2.0 V (%/V) | at most 1 (stretch 0.3) | 0.040 | 0.065 | 0.015 | 0.065 | 0.014 | met, stretch met |
-| After-trim sigma/mean, 50 mismatch samples | at most 0.01 | 0.0031 | | | | | met |
-| Largest trim step (% of 1 uA) | at most 1 | 0.760 | 0.662 | 0.870 | 0.907 | 0.636 | met |
+| Drift, box method, -40 to 105 C (ppm/C) | at most 250 (stretch 150) | 164 | 207 | 149 | 205 | 153 | met, stretch missed at four corners |
+| Line regulation, 1.6 to 2.0 V (%/V) | at most 1 (stretch 0.3) | 0.046 | 0.067 | 0.022 | 0.065 | 0.021 | met, stretch met |
+| After-trim sigma/mean, 50 mismatch samples | at most 0.01 | 0.0029 | | | | | met |
+| Largest trim step (% of 1 uA) | at most 1 | 0.761 | 0.663 | 0.871 | 0.908 | 0.636 | met |
 | Trim range margin around 1 uA (%) | at least 0 | 21.2 | 10.3 | 9.9 | 6.0 | 5.8 | met |
-| A1 loop phase margin (deg) | at least 45 | 72.5 | 66.6 | 77.0 | 68.7 | 77.7 | met |
-| Core start-up to 1% (us) | at most 40 | 19.8 | 27.2 | 18.3 | 22.8 | 23.4 | met |
-| Model against transistors (%) | at most 1 | 0.011 | 0.024 | 0.002 | 0.001 | 0.028 | met, codes equal at every corner |
-| Logic bench failures, 200 cases | 0 | 0 (Icarus) | | | | | met |
+| A1 loop phase margin (deg) | at least 45 | 71.6 | 66.8 | 75.7 | 68.7 | 76.4 | met |
+| Core start-up to 1%, the wake from standby included (us) | at most 40 | 29.2 | 30.1 | 34.0 | 23.8 | 38.3 | met |
+| Model against transistors (%) | at most 1 | 0.010 | 0.020 | 0.002 | 0.001 | 0.026 | met, codes equal at every corner |
+| Logic bench failures, 318 cases | 0 | 0 (Icarus) | | | | | met |
 | Logic reset test, unknown outputs | 0 | 0 (Icarus) | | | | | met |
-| Logic routing violations, setup and hold slack (ns) | 0, at least 0 | 0, 3997.3, 0.13 | | | | | met |
+| Logic routing violations, setup and hold slack (ns) | 0, at least 0 | 0, 3997.2, 0.15 | | | | | met |
 
 The project's own rows from the same run:
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_lowR_cold | ff_highR_hot | Status |
 |---|---|---|---|---|---|---|---|
-| Mean of the trimmed output, 50 mismatch samples (uA) | 0.9985 to 1.0015 | 1.0007 | | | | | met |
-| Output error at the rising edge of DONE (%) | -2 to 2 | -0.48 | -0.47 | -0.50 | -0.17 | -0.83 | met |
+| Mean of the trimmed output, 50 mismatch samples (uA) | 0.9985 to 1.0015 | 1.0003 | | | | | met |
+| Output error at the rising edge of DONE (%) | -2 to 2 | -0.52 | -0.54 | -0.53 | -0.20 | -0.87 | met |
 | RAILED at DONE with the 600 kOhm resistor | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | RAILED at DONE with RCAL open (1 GOhm) / shorted (1 ohm) | 1 | 1 / 1 | | | | | met |
 | RAILED errors in the reset test | 0 | 0 (Icarus) | | | | | met |
-| A1 phase margin with +10 mV / -10 mV at A1's input (deg) | at least 45 | 53.9 / 78.5 | 48.3 / 78.2 | 68.4 / 79.3 | 48.4 / 79.0 | 70.2 / 79.8 | met |
-| A1 phase margin, 30 mismatch samples (deg) | at least 45 | 64.8 worst | | | 57.6 worst | | met |
-| Core start-up, 30 mismatch samples (us) | at most 40 | 20.2 worst | | | | | met |
-| Untrimmed I6 inside the window, 30 samples (uA) | 0.777 to 1.252 | | | | up to 1.210 | down to 0.790 | met |
-| I6 sigma/mean, 30 samples | at most 0.01 | 0.0170 | | | | | missed, out of reach after three recorded attempts, listed in signoff/pending |
-| Largest trim step, 20 mismatch samples (% of 1 uA) | at most 1 | | | | 1.243 worst, 10 of 20 outside | | missed, out of reach after three recorded attempts, listed in signoff/pending |
-| Drift, 20 mismatch samples (ppm/C) | at most 250 | | | | 241.0 worst | 192.9 worst | met |
+| A1 phase margin with +10 mV / -10 mV at A1's input (deg) | at least 45 | 52.3 / 77.3 | 47.8 / 77.6 | 66.9 / 77.9 | 47.7 / 78.3 | 69.0 / 78.4 | met |
+| A1 phase margin, 30 mismatch samples (deg) | at least 45 | 61.2 worst | | | 54.6 worst | | met |
+| Core start-up, 30 mismatch samples (us) | at most 40 | 38.7 worst | | | | | met |
+| Untrimmed I6 inside the window, 30 samples (uA) | 0.777 to 1.252 | | | | up to 1.215 | down to 0.798 | met |
+| I6 sigma/mean, 30 samples | at most 0.01 | 0.0157 | | | | | missed, out of reach after three recorded attempts, listed in signoff/pending |
+| Largest trim step, 20 mismatch samples (% of 1 uA) | at most 1 | | | | 1.160 worst, 11 of 20 outside | | missed, out of reach after three recorded attempts, listed in signoff/pending |
+| Drift, 20 mismatch samples (ppm/C) | at most 250 | | | | 242.2 worst | 177.6 worst | met |
 | Comparator decision at 2.1 mV, rising / falling (us) | at most 2 | 1.18 / 1.08 | 1.07 / 1.16 | 0.95 / 0.69 | 1.07 / 1.16 | 0.93 / 0.67 | met |
 | Comparator offset, sigma of 30 samples (mV) | at most 1.5 | 1.16 | | | | | met |
 | Comparator capacitance on RCAL (fF) | at most 500 | 85 | 85 | 63 | 85 | 66 | met |
+| Standby supply current of the analog blocks and the hd cells (nA) | at most 20 at tt, 200 at every corner | 0.33 | 0.13 | 84.7 | 0.13 | 76.2 | met |
+| Largest leakage of an open standby switch into its node (nA) | at most 1 | 0.001 | 0.001 | 0.008 | 0.001 | 0.008 | met |
+| Wake time, rise of EN to DONE, EN 100 ns after a clock edge (us) | at most 80 | 71.9 | 71.9 | 71.9 | 71.9 | 71.9 | met |
+| Output error at DONE after a wake (%) | -2 to 2 | -0.52 | -0.49 | -0.54 | -0.20 | -1.14 | met |
+| Output after a wake against before the standby (%) | -0.1 to 0.1 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | met |
+| Word kept through the standby, and DONE low in it | 1, 0 | 1, 0 | 1, 0 | 1, 0 | 1, 0 | 1, 0 | met |
+| IOUT for 100 mV peak to peak on VDD at 20 kHz / 100 kHz / 1 MHz (% peak to peak) | at most 1 | 0.23 / 0.46 / 0.72 | 0.24 / 0.29 / 0.92 | | | | met at these three; 1.71 and 1.96 at 500 kHz (see below), missed, out of reach after three recorded attempts |
 
-Each drawn block also has a configuration of kind analog of its own, which checks DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction, and one row on the extracted block at the five corners. The runs of 25 December 2026 on revision bec0ca4 all ended SIGNOFF PASS:
+Each drawn block also has a configuration of kind analog of its own, which checks DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction, and one row on the extracted block at the five corners. The runs of 25 December 2026 on revision e3b3518 all ended SIGNOFF PASS:
 
 | Configuration | Row | Limit | Extracted, worst of five corners |
 |---|---|---|---|
@@ -111,30 +137,28 @@ Each drawn block also has a configuration of kind analog of its own, which check
 
 signoff/core.toml and signoff/trim.toml each plant a layout fault that LVS must catch. signoff/trim.limits.toml and signoff/comp.limits.toml are the project's own limits files, with the five locked corners.
 
-The planted faults of signoff/iref.toml are each caught in the run: the start-up's injection polarity reversed (core_startup), CAL left out of reset (logic_reset), the T3 and T4 wires crossed at the trim mirror's inverters in its layout script (trim_step) and the trim word wired to the mirror in reverse bit order in iref_top (model_agreement, since the block benches drive the mirror's own pins). In signoff/core.toml a missing strap via in the core's layout script, and in signoff/trim.toml one unit's drain strapped to the neighbouring leg's track, are caught by LVS.
+The planted faults of signoff/iref.toml are each caught in the run: the start-up's injection polarity reversed (core_startup), CAL left out of reset (logic_reset), the T3 and T4 wires crossed at the trim mirror's inverters in its layout script (trim_step) the trim word wired to the mirror in reverse bit order in iref_top (model_agreement, since the block benches drive the mirror's own pins), and the start-up's two standby devices with their gates on VSS instead of STBY (standby_current, which reads about 31 uA at tt with it). In signoff/core.toml a missing strap via in the core's layout script, and in signoff/trim.toml one unit's drain strapped to the neighbouring leg's track, are caught by LVS.
 
 With RCAL open the cal bench at tt ends at code 0 with IOUT at 0.792 uA, and with RCAL shorted at code 63 with IOUT at 1.270 uA, RAILED high in both (`signoff sim signoff/iref.toml cal --corner tt --at rcal_resistance=1e9`, and `=1`).
 
-The two rows that miss, the core's sigma and the trim step over mismatch, each name three recorded attempts in doc/attempts/, and the sign-off reports them as out of reach. The drawn array did not move the second: the kit's mismatch model has no gradient, so drawing changes only which random draw each unit takes (1.208% worst with 6 of 20 samples above 1% on the schematic, 1.243% with 10 of 20 drawn). The design note on the trim step with mismatch gives the analysis behind it. The trimmed output's sigma moved from 0.27% to 0.31% for the same reason.
+The two rows that miss, the core's sigma and the trim step over mismatch, each name three recorded attempts in doc/attempts/, and the sign-off reports them as out of reach. The drawn array did not move the second: the kit's mismatch model has no gradient, so drawing changes only which random draw each unit takes (1.208% worst with 6 of 20 samples above 1% on the schematic, 1.243% with 10 of 20 drawn on revision bec0ca4, 1.160% with 11 of 20 now). The design note on the trim step with mismatch gives the analysis behind it.
 
 The untrimmed current is highest at ss with low R near 35 C (1.192 uA) and lowest at ff with high R at -40 C (0.822 uA), and the window of 0.777 to 1.252 uA holds both with 5.0% and 5.8% to spare (core bench on the schematic, recorded in doc/crossings.md). The crossings that the five corners leave out (ss at 2.0 V, ff at 1.6 V with low R, sf and fs, sf at 1.6 V and -40 C, the extreme pairings at the temperatures where I6 peaks and dips, RST_N released 30 us late, a 10 ms supply ramp, a supply step and the output's compliance) are recorded in doc/crossings.md by `make crossings`, on the schematic, outside CI. Open items are in signoff/pending.
 
 ### Supply ripple, noise and the steering transient
 
-These are measured and reported, with no row yet. The decks are registered in crossings/crossings.toml, which CI does not run, and the figures come from `signoff sim crossings/crossings.toml BENCH --corner C --samples 0` on revision bec0ca4 with every block extracted.
-
-benches/ripple.sp finds the word by the DC search, holds it with CAL low through hd buffers on VDD, and puts 100 mV peak to peak of sine on VDD through the bench supply's 1 ohm (`--at ripple_freq=20k`, `100k` or `1Meg`). The ripple is centred at the corner's supply, but no lower than 1.65 V and no higher than 1.95 V, so VDD stays inside its range.
+benches/ripple.sp finds the word by the DC search, holds it with CAL low through hd buffers on VDD, and puts 100 mV peak to peak of sine on VDD through the bench supply's 1 ohm (`--at ripple_freq=20k`, `100k` or `1Meg`). The ripple is centred at the corner's supply, but no lower than 1.65 V and no higher than 1.95 V, so VDD stays inside its range. The row ripple_rejection holds IOUT to 1% peak to peak at tt and ss_cold. From the sign-off run of the Results section, every block extracted:
 
 | Corner, centre | IOUT peak to peak at 20 kHz / 100 kHz / 1 MHz (%) | Mean shift (%) |
 |---|---|---|
-| tt, 1.80 V | 2.34 / 5.03 / 5.07 | -0.002 / -0.017 / -0.009 |
-| ss_cold, 1.65 V | 2.60 / 6.58 / 5.99 | -0.002 / -0.030 / -0.010 |
+| tt, 1.80 V | 0.23 / 0.46 / 0.72 | 0.000 / -0.000 / -0.013 |
+| ss_cold, 1.65 V | 0.24 / 0.29 / 0.92 | 0.000 / -0.000 / -0.017 |
 
-With every block from its schematic, which carries no wiring, the same bench reads 1.00% at 1 MHz at tt (`--schematic`, same revision). The drawn mirror's 1.5 pF on its gate line ITRIM lets the supply reach the legs above the A1 loop's bandwidth, which the supply-ripple work that follows must address.
+Between those frequencies the rejection is poorer: 1.42 / 1.71 / 1.49% at 300 / 500 / 700 kHz at tt and 1.64 / 1.96 / 1.74% at ss_cold (same bench and revision). The row also runs at 300 and 500 kHz, misses there, and is listed as out of reach after three recorded attempts in doc/attempts/ and open in signoff/pending. Before this revision the same bench read 2.34 / 5.03 / 5.07% at tt and 2.60 / 6.58 / 5.99% at ss_cold at 20 kHz, 100 kHz and 1 MHz (revision bec0ca4). Ripple on VDD drove current into the capacitance of the core's left arm at B and D7, which M8 copied into node A, and into nets of the trim mirror that follow VDD but had capacitance to the substrate (SUM, X and the legs' drains). The core now balances its arms with the MOS capacitor XCD8 at D8, with CPM and CNM grown, and the trim mirror runs VDD guards beside those nets and ties its cascodes' wells to VDD. XCD8 cancels the left arm's current at D8, while the copy through M7 and M8 rolls off from a few hundred kHz, which leaves the peak near 500 kHz. XCD8 is sized for the drawn core's wiring, so the ripple is judged on the extracted blocks; the core from its schematic over-compensates (2.0% at 100 kHz at tt). The review of the change is in doc/design_review.rst. The notes on the supply ripple through the core's arms and through the drawn trim mirror's wiring give the analysis. benches/psrr.sp repeats it as an .ac run from VDD to I6 and IOUT with the A1 loop closed (crossings/crossings.toml, `--at code=27` at tt).
 
-benches/noise.sp runs a .noise analysis of IOUT with the word held, solved by Sparse 1.3 (KLU off). The output current noise is 3.82 pA/sqrt(Hz) at 1 kHz and 0.98 pA/sqrt(Hz) at 100 kHz at tt (4.16 and 1.10 pA/sqrt(Hz) at ss_cold), and the integrated noise from 10 Hz to 100 kHz is 0.059% of 1 uA rms at tt and 0.063% at ss_cold. The poly resistors R1 and R9 make noise, 2.7% of the output's noise power at 1 kHz at tt and 2.2% at ss_cold (schematic core, where their instance names are known). Most of it is the flicker noise of M6 and of the ITRIM mirror device XMO1 (about 60% and 20% of the power at 1 kHz at tt on the schematic).
+benches/noise.sp runs a .noise analysis of IOUT with the word held, solved by Sparse 1.3 (KLU off). On revision e3b3518 with every block extracted (`signoff sim crossings/crossings.toml noise --at resistor_check=0`), the output current noise is 3.82 pA/sqrt(Hz) at 1 kHz and 0.97 pA/sqrt(Hz) at 100 kHz at tt (4.16 and 1.02 pA/sqrt(Hz) at ss_cold), and the integrated noise from 10 Hz to 100 kHz is 0.059% of 1 uA rms at tt and 0.063% at ss_cold. The poly resistors R1 and R9 make 2.7% of the output's noise power at 1 kHz at tt and 2.2% at ss_cold (every block from its schematic, where their instance names are known, same revision). Most of the noise is the flicker noise of M6 and of the ITRIM mirror device XMO1.
 
-When S_run closes on OC at the end of the search, IOUT carries a reverse spike of about a nanosecond: 1.75 uA at tt, 1.15 uA at ss_cold, 2.30 uA at ff_hot, 1.11 uA at ss_lowR_cold and 1.47 uA at ff_highR_hot (figure reverse_spike_ua of the cal bench), and 3.09 uA with RCAL open at tt.
+When S_run closes on OC at the end of the search, IOUT carries a reverse spike of a few hundred picoseconds: 3.49 uA at tt, 2.34 uA at ss_cold, 4.58 uA at ff_hot, 2.35 uA at ss_lowR_cold and 2.95 uA at ff_highR_hot (figure reverse_spike_ua of the cal bench), and 8.83 uA with RCAL open at tt. Its charge is about 0.5 fC (0.50 fC at tt, 0.64 fC at ff_hot, 218 ps wide, from the cal bench's table). It was 1.1 to 2.3 uA on revision bec0ca4. With the comparator's enable taken from CAL directly, as there, the cal bench read 1.76 uA at tt on this design (a trial, not kept), so most of the rise comes with the NOR gate that now enables the comparator.
 
 crossings/well_pnp.sp places the kit's pnp_05v5 at the forward-biased sources of M9 and M12. It moves I6 by at most -0.042% at 105 C and the drift by at most +2.9 ppm/C, as the design note on the PTAT subtraction records.
 
@@ -154,7 +178,7 @@ Run the tests:
 make test
 ```
 
-`make` builds the netlists that scripts type out, the d_cosim library of the search logic and the layouts of the three analog blocks (`make layout`, in build/layout/). `make signoff` runs `signoff run signoff/iref.toml`, which took 17 minutes on 8 cores with every block drawn, and `signoff run` on signoff/core.toml, signoff/trim.toml and signoff/comp.toml checks each drawn block in one to two minutes. `make crossings` records the crossings in doc/crossings.md in about 10 minutes. While you work, `signoff sim signoff/iref.toml BENCH --corner ss_cold` runs one bench at one corner.
+`make` builds the netlists that scripts type out, the d_cosim library of the search logic and the layouts of the three analog blocks (`make layout`, in build/layout/). `make signoff` runs `signoff run signoff/iref.toml`, which took 37 minutes with 6 parallel runs on revision e3b3518, and `signoff run` on signoff/core.toml, signoff/trim.toml and signoff/comp.toml checks each drawn block in one to two minutes. `make crossings` records the crossings in doc/crossings.md in about 10 minutes. While you work, `signoff sim signoff/iref.toml BENCH --corner ss_cold` runs one bench at one corner.
 
 ## Benches
 
@@ -166,12 +190,15 @@ make test
 | mismatch | benches/mismatch.sp | DC search with mismatch, one sample a run, and the 31 to 32 carry step |
 | trim | benches/trim.sp | all 64 codes into RCAL at DC |
 | loop | benches/loop.sp | A1 loop gain with the loop broken at the core's ports D8 and D8S by a large inductor, so the DC point is kept, also with +10 and -10 mV at A1's input |
-| startup | benches/startup.sp | core from zero, from 20% of final current and with A1's output at VDD, on the 10 us ramp and a 10 ms ramp |
+| startup | benches/startup.sp | core from zero, from 20% of final current and with A1's output at VDD, on the 10 us ramp and a 10 ms ramp, and its wake from standby at a steady supply, the standby line released through the hd cells of iref_top |
+| standby | benches/standby.sp | supply current of iref_top at DC with STBY and CAL high and the word held, then the leakage of a copy of each standby switch at the operating point's voltages |
+| wake | benches/wake.sp | whole circuit with the logic in d_cosim: the power-up calibration, 60 us of standby, and a wake with EN rising 100 ns after a clock edge, the worst phase |
+| ripple | benches/ripple.sp | word found by the DC search and held with CAL low, then 100 mV peak to peak of sine on VDD at ripple_freq through the bench supply's 1 ohm |
 | core, trimblock, comp | benches/ | block benches with bench mirrors and loads |
-| ripple, noise | benches/ripple.sp, benches/noise.sp | word found by the DC search and held with CAL low, then 100 mV of sine on VDD at ripple_freq, or a .noise analysis of IOUT (crossings/crossings.toml) |
+| noise, psrr | benches/noise.sp, benches/psrr.sp | word held with CAL low, then a .noise analysis of IOUT, or an .ac run from VDD to I6 and IOUT at 20 kHz, 100 kHz and 1 MHz that also prints how far each gate line follows its rail (crossings/crossings.toml) |
 | well_pnp | crossings/well_pnp.sp | core with and without the kit's PNPs at the forward-biased sources of M9 and M12 (crossings/crossings.toml) |
 | model | model/bench.tcl | command: the core, trim mirror and comparator at the corner give the model's parameters, then the model's calibration in Icarus against a DC search on the whole circuit |
-| sar_bench | scripts/sar_bench.tcl | Icarus bench of the search around the model, 200 cases of I6 and comparator offset |
+| sar_bench | scripts/sar_bench.tcl | Icarus bench of the search around the model: 200 cases of I6 and comparator offset, and 118 cases of EN (an edge at every period of a calibration and of a wake in both directions, pulses shorter than a period, EN low through reset, EN never high for a whole calibration) |
 | sar_reset | scripts/sar_reset.tcl | Icarus reset test of the search logic, with runs that end railed at code 0 and 63 |
 | sar_flow | flow/sar_flow.tcl | stock OpenROAD flow of the search logic on sky130_fd_sc_hd, then timing, antenna and DRC checks of the final layout |
 
@@ -179,7 +206,7 @@ The DC searches use benches/search.ngs, which repeats the bit order and decision
 
 ## Search logic layout
 
-flow/sar_flow.tcl takes iref_sar from rtl/iref_sar.sv through the stock OpenROAD-flow-scripts flow on sky130hd, with flow/config.mk and flow/constraint.sdc. Yosys reads the RTL with read_slang. The block is placed on a 60 by 60 um die and has about 70 cells before clock tree and repair. The flow runs in $SIGNOFF_DIR, or in build/sar_flow when you run the script alone, and takes about 75 s on 2 cores:
+flow/sar_flow.tcl takes iref_sar from rtl/iref_sar.sv through the stock OpenROAD-flow-scripts flow on sky130hd, with flow/config.mk and flow/constraint.sdc. Yosys reads the RTL with read_slang. The block is placed on a 60 by 60 um die and has 106 cells after synthesis. The flow runs in $SIGNOFF_DIR, or in build/sar_flow when you run the script alone, and takes about 75 s on 2 cores:
 
 ```
 tclsh flow/sar_flow.tcl
@@ -199,25 +226,28 @@ The constraints are written against the place of the logic in iref_top:
 |---|---|---|
 | Clock | 8000 ns (125 kHz), uncertainty 0.2 ns setup and 0.05 ns hold | calibration clock |
 | Derate | 0.95 early, 1.05 late, on cells and nets | sign-off rule |
-| Input delay | 0 to 4000 ns on every input but the clock | CMPO must settle within half a period of the trim change |
+| Input delay | 0 to 4000 ns on CMPO | CMPO must settle within half a period of the trim change |
+| EN | input delay 0, hold check cut | asynchronous; it enters a two-flop synchroniser, so only its wire to the first flop is timed |
+| RST_N | false path | asynchronous; at the first edge after its release every flop but the first of each synchroniser keeps its reset value |
 | Output delay | 0 to 2000 ns on every output | the trim word must reach the mirror early in the period |
 | Driver and load | sky130_fd_sc_hd__buf_2 on inputs, 10 fF on outputs | hd buffers between the logic and the analog blocks |
 
-The delays and loads are set on all_inputs and all_outputs, so a new port is constrained without an edit. After the flow, flow/final_check.tcl loads 6_final.odb in OpenROAD with both Liberty views, the committed SDC and the flow's extracted SPEF, and reports the worst setup and hold slack (recovery and removal included) at each corner, the antenna check and a DRC check of the final layout. The script stops with an error when check_setup finds an unconstrained endpoint or a port without a delay, or when a report is missing or cannot be parsed. It prints these figures:
+The output delays and the loads are set on all_outputs, and each input has a line of its own, so an input added later needs one, or check_setup stops the flow. After the flow, flow/final_check.tcl loads 6_final.odb in OpenROAD with both Liberty views, the committed SDC and the flow's extracted SPEF, and reports the worst setup and hold slack at each corner, the leakage power at tt (25 C, 1.80 V) and at ff (100 C, 1.95 V, the kit's nearest view to ff_hot) as a current, the antenna check and a DRC check of the final layout. The script stops with an error when check_setup finds an unconstrained endpoint or a port without a delay, or when a report is missing or cannot be parsed. It prints these figures:
 
 | Figure | Meaning |
 |---|---|
 | violations | the larger of the router's DRC count (5_route_drc.rpt, checked against its log) and the final DRC check, plus the nets that break the antenna rule |
 | setup_slack_ns | worst setup or recovery slack over both corners |
 | hold_slack_ns | worst hold or removal slack over both corners |
+| leakage_typical_na, leakage_hot_na | the logic's leakage current from report_power at the two leakage corners (nA) |
 
-In the sign-off run of the Results section (revision bec0ca4) it printed `violations = 0`, `setup_slack_ns = 3997.264` and `hold_slack_ns = 0.130`, with the hold limited by the fast corner, and took 62 s. The KLayout DRC deck and LVS are not run on this layout.
+In the sign-off run of the Results section (revision e3b3518) it printed `violations = 0`, `setup_slack_ns = 3997.228`, `hold_slack_ns = 0.153`, `leakage_typical_na = 0.3246` and `leakage_hot_na = 831.59`, with the hold limited by the fast corner. Synthesis gave 106 cells. The KLayout DRC deck and LVS are not run on this layout.
 
 ## Documents
 
-doc/datasheet.md is the datasheet: pins, operating conditions, results over the five corners, calibration, temperature and supply behaviour, compliance, calibration faults, area and open items, each figure with its source. scripts/plots.py draws its plots from the sign-off runs' tables and the model's records (it needs matplotlib, which CI does not install, since CI draws no plot).
+doc/datasheet.md is the datasheet: pins, operating conditions, results over the five corners, standby and wake, supply ripple and noise, calibration, temperature and supply behaviour, compliance, calibration faults, area and open items, each figure with its source. scripts/plots.py draws its plots from the sign-off runs' tables and the model's records (it needs matplotlib, which CI does not install, since CI draws no plot).
 
-doc/design_review.rst lists the faults found in the plan before design, after the first cut, in the change of the core and in the amendment beyond the specification, with the test or run that covers each. doc/crossings.md records the crossings. doc/iref_trim.md is the trim mirror's guide. doc/model.md describes the real-number model, its parameters and its bench, and `make yield` and `make caltemp` write its records and plots beside it, to model/yield.txt, model/yield_histogram.txt, model/caltemp.txt and their PNGs.
+doc/design_review.rst lists the faults found in the plan before design, after the first cut, in the change of the core, in the amendment beyond the specification and in the core's supply-ripple change, with the test or run that covers each. doc/crossings.md records the crossings. doc/iref_trim.md is the trim mirror's guide. doc/model.md describes the real-number model, its parameters and its bench, and `make yield` and `make caltemp` write its records and plots beside it, to model/yield.txt, model/yield_histogram.txt, model/caltemp.txt and their PNGs.
 
 The project's folders are laid out by view:
 

@@ -2,11 +2,13 @@
 
 The five locked corners of the sign-off leave some crossings of process, resistors, supply and temperature out, as well as a late reset and a slow supply. These runs take the shortest bench of each block and of the whole circuit once at each of those crossings, outside CI, and record what they gave, misses and failures included. Every figure comes from the schematic netlists (signoff sim with --schematic and no mismatch samples). Each figure is judged against the row of signoff/iref.toml that names it, where one exists. A row that the specification binds at tt alone is still judged at a crossing, and the status says so. The late reset and the slow supply are tt corners whose parameters reach the power-up bench: reset_delay releases RST_N that long after the 1.6 V crossing, and ramp_time is the time of the supply ramp from 0 to 1.6 V.
 
-This file was written by crossings/run.tcl (run by `make crossings`) from the runs under build/crossings/, one folder a case, on revision 61ea09e79f0f with no uncommitted changes to the circuits, benches, logic, scripts or sign-off configuration. The configuration is crossings/crossings.toml, and the 41 runs took 20 min 55 s at two at a time.
+This file was written by crossings/run.tcl (run by `make crossings`) from the runs under build/crossings/, one folder a case, on revision 7fe90f63b90a with uncommitted changes in signoff. The configuration is crossings/crossings.toml, and the 41 runs took 21 min 46 s at two at a time.
+
+Note that circuits, benches, rows or the figure scripts changed while the cases ran, so the runs do not all come from one netlist. Run `make crossings` again on a quiet tree for a consistent record.
 
 The supply step bench (crossings/supply_step.sp) finds the trim word by the DC search at 1.6 V and the corner's temperature, holds it with CAL low through hd buffers on VDD, loads IOUT as the other benches do, and steps the supply from 1.6 to 2.0 V in 1 us through 1 Ohm at 20 us. It prints the peak deviation of IOUT from its level before the step (step_peak_pct) and the time from the start of the step until IOUT stays within 1% of its final level (step_recover_us).
 
-At ss_cold, with the word at code 47, IOUT moved by +13.0% at its peak and was back within 1% 9.8 us after the step began.
+At ss_cold, with the word at code 37, IOUT moved by -8.3% at its peak and was back within 1% 7.8 us after the step began.
 
 The compliance bench (crossings/compliance.sp) finds the trim word by the DC search at the corner's supply, steers the output into the load and moves the load's level from 0.2 to 1.4 V in 0.1 V steps. It prints the change of IOUT from its value at 1.0 V at 0.8 and 1.2 V (shift_0v8_pct, shift_1v2_pct) the lowest and highest levels swept at which IOUT is within 1% (bottom_within_1pct_v, top_within_1pct_v), and how many levels swept fall outside 1% (outside_1pct_levels).
 
@@ -86,28 +88,28 @@ Every figure with a row met it, and every run completed.
 
 | Figure | Row | Limit | ss_cold_2v0 | ff_lowR_hot_1v6 | sf | fs | ss_typ | ff_typ | ss_lowR_35 | ff_highR_cold |
 |---|---|---|---|---|---|---|---|---|---|---|
-| i6_ua |  |  | 0.85896 | 1.129 | 0.99698 | 0.97404 | 1.0021 | 0.96704 | 1.1918 | 0.82242 |
-| icmp_ua |  |  | 0.85183 | 1.1199 | 0.9896 | 0.96541 | 0.99213 | 0.96067 | 1.1782 | 0.81715 |
-| idd_ua |  |  | 2.4663 | 3.8182 | 3.0332 | 3.0408 | 3.0999 | 2.9762 | 3.6957 | 2.2894 |
-| itrim_v |  |  | 0.95021 | 0.85552 | 0.85954 | 0.93381 | 0.88547 | 0.90803 | 0.69203 | 0.5725 |
-| icmp_off_shift_pct |  |  | 7.7674e-06 | -0.00031301 | -3.9779e-05 | 1.271e-06 | 8.6489e-05 | 3.5635e-05 | -4.7826e-05 | 1.8356e-05 |
-| i6_27c_ua |  |  | 0.87108 | 1.1504 | 0.99698 | 0.97404 | 1.0021 | 0.96704 | 1.1926 | 0.84082 |
-| drift_ppm |  |  | 192.71 | 147.52 | 132.51 | 212.14 | 194.63 | 150.01 | 198.98 | 152.42 |
-| line_pct_per_v |  |  | -0.10191 | -0.045628 | -0.094771 | -0.035411 | -0.096101 | -0.049762 | -0.089656 | -0.053492 |
+| i6_ua |  |  | 0.85896 | 1.129 | 0.99698 | 0.97403 | 1.0021 | 0.96704 | 1.1918 | 0.82241 |
+| icmp_ua |  |  | 0.85183 | 1.1199 | 0.9896 | 0.9654 | 0.99212 | 0.96067 | 1.1782 | 0.81715 |
+| idd_ua |  |  | 2.4657 | 3.8178 | 3.0328 | 3.0402 | 3.0995 | 2.9755 | 3.6955 | 2.2892 |
+| itrim_v |  |  | 0.95022 | 0.85553 | 0.85954 | 0.93381 | 0.88547 | 0.90803 | 0.69203 | 0.5725 |
+| icmp_off_shift_pct |  |  | -3.4452e-05 | -0.00027101 | 1.8626e-05 | 2.9602e-05 | -0.00022424 | 4.4884e-05 | -0.00031528 | 1.6298e-05 |
+| i6_27c_ua |  |  | 0.87108 | 1.1504 | 0.99698 | 0.97403 | 1.0021 | 0.96704 | 1.1926 | 0.84082 |
+| drift_ppm |  |  | 192.78 | 147.52 | 132.51 | 212.2 | 194.7 | 150.01 | 199.04 | 152.42 |
+| line_pct_per_v |  |  | -0.10191 | -0.045628 | -0.094771 | -0.035407 | -0.0961 | -0.049761 | -0.089657 | -0.053493 |
 
 ### loop
 
 | Figure | Row | Limit | ss_cold_2v0 | ff_lowR_hot_1v6 | sf | fs | sf_cold |
 |---|---|---|---|---|---|---|---|
-| ugf_hz |  |  | 1.5067e+05 | 2.3401e+05 | 1.9064e+05 | 2.0629e+05 | 1.6537e+05 |
-| ph_ugf |  |  | -117.31 | -101.06 | -107.53 | -103.5 | -109.88 |
-| loop_dc_gain_db |  |  | 34.969 | 32.736 | 35.863 | 34.982 | 29.24 |
-| ugf_khz |  |  | 150.67 | 234.01 | 190.64 | 206.29 | 165.37 |
-| phase_margin_deg | loop_phase_margin | at least 45 deg | 62.697 (met) | 78.948 (met) | 72.477 (met) | 76.499 (met) | 70.116 (met) |
-| ugf_off |  |  | 1.1787e+05..1.7831e+05 | 2.199e+05..2.3488e+05 | 1.4073e+05..2.0189e+05 | 1.6861e+05..2.1033e+05 | 1.1721e+05..1.7788e+05 |
-| ph_off |  |  | -102.42..230.07 | -108.15..-99.176 | -100.26..234.17 | -99.897..241.51 | -98.631..229.15 |
-| phase_margin_pos_offset_deg | loop_offset_positive | at least 45 deg | 50.076 (met) | 71.854 (met) | 54.175 (met) | 61.513 (met) | 49.151 (met) |
-| phase_margin_neg_offset_deg | loop_offset_negative | at least 45 deg | 77.584 (met) | 80.827 (met) | 79.739 (met) | 80.107 (met) | 81.37 (met) |
+| ugf_hz |  |  | 1.0036e+05 | 1.4629e+05 | 1.2127e+05 | 1.2909e+05 | 1.0842e+05 |
+| ph_ugf |  |  | -117.55 | -102.49 | -108.24 | -104.92 | -109.84 |
+| loop_dc_gain_db |  |  | 34.969 | 32.736 | 35.862 | 34.981 | 29.24 |
+| ugf_khz |  |  | 100.36 | 146.29 | 121.27 | 129.09 | 108.42 |
+| phase_margin_deg | loop_phase_margin | at least 45 deg | 62.453 (met) | 77.513 (met) | 71.763 (met) | 75.085 (met) | 70.159 (met) |
+| ugf_off |  |  | 82277..1.1075e+05 | 1.4132e+05..1.4595e+05 | 96589..1.2446e+05 | 1.1224e+05..1.2983e+05 | 82828..1.1156e+05 |
+| ph_off |  |  | -103.28..229.19 | -109.56..-100.73 | -101.54..232.75 | -101.55..239.69 | -99.546..228.59 |
+| phase_margin_pos_offset_deg | loop_offset_positive | at least 45 deg | 49.196 (met) | 70.439 (met) | 52.754 (met) | 59.689 (met) | 48.595 (met) |
+| phase_margin_neg_offset_deg | loop_offset_negative | at least 45 deg | 76.722 (met) | 79.276 (met) | 78.459 (met) | 78.454 (met) | 80.456 (met) |
 
 ### startup
 
@@ -115,55 +117,56 @@ Every figure with a row met it, and every run completed.
 |---|---|---|---|---|---|---|---|
 | tc1 |  |  | 1e-05 | 1e-05 | 1e-05 | 1e-05 | 1e-05 |
 | tc4 |  |  | 0.01 | 0.01 | 0.01 | 0.01 | 0.01 |
-| ic20_start_fraction |  |  | 0.20003 | 0.20167 | 0.20012 | 0.20009 | 0.21373 |
-| final_ua |  |  | 0.85896 | 1.129 | 0.99698 | 0.97404 | 0.97786 |
-| settle_zero_us |  |  | 23.768 | 17.263 | 17.693 | 20.644 | 25.27 |
-| settle_ic20_us |  |  | 9.6959 | 16.809 | 9.2353 | 17.733 | 6.9361 |
-| settle_a1_high_us |  |  | 10.56 | 16.809 | 12.648 | 11.993 | 11.7 |
-| settle_slow_us |  |  | 6.1377 | 0 | 5.1537 | 5.3418 | 0 |
-| settle_us | core_startup | at most 40 us | 23.768 (met) | 17.263 (met) | 17.693 (met) | 20.644 (met) | 25.27 (met) |
-| trel |  |  | 1.4815e-05 | 1.0155e-05 | 1.1529e-05 | 1.1825e-05 | 1.9841e-05 |
-| irel |  |  | -3.2056e-07 | 9.4153e-08 | -3.8023e-07 | 1.3412e-07 | -1.1707e-07 |
-| release_fraction |  |  | -0.3732 | 0.083396 | -0.38138 | 0.13769 | -0.11973 |
+| ic20_start_fraction |  |  | 0.1764 | 0.20168 | 0.20012 | 0.20009 | 0.2 |
+| final_ua |  |  | 0.85896 | 1.129 | 0.99698 | 0.97403 | 0.97785 |
+| settle_zero_us |  |  | 31.457 | 23.095 | 22.377 | 29.044 | 26.232 |
+| settle_ic20_us |  |  | 13.486 | 23.095 | 13.653 | 24.443 | 9.18 |
+| settle_a1_high_us |  |  | 10.561 | 19.097 | 12.575 | 14.6 | 11.506 |
+| settle_slow_us |  |  | 5.54 | 0 | 3.4249 | 2.3247 | 0 |
+| settle_wake_us |  |  | 33.458 | 28.095 | 23.934 | 33.044 | 27.895 |
+| settle_us | core_startup | at most 40 us | 33.458 (met) | 28.095 (met) | 23.934 (met) | 33.044 (met) | 27.895 (met) |
+| trel |  |  | 1.5107e-05 | 1.0544e-05 | 1.4759e-05 | 1.2259e-05 | 2.0086e-05 |
+| irel |  |  | -1.7204e-07 | 1.381e-07 | -2.5911e-09 | 2.6208e-07 | -6.2864e-08 |
+| release_fraction |  |  | -0.20029 | 0.12232 | -0.0025989 | 0.26906 | -0.064288 |
 
 ### trimblock
 
 | Figure | Row | Limit | ss_cold_2v0 | ff_lowR_hot_1v6 | sf | fs |
 |---|---|---|---|---|---|---|
 | i6_ua |  |  | 1.0001 | 1.0003 | 1.0002 | 1.0002 |
-| max_step_pct |  |  | 0.77175 | 0.77248 | 0.77145 | 0.77191 |
-| min_step_pct |  |  | 0.76811 | 0.76748 | 0.76683 | 0.76819 |
-| i_code0_ua |  |  | 0.79975 | 0.79973 | 0.79988 | 0.79973 |
-| i_code32_ua |  |  | 1.0464 | 1.0465 | 1.0463 | 1.0464 |
-| i_code63_ua |  |  | 1.2848 | 1.2851 | 1.2845 | 1.2849 |
-| range_ratio |  |  | 1.6065 | 1.607 | 1.6058 | 1.6067 |
-| carry_step_lsb |  |  | 0.99871 | 0.99612 | 0.9983 | 0.99771 |
-| unit_err_pct |  |  | 0.23159 | 0.26074 | 0.29283 | 0.23012 |
-| msb_err_pct |  |  | 0.098395 | 0.089084 | 0.12974 | 0.092587 |
+| max_step_pct |  |  | 0.77225 | 0.77294 | 0.77156 | 0.77255 |
+| min_step_pct |  |  | 0.76887 | 0.76842 | 0.76629 | 0.76943 |
+| i_code0_ua |  |  | 0.7996 | 0.79958 | 0.79987 | 0.79952 |
+| i_code32_ua |  |  | 1.0464 | 1.0465 | 1.0463 | 1.0465 |
+| i_code63_ua |  |  | 1.2851 | 1.2854 | 1.2844 | 1.2853 |
+| range_ratio |  |  | 1.6072 | 1.6076 | 1.6057 | 1.6076 |
+| carry_step_lsb |  |  | 0.99881 | 0.99652 | 0.99816 | 0.99818 |
+| unit_err_pct |  |  | 0.2095 | 0.2376 | 0.32684 | 0.19082 |
+| msb_err_pct |  |  | 0.08937 | 0.081241 | 0.14833 | 0.077079 |
 | i6_ua_080 |  |  | 0.80012 | 0.8002 | 0.80014 | 0.80014 |
-| max_step_pct_080 |  |  | 0.61753 | 0.6182 | 0.61732 | 0.61769 |
-| min_step_pct_080 |  |  | 0.61483 | 0.61422 | 0.61399 | 0.61493 |
-| i_code0_ua_080 |  |  | 0.6398 | 0.63976 | 0.63988 | 0.63976 |
-| i_code32_ua_080 |  |  | 0.83716 | 0.83724 | 0.83713 | 0.83717 |
-| i_code63_ua_080 |  |  | 1.028 | 1.0282 | 1.0277 | 1.0281 |
+| max_step_pct_080 |  |  | 0.61792 | 0.61854 | 0.61742 | 0.61817 |
+| min_step_pct_080 |  |  | 0.61544 | 0.61494 | 0.6137 | 0.61586 |
+| i_code0_ua_080 |  |  | 0.63967 | 0.63964 | 0.63986 | 0.6396 |
+| i_code32_ua_080 |  |  | 0.83718 | 0.83726 | 0.83712 | 0.8372 |
+| i_code63_ua_080 |  |  | 1.0282 | 1.0284 | 1.0277 | 1.0284 |
 | i6_ua_125 |  |  | 1.2502 | 1.2503 | 1.2502 | 1.2502 |
-| max_step_pct_125 |  |  | 0.96446 | 0.96527 | 0.96401 | 0.96462 |
-| min_step_pct_125 |  |  | 0.95947 | 0.95876 | 0.95748 | 0.95954 |
-| i_code0_ua_125 |  |  | 0.99971 | 0.99973 | 0.9999 | 0.9997 |
-| i_code32_ua_125 |  |  | 1.3079 | 1.3081 | 1.3078 | 1.3079 |
-| i_code63_ua_125 |  |  | 1.6058 | 1.6061 | 1.6053 | 1.6059 |
-| v_rcal_v |  |  | 0.62783 | 0.6279 | 0.6278 | 0.62784 |
+| max_step_pct_125 |  |  | 0.96511 | 0.96587 | 0.96412 | 0.96548 |
+| min_step_pct_125 |  |  | 0.96042 | 0.95998 | 0.95649 | 0.96118 |
+| i_code0_ua_125 |  |  | 0.99951 | 0.99954 | 0.9999 | 0.99943 |
+| i_code32_ua_125 |  |  | 1.3079 | 1.3081 | 1.3078 | 1.308 |
+| i_code63_ua_125 |  |  | 1.6061 | 1.6065 | 1.6051 | 1.6064 |
+| v_rcal_v |  |  | 0.62785 | 0.62792 | 0.6278 | 0.62787 |
 | v_iout_v |  |  | 1.0038 | 1.0046 | 1.0041 | 1.0042 |
-| v_itrim_v |  |  | 0.96696 | 0.89775 | 0.8888 | 0.96478 |
-| vsd_leg_cal_v |  |  | 0.28262 | 0.35889 | 0.22645 | 0.41509 |
-| vsd_casc_cal_v |  |  | 1.088 | 0.60949 | 0.9433 | 0.75455 |
-| vsd_leg_run_v |  |  | 0.28165 | 0.35691 | 0.22541 | 0.41394 |
-| vsd_casc_run_v |  |  | 0.70528 | 0.23451 | 0.56292 | 0.37814 |
-| steer_error_pct |  |  | 0.43557 | 0.41719 | 0.43747 | 0.43639 |
+| v_itrim_v |  |  | 0.96668 | 0.89746 | 0.88851 | 0.96444 |
+| vsd_leg_cal_v |  |  | 0.22944 | 0.29053 | 0.18221 | 0.33866 |
+| vsd_casc_cal_v |  |  | 1.1412 | 0.67783 | 0.98755 | 0.83095 |
+| vsd_leg_run_v |  |  | 0.22864 | 0.28939 | 0.18137 | 0.33777 |
+| vsd_casc_run_v |  |  | 0.75828 | 0.30202 | 0.60696 | 0.45431 |
+| steer_error_pct |  |  | 0.43745 | 0.42286 | 0.43773 | 0.43916 |
 | rcal_leak_pa |  |  | 2.0002 | 20.941 | 2.186 | 1.8622 |
-| idd_ua |  |  | 1.2424 | 1.2424 | 1.2425 | 1.2423 |
-| line_pct_per_v |  |  | 0.045571 | 0.034626 | 0.033506 | 0.062914 |
-| drift_ppm |  |  | 1.061 | 0.59851 | 1.4977 | 0.6343 |
+| idd_ua |  |  | 1.2421 | 1.2422 | 1.2424 | 1.242 |
+| line_pct_per_v |  |  | 0.036829 | 0.022007 | 0.03429 | 0.030588 |
+| drift_ppm |  |  | 1.6705 | 0.82372 | 2.4448 | 0.67188 |
 
 ### comp
 
@@ -197,41 +200,41 @@ Every figure with a row met it, and every run completed.
 
 | Figure | Row | Limit | ss_cold_2v0 | ff_lowR_hot_1v6 | sf | fs | tt_reset_late | tt_ramp_10ms |
 |---|---|---|---|---|---|---|---|---|
-| iout_ua | function_typical | 0.97 to 1.03 uA | 1.0018 (met, row at tt only) | 1.0035 (met, row at tt only) | 1.0016 (met, row at tt only) | 1.001 (met, row at tt only) | 0.99798 (met, row at tt only) | 0.99798 (met, row at tt only) |
-| iout_error_pct | after_trim_error | -3 to 3 % | 0.18095 (met) | 0.34863 (met) | 0.15921 (met) | 0.10529 (met) | -0.20204 (met) | -0.20204 (met) |
-| untrimmed_error_pct | untrimmed_error | none | -10.127 (reported) | 18.119 (reported) | 4.3036 (reported) | 1.9097 (reported) | 3.1412 (reported) | 3.1412 (reported) |
+| iout_ua | function_typical | 0.97 to 1.03 uA | 1.0019 (met, row at tt only) | 1.0034 (met, row at tt only) | 1.0016 (met, row at tt only) | 1.0011 (met, row at tt only) | 0.998 (met, row at tt only) | 0.998 (met, row at tt only) |
+| iout_error_pct | after_trim_error | -3 to 3 % | 0.19409 (met) | 0.34224 (met) | 0.15871 (met) | 0.10984 (met) | -0.2002 (met) | -0.2002 (met) |
+| untrimmed_error_pct | untrimmed_error | none | -10.124 (reported) | 18.121 (reported) | 4.3021 (reported) | 1.9144 (reported) | 3.1445 (reported) | 3.1445 (reported) |
 | settle_us | settle_time | at most 150 us | 110.01 (met) | 110.01 (met) | 110.01 (met) | 110.01 (met) | 142.01 (met) | 112.01 (met) |
-| done_error_pct | done_output_error | -2 to 2 % | -0.42842 (met) | -0.43297 (met) | -0.40049 (met) | -0.43976 (met) | -0.41873 (met) | -0.41925 (met) |
-| idd_ua | supply_current | at most 12 uA | 3.4331 (met, row at tt only) | 5.4111 (met, row at tt only) | 4.3183 (met, row at tt only) | 4.2738 (met, row at tt only) | 4.301 (met, row at tt only) | 4.301 (met, row at tt only) |
+| done_error_pct | done_output_error | -2 to 2 % | -0.53044 (met) | -0.45134 (met) | -0.44899 (met) | -0.46809 (met) | -0.45639 (met) | -0.45691 (met) |
+| idd_ua | supply_current | at most 12 uA | 3.4324 (met, row at tt only) | 5.411 (met, row at tt only) | 4.3178 (met, row at tt only) | 4.2729 (met, row at tt only) | 4.3003 (met, row at tt only) | 4.3003 (met, row at tt only) |
 | code |  |  | 47 | 11 | 26 | 29 | 27 | 27 |
 | railed | cal_railed_normal | at most 0 | 0 (met) | 0 (met) | 0 (met) | 0 (met) | 0 (met) | 0 (met) |
 | viout_v |  |  | 1.0013 | 1.0014 | 1.0013 | 1.0013 | 1.0011 | 1.0011 |
-| reverse_spike_ua |  |  | 1.3938 | 2.866 | 1.3861 | 1.1852 | 1.2253 | 1.2232 |
+| reverse_spike_ua |  |  | 2.1741 | 4.3254 | 2.0059 | 1.9687 | 1.8634 | 1.9269 |
 
 ### trim
 
 | Figure | Row | Limit | ss_cold_2v0 | ff_lowR_hot_1v6 | sf | fs | ss_lowR_35 | ff_highR_cold |
 |---|---|---|---|---|---|---|---|---|
-| max_step_pct | trim_step | at most 1 % | 0.6629 (met) | 0.8718 (met) | 0.769 (met) | 0.7518 (met) | 0.9192 (met) | 0.6347 (met) |
-| min_step_pct |  |  | 0.6597 | 0.866 | 0.764 | 0.748 | 0.913 | 0.6216 |
-| range_margin_pct | trim_range | at least 0 % | 10.358 (met) | 9.7287 (met) | 20.265 (met) | 22.115 (met) | 4.6916 (met) | 5.639 (met) |
-| code0_ua |  |  | 0.68687 | 0.90271 | 0.79735 | 0.77885 | 0.95308 | 0.65757 |
-| code32_ua |  |  | 0.89873 | 1.1812 | 1.043 | 1.0191 | 1.2467 | 0.86025 |
-| code63_ua |  |  | 1.1036 | 1.4505 | 1.2804 | 1.2514 | 1.5304 | 1.0564 |
+| max_step_pct | trim_step | at most 1 % | 0.6634 (met) | 0.8722 (met) | 0.7692 (met) | 0.7524 (met) | 0.9195 (met) | 0.6353 (met) |
+| min_step_pct |  |  | 0.6604 | 0.867 | 0.763 | 0.749 | 0.913 | 0.6298 |
+| range_margin_pct | trim_range | at least 0 % | 10.38 (met) | 9.7476 (met) | 20.266 (met) | 22.136 (met) | 4.6985 (met) | 5.685 (met) |
+| code0_ua |  |  | 0.68673 | 0.90252 | 0.79734 | 0.77865 | 0.95301 | 0.65739 |
+| code32_ua |  |  | 0.89875 | 1.1812 | 1.043 | 1.0191 | 1.2467 | 0.86041 |
+| code63_ua |  |  | 1.1038 | 1.4507 | 1.2803 | 1.2518 | 1.5304 | 1.0569 |
 
 ### supply_step
 
 | Figure | Row | Limit | ss_cold |
 |---|---|---|---|
-| iout_before_a |  |  | 1.0018e-06 |
-| iout_before_ua |  |  | 1.0018 |
-| iout_after_ua |  |  | 1.0018 |
-| step_peak_pct |  |  | 12.971 |
-| step_recover_us |  |  | 9.75 |
-| step_shift_pct |  |  | 0.0018523 |
+| iout_before_a |  |  | 9.3579e-07 |
+| iout_before_ua |  |  | 0.93579 |
+| iout_after_ua |  |  | 0.93578 |
+| step_peak_pct |  |  | -8.2869 |
+| step_recover_us |  |  | 7.75 |
+| step_shift_pct |  |  | -0.0016598 |
 | vdd_after_v |  |  | 2 |
-| viout_v |  |  | 1.0013 |
-| step_code |  |  | 47 |
+| viout_v |  |  | 0.99781 |
+| step_code |  |  | 37 |
 
 ### compliance
 
@@ -241,6 +244,6 @@ Every figure with a row met it, and every run completed.
 | bottom_within_1pct_v |  |  | 0.2 | 0.2 |
 | top_within_1pct_v |  |  | 1.4 | 1.3 |
 | outside_1pct_levels |  |  | 0 | 1 |
-| shift_0v8_pct |  |  | 0.0032645 | 0.0044314 |
-| shift_1v2_pct |  |  | -0.0053881 | -0.02753 |
+| shift_0v8_pct |  |  | 0.0029528 | 0.0039581 |
+| shift_1v2_pct |  |  | -0.0038627 | -0.01028 |
 | viout_1v2_v |  |  | 1.2011 | 1.2013 |

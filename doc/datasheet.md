@@ -1,6 +1,6 @@
 # gotcal-iref datasheet
 
-gotcal-iref is a 1.00 uA current reference for SKY130 that trims itself at every power-up. A cascoded beta multiplier with PTAT-subtracting temperature compensation sets the core current, a 6-bit binary-weighted PMOS mirror scales it, and a comparator and a successive-approximation search compare the current in an external 600 kOhm resistor with an external 0.600 V reference. After six decisions the output is steered into the load, the comparator is powered down and DONE is asserted. The word is then held until the next reset. The IP runs from 1.6 to 2.0 V over -40 to 105 C on 1.8 V devices only.
+gotcal-iref is a 1.00 uA current reference for SKY130 that trims itself at every power-up. A cascoded beta multiplier with PTAT-subtracting temperature compensation sets the core current, a 6-bit binary-weighted PMOS mirror scales it, and a comparator and a successive-approximation search compare the current in an external 600 kOhm resistor with an external 0.600 V reference. After six decisions the output is steered into the load, the comparator is powered down and DONE is asserted. The word is then held until the next reset. With EN low the IP sleeps with its word held, and EN rising wakes it without a new search. The IP runs from 1.6 to 2.0 V over -40 to 105 C on 1.8 V devices only.
 
 Every figure names its source: the sign-off runs A to D and the measurement runs E listed under Sources, with the core, trim mirror and comparator extracted from their layouts (capacitance only) and the hd buffers from the kit's layout, the crossings record on the schematic, or the real-number model.
 
@@ -15,7 +15,8 @@ Every figure names its source: the sign-off runs A to D and the measurement runs
 | CLK | input | 125 kHz calibration clock |
 | RST_N | input | active-low reset. Hold it low until VDD has reached 1.6 V, because the flip-flops cannot hold a reset state without supply. Its release starts a calibration. |
 | DONE | output | high once the trim word is held and IOUT has carried the trimmed current for one clock period |
-| RAILED | output | rises with DONE when the search ended at code 0 or 63, which an open or shorted RCAL gives. Low from reset. |
+| RAILED | output | rises with DONE when the search ended at code 0 or 63, which an open or shorted RCAL gives. Low from reset, held through a standby. |
+| EN | input | active high, asynchronous. Low puts the IP in standby with its word held, and high wakes it. Tie it high for a calibration at every power-up and no standby. |
 
 ## Operating conditions
 
@@ -50,65 +51,96 @@ From run A (see Sources), with every block extracted. Typical is tt, and worst i
 
 | Parameter | Limit | tt | ss_cold | ff_hot | ss_lowR_cold | ff_highR_hot | Worst |
 |---|---|---|---|---|---|---|---|
-| After-trim error (%) | -3 to 3 | -0.26 | +0.09 | +0.17 | -0.00 | -0.18 | -0.26 |
+| After-trim error (%) | -3 to 3 | -0.26 | +0.10 | +0.16 | -0.01 | -0.17 | -0.26 |
 | Before-trim error at code 32 (%) | reported | +3.1 | -10.2 | +17.9 | +23.0 | -13.9 | +23.0 |
-| Output error at the rising edge of DONE (%) | -2 to 2 | -0.48 | -0.47 | -0.50 | -0.17 | -0.83 | -0.83 |
+| Output error at the rising edge of DONE (%) | -2 to 2 | -0.52 | -0.54 | -0.53 | -0.20 | -0.87 | -0.87 |
 | 1.6 V crossing to DONE, output within 2% (us) | at most 150 | 110.0 | 110.0 | 110.0 | 110.0 | 110.0 | 110.0 |
-| Core start-up to 1% (us) | at most 40 | 19.8 | 27.2 | 18.3 | 22.8 | 23.4 | 27.2 |
-| Drift, word from 27 C, box method (ppm/C) | at most 250 | 164 | 206 | 149 | 207 | 153 | 207 |
-| Line regulation, 1.6 to 2.0 V at 27 C (%/V) | at most 1 | 0.040 | 0.065 | 0.015 | 0.065 | 0.014 | 0.065 |
-| Largest trim step (% of 1 uA) | at most 1 | 0.760 | 0.662 | 0.870 | 0.907 | 0.636 | 0.907 |
+| Core start-up to 1%, the wake from standby included (us) | at most 40 | 29.2 | 30.1 | 34.0 | 23.8 | 38.3 | 38.3 |
+| Drift, word from 27 C, box method (ppm/C) | at most 250 | 164 | 207 | 149 | 205 | 153 | 207 |
+| Line regulation, 1.6 to 2.0 V at 27 C (%/V) | at most 1 | 0.046 | 0.067 | 0.022 | 0.065 | 0.021 | 0.067 |
+| Largest trim step (% of 1 uA) | at most 1 | 0.761 | 0.663 | 0.871 | 0.908 | 0.636 | 0.908 |
 | Trim range margin around 1 uA (%) | at least 0 | 21.2 | 10.3 | 9.9 | 6.0 | 5.8 | 5.8 |
-| A1 loop phase margin (deg) | at least 45 | 72.5 | 66.6 | 77.0 | 68.7 | 77.7 | 66.6 |
+| A1 loop phase margin (deg) | at least 45 | 71.6 | 66.8 | 75.7 | 68.7 | 76.4 | 66.8 |
 | Comparator decision at 2.1 mV, rising / falling (us) | at most 2 | 1.18 / 1.08 | 1.07 / 1.16 | 0.95 / 0.69 | 1.07 / 1.16 | 0.93 / 0.67 | 1.18 |
-| Model against transistors, after-trim current (%) | at most 1 | 0.011 | 0.024 | 0.002 | 0.001 | 0.028 | 0.028 |
-| Reverse spike into IOUT when S_run closes, about 1 ns (uA) | reported | 1.75 | 1.15 | 2.30 | 1.11 | 1.47 | 2.30 |
+| Model against transistors, after-trim current (%) | at most 1 | 0.010 | 0.020 | 0.002 | 0.001 | 0.026 | 0.026 |
+| Standby supply current, analog blocks and hd cells (nA) | at most 20 at tt, 200 at every corner (the project's own) | 0.33 | 0.13 | 84.7 | 0.13 | 76.2 | 84.7 |
+| Wake time, rise of EN to DONE (us) | at most 80 (the project's own) | 71.9 | 71.9 | 71.9 | 71.9 | 71.9 | 71.9 |
+| Output error at DONE after a wake (%) | -2 to 2 (the project's own) | -0.52 | -0.49 | -0.54 | -0.20 | -1.14 | -1.14 |
+| Reverse spike into IOUT when S_run closes, about 0.2 ns (uA) | reported | 3.49 | 2.34 | 4.58 | 2.35 | 2.95 | 4.58 |
 
 At tt alone:
 
 | Parameter | Limit | Value |
 |---|---|---|
 | Trimmed output, whole circuit (uA) | 0.97 to 1.03 | 0.9974 |
-| Mean of the trimmed output, 50 mismatch samples (uA) | 0.9985 to 1.0015 (the project's own) | 1.0007 |
+| Mean of the trimmed output, 50 mismatch samples (uA) | 0.9985 to 1.0015 (the project's own) | 1.0003 |
 | Supply current after calibration, output excluded (uA) | at most 12 | 4.30 |
-| After-trim sigma/mean, 50 mismatch samples | at most 0.01 | 0.0031 |
+| After-trim sigma/mean, 50 mismatch samples | at most 0.01 | 0.0029 |
 | Comparator offset, sigma of 30 samples (mV) | at most 1.5 | 1.16 |
-| Untrimmed I6 sigma/mean, 30 samples | at most 0.01 (the architecture's budget) | 0.0170, unmet |
+| Untrimmed I6 sigma/mean, 30 samples | at most 0.01 (the architecture's budget) | 0.0157, unmet |
 
 The drift stretch goal of 150 ppm/C is met at ff_hot alone, and the line regulation stretch goal of 0.3%/V is met at every corner.
 
-The end of the search steers the output from RCAL to IOUT. As S_run closes on OC, IOUT carries a reverse current spike of about a nanosecond, whose peak the table gives (figure reverse_spike_ua of the power-up bench). With RCAL open at tt it reaches 3.09 uA. A load that must not see reverse current should hold its input through that edge, for example until DONE rises one clock period later.
+The end of the search steers the output from RCAL to IOUT. As S_run closes on OC, IOUT carries a reverse current spike of about 0.2 ns, whose peak the table gives (figure reverse_spike_ua of the power-up bench). Its charge is about 0.5 fC (0.50 fC at tt and 0.64 fC at ff_hot, from the power-up bench's table in run A). With RCAL open at tt the peak reaches 8.83 uA. A load that must not see reverse current should hold its input through that edge, for example until DONE rises one clock period later.
+
+## Standby and wake
+
+EN low puts the IP in standby. The search logic samples EN with two flip-flops, and its registered standby line STBY changes only when EN was the same at two rising edges of CLK in a row, so a pulse on EN shorter than one clock period changes nothing. STBY drives the standby switches of the analog blocks through hd cells on the same edge that stops or starts the search.
+
+| EN | Mode | Output | DONE | Word and RAILED |
+|---|---|---|---|---|
+| high | calibration after reset, then operation | into RCAL while searching, into IOUT after | high from one period after the last decision | the word found |
+| low | standby: the core, the trim mirror and the comparator off, with every gate line at its off rail | open | low | held |
+| rising, word held | wake | into RCAL for five periods while the core starts, then into IOUT | high one period after the output reaches IOUT | kept |
+| rising, no word held | calibration from code 32 | as after reset | as after reset | found again |
+
+A word is held once a calibration has raised DONE since the last reset. EN falling during a calibration stops it before its next decision, and the next rise of EN starts it again from code 32. If EN is never high for a whole calibration (13 clock periods), every rise starts the search again and DONE stays low. RST_N low during a standby drops the held word, and its release runs a calibration if EN is high. A woken part keeps the word found at its calibration temperature, so it is off by the core's drift between that temperature and the one it wakes at, as it would be had it stayed on.
+
+| Parameter | Limit (the project's own) | tt | ss_cold | ff_hot | ss_lowR_cold | ff_highR_hot |
+|---|---|---|---|---|---|---|
+| Standby supply current, analog blocks and hd cells of iref_top (nA) | at most 20 at tt, 200 at every corner | 0.33 | 0.13 | 84.7 | 0.13 | 76.2 |
+| Largest leakage of an open standby switch into its node (nA) | at most 1 | 0.001 | 0.001 | 0.008 | 0.001 | 0.008 |
+| Wake time, rise of EN 100 ns after a clock edge to DONE (us) | at most 80 | 71.9 | 71.9 | 71.9 | 71.9 | 71.9 |
+| Output error at DONE after a wake (%) | -2 to 2 | -0.52 | -0.49 | -0.54 | -0.20 | -1.14 |
+| Output after the wake against before the standby (%) | -0.1 to 0.1 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | 0.0000 |
+| Core wake from standby to 1% (us) | at most 40, in the start-up row | 29.2 | 30.1 | 34.0 | 23.8 | 38.3 |
+
+These come from run A: the standby bench at DC with STBY and CAL high, the wake bench on the whole circuit with the logic, and the wake case of the startup bench. The standby current leaves out the search logic. Its leakage is 0.32 nA at tt, 25 C and 1.80 V, and 832 nA at ff, 100 C and 1.95 V, the kit's nearest view to ff_hot, from the power report of the logic's flow in run A (106 cells). At hot corners the logic's leakage is thus about ten times that of the analog blocks. The wake takes 64 to 72 us, depending on where EN rises against CLK. With mismatch the core's wake took up to 38.7 us over 30 samples at tt (run A), close to the 40 us of the start-up row. The edge of CAL that opens S_run at the start of a standby drives a spike into IOUT like the one at the end of the search, 14 uA at its peak and under 1 ns wide (wake bench at tt, run A).
+
+![Calibration, standby and wake at tt](standby_wake.png)
 
 ## Supply ripple and noise
 
-These are measured, with no limit yet (runs E). The word is found by the DC search and held with CAL low, as after DONE, and 100 mV peak to peak of sine is put on VDD through a 1 ohm supply. The ripple is centred at the corner's supply, but no lower than 1.65 V, so at ss_cold VDD swings from 1.60 to 1.70 V.
+The word is found by the DC search and held with CAL low, as after DONE, and 100 mV peak to peak of sine is put on VDD through a 1 ohm supply. The ripple is centred at the corner's supply, but no lower than 1.65 V, so at ss_cold VDD swings from 1.60 to 1.70 V. From run A:
 
-| Corner, centre | IOUT peak to peak, 20 kHz (%) | 100 kHz (%) | 1 MHz (%) | Shift of the mean (%) |
-|---|---|---|---|---|
-| tt, 1.80 V | 2.34 | 5.03 | 5.07 | -0.002 to -0.017 |
-| ss_cold, 1.65 V | 2.60 | 6.58 | 5.99 | -0.002 to -0.030 |
+| Corner, centre | Limit (the project's own) | IOUT peak to peak, 20 kHz (%) | 100 kHz (%) | 1 MHz (%) | Shift of the mean (%) |
+|---|---|---|---|---|---|
+| tt, 1.80 V | at most 1 | 0.23 | 0.46 | 0.72 | 0.000 to -0.013 |
+| ss_cold, 1.65 V | at most 1 | 0.24 | 0.29 | 0.92 | 0.000 to -0.017 |
 
-The rejection falls above the A1 loop's bandwidth. The drawn trim mirror's gate line ITRIM carries 1.5 pF, which raises the figure at 1 MHz from 1.0% with every block from its schematic to 5.1% at tt (runs E).
+Between those frequencies the rejection is poorer. The same bench reads 1.42%, 1.71% and 1.49% at 300, 500 and 700 kHz at tt, and 1.64%, 1.96% and 1.74% at ss_cold (revision e3b3518), so the 1% target is missed from about 200 to 800 kHz. The row ripple_rejection runs at 300 and 500 kHz too and is listed among the open items. The ripple figures hold for the drawn and extracted blocks only. The core's balance capacitor is sized for the drawn core's wiring, so the core from its schematic over-compensates (2.0% at 100 kHz at tt).
 
-| Output current noise | tt | ss_cold |
+The core balances the capacitance of its two mirror arms, so the ripple current that the left arm draws is not copied into the core's gate line, and the trim mirror keeps the nets that follow VDD away from the substrate with VDD guards. An .ac run from VDD with the A1 loop closed (psrr bench, tt, code 27, every block extracted, on the revision of run A) gives 0.23%, 0.46% and 0.73% at IOUT at the three frequencies, while the core's own output I6 into the mirror moves 0.32%, 1.05% and 15.4%. Above the A1 loop's bandwidth of about 100 kHz the mirror's gate line, which follows VDD through the units' gate capacitance, keeps most of I6's ripple out of IOUT.
+
+| Output current noise (runs E, every block extracted) | tt | ss_cold |
 |---|---|---|
 | Density at 1 kHz (pA/sqrt(Hz)) | 3.82 | 4.16 |
-| Density at 100 kHz (pA/sqrt(Hz)) | 0.98 | 1.10 |
+| Density at 100 kHz (pA/sqrt(Hz)) | 0.97 | 1.02 |
 | Integrated from 10 Hz to 100 kHz, rms (% of 1 uA) | 0.059 | 0.063 |
 
 The noise comes mostly from the flicker noise of the core's M6 and of the ITRIM mirror device. The res_high_po resistors R1 and R9 make 2.7% of the noise power at 1 kHz at tt and 2.2% at ss_cold (core from its schematic, where their names are known).
 
 ## Calibration
 
-While CAL is high the output into RCAL is I6 x (103 + code) / 129, so a core current I6 from 0.777 to 1.252 uA can be trimmed to 1.00 uA. The search keeps the largest code whose current does not pass 1.00 uA. When CAL falls, a half leg of two units in series joins the output, so Iout = I6 x (103 + code + h) / 129, with h from 0.57 to 0.59 over the five corners (model bench). The trimmed output therefore lies within about half a step of 1.00 uA, and the after-trim error takes either sign. Over 50 mismatch samples at tt its mean is 1.0007 uA (run A). The step is largest at code 0 and the highest I6, 0.91% of 1 uA at ss_lowR_cold.
+While CAL is high the output into RCAL is I6 x (103 + code) / 129, so a core current I6 from 0.777 to 1.252 uA can be trimmed to 1.00 uA. The search keeps the largest code whose current does not pass 1.00 uA. When CAL falls, a half leg of two units in series joins the output, so Iout = I6 x (103 + code + h) / 129, with h from 0.57 to 0.59 over the five corners (model bench). The trimmed output therefore lies within about half a step of 1.00 uA, and the after-trim error takes either sign. Over 50 mismatch samples at tt its mean is 1.0003 uA (run A). The step is largest at code 0 and the highest I6, 0.91% of 1 uA at ss_lowR_cold.
 
 ![Trim transfer](trim_transfer.png)
 
-The untrimmed current spans 0.822 uA (ff with high R at -40 C) to 1.192 uA (ss with low R at 35 C) on the schematic (crossings record), so the window holds both with 5.0% and 5.8% to spare. Over 30 mismatch samples at each of ss_lowR_cold and ff_highR_hot, the untrimmed I6 ran from 1.119 to 1.210 uA and from 0.790 to 0.844 uA, inside the window.
+The untrimmed current spans 0.822 uA (ff with high R at -40 C) to 1.192 uA (ss with low R at 35 C) on the schematic (crossings record), so the window holds both with 5.0% and 5.8% to spare. Over 30 mismatch samples at each of ss_lowR_cold and ff_highR_hot, the untrimmed I6 ran from 1.136 to 1.215 uA and from 0.798 to 0.846 uA, inside the window (run A).
 
-With unit mismatch the carries at codes 8 and 16 reach 1.24% of 1 uA in the worst of 20 samples at ss_lowR_cold on the drawn mirror (10 of 20 above 1%, run A), which misses the project's 1% goal for the step over mismatch. Three larger units were tried, and the best reached 1.02% at 27,800 um2 more gate. The goal is recorded as out of reach at this window, because the core's own sigma scales every step.
+With unit mismatch the largest carry reaches 1.16% of 1 uA in the worst of 20 samples at ss_lowR_cold on the drawn mirror (11 of 20 above 1%, run A), which misses the project's 1% goal for the step over mismatch. Three larger units were tried, and the best reached 1.02% at 27,800 um2 more gate. The goal is recorded as out of reach at this window, because the core's own sigma scales every step.
 
-The real-number model gives the calibration yield. `make yield` draws 1000 dies at each corner, moving I6 by the core's sigma (1.697%), the comparator offset by its sigma (1.158 mV) and every trim leg by the unit's sigma (1.505%), all taken from 30 mismatch samples at tt on the extracted blocks. No draw fell outside +/-3% at any corner. With the half leg the mean after-trim error sits between -0.01% and +0.09%, the sigma was 0.27 to 0.33%, and the worst draw read -1.67% at ff_highR_hot, where 3 of the 1000 draws ended at code 63 with I6 near the bottom of the window. On transistors, 50 mismatch samples at tt gave an after-trim sigma/mean of 0.31% (run A).
+The real-number model gives the calibration yield. `make yield` draws 1000 dies at each corner, moving I6 by the core's sigma (1.697%), the comparator offset by its sigma (1.158 mV) and every trim leg by the unit's sigma (1.505%), all taken from 30 mismatch samples at tt on the extracted blocks. No draw fell outside +/-3% at any corner. With the half leg the mean after-trim error sits between -0.01% and +0.09%, the sigma was 0.27 to 0.33%, and the worst draw read -1.67% at ff_highR_hot, where 3 of the 1000 draws ended at code 63 with I6 near the bottom of the window. These records were made on revision 61ea09e, before standby and the ripple work, whose core sigma of 1.697% is higher than the 1.57% of run A. On transistors, 50 mismatch samples at tt gave an after-trim sigma/mean of 0.29% (run A).
 
 ![After-trim error over model draws](../model/yield.png)
 
@@ -120,13 +152,13 @@ The trim word is found at 27 C and 1.8 V and then held while the temperature is 
 
 ![Core current against temperature](i6_temperature.png)
 
-The second plot shows the untrimmed core current I6 on the extracted core (run B), whose drift by the box method is 163.4, 204.4, 148.8, 206.7 and 153.5 ppm/C at tt, ss_cold, ff_hot, ss_lowR_cold and ff_highR_hot. Over 20 mismatch samples the trimmed output's drift reached 241.0 ppm/C at ss_lowR_cold and 192.9 ppm/C at ff_highR_hot (run A), against the 250 ppm/C limit. A die three sigma out at ss_lowR_cold would come near 257 ppm/C.
+The second plot shows the untrimmed core current I6 on the extracted core (run B), whose drift by the box method is 163.5, 204.5, 148.8, 206.7 and 153.5 ppm/C at tt, ss_cold, ff_hot, ss_lowR_cold and ff_highR_hot. Over 20 mismatch samples the trimmed output's drift reached 242.2 ppm/C at ss_lowR_cold (mean 209.5 ppm/C) and 177.6 ppm/C at ff_highR_hot (run A), against the 250 ppm/C limit.
 
 A calibration at any temperature in the range trims the output to within -0.40% to +0.44% of 1.00 uA at that temperature (`make caltemp`, model, nominal die at each pairing). The word then drifts with the core, so a die calibrated at 105 C and read at 27 C is up to 3.17% high (ss_lowR_cold).
 
 ![After-trim error against calibration temperature](../model/caltemp.png)
 
-A supply step from 1.6 to 2.0 V in 1 us at ss_cold, with the word held at code 47, moves IOUT by +13.0% at its peak, and IOUT is back within 1% 9.8 us after the step begins (supply step bench, schematic, crossings record).
+A supply step from 1.6 to 2.0 V in 1 us at ss_cold, with the word held at code 47, moves IOUT by -2.70% at its peak, and IOUT is back within 1% 2.95 us after the step begins (supply step bench, every block extracted, `signoff sim crossings/crossings.toml supply_step --corner ss_cold` on revision 7fe90f6). The crossings record runs the same bench on the schematic, where the core's balance capacitor XCD8 over-compensates, and reads -8.29% and 7.75 us at code 37. Before the ripple work the step moved IOUT by +13.0% (schematic).
 
 ## Power-up
 
@@ -134,11 +166,11 @@ A supply step from 1.6 to 2.0 V in 1 us at ss_cold, with the word held at code 4
 
 From reset the word is 32 and the output is steered into RCAL. Two clock periods synchronise the release of RST_N, five more let the core settle, and six rising edges then decide one bit each. DONE rises one period after the last decision, at most 15 clock periods (120 us) after RST_N is released. With RST_N released at the 1.6 V crossing of a 10 us ramp, DONE rises 110 us after the crossing with the output within 2% of its final value at every corner. RST_N released 30 us late gave 142 us, and a 10 ms ramp gave 112 us from the crossing (tt, schematic, crossings record).
 
-The core starts by itself within 27.2 us at the five corners and within 25.3 us at sf, 1.6 V and -40 C (startup bench, crossings record). Over 30 mismatch samples at tt the worst start-up took 20.2 us.
+The core starts by itself, from zero, from a held state or out of standby, within 38.3 us at the five corners (run A) and within 27.9 us at sf, 1.6 V and -40 C (startup bench, schematic, crossings record). Over 30 mismatch samples at tt the worst start-up, a wake, took 38.7 us (run A).
 
 ## Output compliance
 
-The output mirror's cascode holds the current as the output level moves. With the word found at the corner, IOUT changes by +0.004% at 0.8 V and by -0.027% at 1.2 V against its value at 1.0 V at ss_cold, and it stays within 1% from 0.2 V (the lowest level swept) to 1.3 V (compliance bench, schematic, crossings record). At tt the changes are +0.003% and -0.005%, and the output stays within 1% over the whole sweep from 0.2 to 1.4 V.
+The output mirror's cascode holds the current as the output level moves. With the word found at the corner, IOUT changes by +0.004% at 0.8 V and by -0.010% at 1.2 V against its value at 1.0 V at ss_cold, and it stays within 1% from 0.2 V (the lowest level swept) to 1.3 V (compliance bench, schematic, crossings record). At tt the changes are +0.003% and -0.004%, and the output stays within 1% over the whole sweep from 0.2 to 1.4 V.
 
 ## Calibration faults
 
@@ -156,38 +188,40 @@ These come from the power-up bench in run A, and RAILED stayed low with the 600 
 
 | Block | Area (um2) | Source |
 |---|---|---|
-| iref_core | 38,103 | drawn and extracted, area figure of run B |
-| iref_trim | 32,346 | drawn and extracted, area figure of run C |
+| iref_core | 41,666 | drawn and extracted, area figure of run B |
+| iref_trim | 32,553 | drawn and extracted, area figure of run C |
 | iref_comp | 6,263 | drawn and extracted, area figure of run D |
-| iref_sar | 3,600 | the die of the routed block, from the flow of the sar_flow bench (60 by 60 um, 66 cells before the clock tree) |
-| hd buffers of iref_top | 34 | nine sky130_fd_sc_hd buffers and inverters of 1.38 by 2.72 um, from the kit's cell sizes |
-| Sum of the blocks | 80,346 | the top level is not yet drawn as one macro, so placement and wiring between the blocks come on top |
+| iref_sar | 3,600 | the die of the routed block, from the flow of the sar_flow bench in run A (60 by 60 um, 106 cells after synthesis) |
+| hd cells of iref_top | 49 | thirteen sky130_fd_sc_hd buffers, inverters and a NOR gate of 1.38 by 2.72 um, from the kit's cell sizes |
+| Sum of the blocks | 84,131 | the top level is not yet drawn as one macro, so placement and wiring between the blocks come on top |
 
 ![Core layout](core_layout.png) ![Trim mirror layout](trim_layout.png) ![Comparator layout](comp_layout.png)
 
 ## Open items
 
-These figures are unmet, each listed in the project's open rows with its attempts:
+These figures are unmet, or met with little margin, each listed in the project's open rows:
 
 | Item | Goal | Best figure | Status |
 |---|---|---|---|
-| Untrimmed I6 sigma/mean at tt | at most 1% (architecture budget) | 1.70% | out of reach after three recorded attempts, and removed by trim |
-| Largest trim step over 20 mismatch samples at ss_lowR_cold | at most 1% (project goal) | 1.24% on the drawn mirror, 1.21% on its schematic (1.02% with 3 by 3 units, not kept) | out of reach after three recorded attempts |
-| Core drift at ss_lowR_cold and ff_highR_hot | at most 100 ppm/C (architecture budget) | 207 and 153 ppm/C | three recorded attempts, the 250 ppm/C limit met |
-| Start-up release | above 60% of the final ITRIM (architecture budget) | 0 to 25% | three recorded attempts, every start-up within the 40 us limit |
+| IOUT for 100 mV peak to peak on VDD, 20 kHz to 1 MHz | at most 1% (project goal) | 1.71% at tt and 1.96% at ss_cold at 500 kHz, 0.23 to 0.92% at 20 kHz, 100 kHz and 1 MHz | out of reach after three recorded attempts at this core |
+| Core wake from standby | within the 40 us of the start-up row with margin | 38.3 us at ff_highR_hot, 38.7 us over 30 mismatch samples at tt | met with little margin; D8 floats in standby, which the review showed can take it past 40 us |
+| Untrimmed I6 sigma/mean at tt | at most 1% (architecture budget) | 1.57% | out of reach after three recorded attempts, and removed by trim |
+| Largest trim step over 20 mismatch samples at ss_lowR_cold | at most 1% (project goal) | 1.16% on the drawn mirror (11 of 20 samples above 1%), 1.21% on its schematic (1.02% with 3 by 3 units, not kept) | out of reach after three recorded attempts |
+| Core drift at ss_lowR_cold and ff_highR_hot | at most 100 ppm/C (architecture budget) | 205 and 153 ppm/C | three recorded attempts, the 250 ppm/C limit met |
+| Start-up release | above 60% of the final ITRIM (architecture budget) | 29% to 113% over the five corners | three recorded attempts, every start-up within the 40 us limit |
 
 ## Sources
 
 | Source | What it is |
 |---|---|
-| run A | `signoff run signoff/iref.toml` of 25 December 2026 on revision bec0ca4, ending SIGNOFF OPEN with the two rows of the open items that are out of reach. The core, trim mirror and comparator are extracted from their layouts and the hd buffers from the kit's layout. The model's agreement row and the logic's rows and faults are part of it. |
-| run B | `signoff run signoff/core.toml` of 25 December 2026 on revision bec0ca4, the drawn core alone, extracted, ending SIGNOFF PASS |
-| run C | `signoff run signoff/trim.toml` of 25 December 2026 on revision bec0ca4, the drawn trim mirror alone, extracted, ending SIGNOFF PASS |
-| run D | `signoff run signoff/comp.toml` of 25 December 2026 on revision bec0ca4, the drawn comparator alone, extracted, ending SIGNOFF PASS |
-| runs E | `signoff sim crossings/crossings.toml ripple` (with `--at ripple_freq=20k`, `100k` and `1Meg`) and `noise` at tt and ss_cold, on revision bec0ca4 with every block extracted; the resistors' share of the noise and the 1 MHz ripple without wiring from the same decks with every block from its schematic (`--schematic`) |
-| crossings record | `make crossings`, on the schematic, at the crossings that the five corners leave out |
+| run A | `signoff run signoff/iref.toml` of 25 December 2026 on revision e3b3518, ending SIGNOFF OPEN with the two rows of the open items that are out of reach. The core, trim mirror and comparator are extracted from their layouts and the hd cells from the kit's layout. The model's agreement row, the standby, wake and ripple rows, and the logic's rows and faults are part of it. |
+| run B | `signoff run signoff/core.toml` of 25 December 2026 on revision e3b3518, the drawn core alone, extracted, ending SIGNOFF PASS |
+| run C | `signoff run signoff/trim.toml` of 25 December 2026 on revision e3b3518, the drawn trim mirror alone, extracted, ending SIGNOFF PASS |
+| run D | `signoff run signoff/comp.toml` of 25 December 2026 on revision e3b3518, the drawn comparator alone, extracted, ending SIGNOFF PASS |
+| runs E | `signoff sim crossings/crossings.toml noise` at tt and ss_cold on revision e3b3518, with every block extracted (`--at resistor_check=0`) and, for the resistors' share of the noise, with every block from its schematic (`--schematic`); `signoff sim crossings/crossings.toml psrr` at tt (`--at code=27`) on the same revision, every block extracted |
+| crossings record | `make crossings` on revision 7fe90f6, on the schematic, at the crossings that the five corners leave out |
 | model records | `make yield` and `make caltemp`, the real-number model with its parameters from the model bench at each corner |
 
-The search logic's bench around the model (200 cases of I6 from 0.600 to 1.497 uA and comparator offset within +/-3.45 mV) found no failure, and its stock OpenROAD flow on sky130_fd_sc_hd routed with no violation, with 3997.26 ns of setup slack and 0.13 ns of hold slack over the slow and fast corners with a 5% derate (run A).
+The search logic's bench around the model (200 cases of I6 from 0.600 to 1.497 uA and comparator offset within +/-3.45 mV, and 118 cases of EN) found no failure, and its stock OpenROAD flow on sky130_fd_sc_hd routed with no violation, with 3997.23 ns of setup slack and 0.15 ns of hold slack over the slow and fast corners with a 5% derate (run A).
 
 The plots are drawn by scripts/plots.py from the tables that those runs leave in build/signoff/.

@@ -14,6 +14,10 @@ Splitting VDD by device group in the same .ac deck (a deck of the investigation,
 
 ## Fix
 
-XCD8, a MOS capacitor of about 1.2 pF from D8 to VSS, draws out of the right arm the current that the left arm's capacitance draws, so the mirror's two arms carry the same ripple and node A no longer moves. Its size was found on the extracted core, where the imbalance is larger than on the schematic, so the core from its schematic alone is over-compensated. The capacitor costs phase in the A1 loop, and CPM was grown from 12 by 12 to 16 by 16 um to win it back (worst phase margin with +10 mV at A1's input 47.0 deg against 48.3 before, loop bench on the extracted core).
+XCD8, a MOS capacitor of about 1.3 pF from D8 to VSS, draws out of the right arm the current that the left arm's capacitance draws, so the mirror's two arms carry the same ripple and node A no longer moves. Its size was found on the extracted core, where the imbalance is larger than on the schematic, so the core from its schematic alone is over-compensated. The capacitor costs phase in the A1 loop, and CPM was grown from 12 by 12 to 16 by 16 um to win it back. CNM was grown from 10 by 10 to 20 by 20 um, which holds node A against the ripple above the A1 loop's bandwidth. The worst phase margin with +10 mV at A1's input is 47.7 deg, against 48.3 deg before (loop bench on the extracted core, sign-off run of 25 December 2026 on revision e3b3518).
 
-The 1 MHz figure is set by the trim mirror, whose own note covers it. benches/psrr.sp repeats the .ac run at 20 kHz, 100 kHz and 1 MHz with the node transfers, from crossings/crossings.toml.
+The figure at 1 MHz was then set by the trim mirror's wiring, whose own note covers it. With the trim mirror's fix, IOUT moves 0.23, 0.46 and 0.72% at 20 kHz, 100 kHz and 1 MHz at tt, and 0.24, 0.29 and 0.92% at ss_cold (same run).
+
+## What is left
+
+XCD8 draws its current out of D8 at every frequency, while the left arm's current that it cancels reaches D8 through M7 and M8, whose gate node D7 rolls the copy off from a few hundred kHz. Above about 200 kHz the cancellation therefore overshoots, and IOUT moves 1.71% at 500 kHz at tt and 1.96% at ss_cold (ripple bench, same revision). benches/psrr.sp repeats the .ac run at 20 kHz, 100 kHz and 1 MHz with the node transfers, from crossings/crossings.toml. The review of the change found no value of XCD8 and no resistor in series with it that holds 1% over the band. The imbalance has to be removed where it starts: the cascodes' wells, the wiring at B and D7 and XMS9's gate. XCD8 also keeps D8 high at a wake, which slows the core's wake from standby to 38.3 us at ff_highR_hot against the 40 us limit.
