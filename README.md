@@ -59,6 +59,10 @@ In standby the core holds node A low and D7, G and ITRIM high, so the core and t
 
 A wake takes eight to nine clock periods from the rise of EN: two or three to synchronise it and change STBY, five while the core starts with its output in RCAL, and one more before DONE rises. If EN is never high for a whole calibration (13 clock periods from its rise), every rise starts the search again and DONE stays low. A word found at one temperature and woken at another is off by the core's drift between the two, as it would be had the IP stayed on.
 
+![Calibration, standby and wake at tt](doc/standby_wake.png)
+
+The plot is drawn from the wake bench at tt in the sign-off run of the Results section. The standby current, the wake time and their rows are in the Results section.
+
 ## Core
 
 The core's output I6 is set by I5 R1 = n Vt ln(K I6 / I5) with K = 8, where I5 is the PTAT current of the left arm and I6 = I5 - I9 - I12 is what M6 keeps after the compensator. M9 takes I9 out of node A through R9, which is 5.5 times R1 and drawn from the same res_high_po unit. M12 is a diode of M9's flavour and length from node A to M9's gate, so the lvt PMOS threshold, which the kit moves by 90 mV at ss and ff and by 150 mV at sf and fs, cancels in I9 R9 = Vsg12 - Vsg9. The divider's current I12 comes from a standard-Vt sink (M13) on the gate of an lvt diode (M14) that carries I5 / 8, so I12 / I5 follows exp(-(Vth,std - Vth,lvt) / n Vt). That ratio rises with temperature, which gives the subtraction its slope, and the two NMOS flavours move together at the corners. M9 and M12 sit in one n-well tied to their gates, whose forward bias lowers the lvt threshold by about 0.1 V and keeps the sink saturated at sf and -40 C. The core keeps the MOS corners within +/-2% of tt at 27 C with typical resistors (ss +1.7%, ff -1.9%, sf +1.1%, fs -1.2%, core bench on the schematic, crossings record), and the resistor corners (-15% and +14%) move I6 by 1.40 to 1.
