@@ -16,7 +16,7 @@ N0 and Nref are fixed by the rows of the placement, so a new ratio needs a new r
 | Port | Expects |
 |---|---|
 | VDD, VSS | 1.6 to 2.0 V |
-| ITRIM | the core's cascoded nfet sink of I6 (0.78 to 1.25 uA). The node is the mirror's gate line, about 1.5 pF with its wiring, and sits near VDD minus 1.0 V at ss_cold and VDD minus 0.7 V at ff_hot. |
+| ITRIM | the core's cascoded nfet sink of I6 (0.78 to 1.25 uA). The node is the mirror's gate line, about 1.6 pF with its wiring, and sits near VDD minus 1.0 V at ss_cold and VDD minus 0.7 V at ff_hot. |
 | T0 to T5 | trim word, active high, T5 the MSB, full-swing logic |
 | CAL, CALB | CAL high steers the output into RCAL and the half leg into the dump. CALB is its complement. |
 | RCAL | external 600 kOhm to VSS with 2 pF, 0.600 V when trimmed |
@@ -26,7 +26,7 @@ N0 and Nref are fixed by the rows of the placement, so a new ratio needs a new r
 
 Every current-carrying device is made of the same 8 by 6 um pfet_01v8 unit, drawn as its own device so that each takes its own mismatch draw. Each unit runs at about 7 nA with gm/Id near 18, where its 48 um2 of gate gives a current sigma of about 1.5% at tt.
 
-The reference diode (129 units) and the base leg (103 units) share one gate line with the 63 units of the binary legs. The reference feeds ITRIM through its cascode, a 32 by 8 um pfet_01v8_lvt with its body on its source and its gate on ITRIM, and the output and dump cascodes copy it. Their Vsg sits about 0.3 V below the unit's, so the units stay in saturation with no bias branch, and the long channel holds the sum node within a few millivolts when the output moves between RCAL and IOUT.
+The reference diode (129 units) and the base leg (103 units) share one gate line with the 63 units of the binary legs. The reference feeds ITRIM through its cascode, a 32 by 8 um pfet_01v8_lvt with its well on VDD and its gate on ITRIM, and the output and dump cascodes copy it. Their Vsg sits 0.23 to 0.26 V below the unit's even with the body effect (0.26 V at tt and 0.23 V at ss_cold and ss_lowR_cold, at the operating point of the whole circuit on revision 2ed47aa with every block extracted, from a copy of the standby bench that prints ITRIM, X and SUM and is not kept), so the units stay in saturation with no bias branch, and the long channel holds the sum node within a few millivolts when the output moves between RCAL and IOUT.
 
 Each binary leg is steered by a pair of pfet switches into the sum node or into the dump cascode, which returns the current to VSS, so a leg always conducts and the gate line does not settle again after a decision. The bit complements come from six small inverters inside the block. After the output cascode, S_run (pfet_01v8_lvt) passes the current to IOUT and S_cal (an nfet_01v8 and pfet_01v8_lvt transmission gate) to RCAL. The low-Vt devices are needed because the pfet_01v8 threshold is near 1 V at ss_cold.
 
@@ -43,7 +43,7 @@ The cell is 134.0 by 241.4 um (32,346 um2 by the sign-off's area figure). From t
 - a ring of dummy units around the array, two of whose places, mirrored about the array's axis, hold the half leg;
 - beside the array, the three cascodes, the steering switches, their inverters and S_cal and S_run, wired through channels to a bus along the top.
 
-Every terminal goes up a second-metal strap to a third-metal track, and channels are joined by fourth-metal trunks. The ports and the inner nets SUM, OC, X and DUMP are labelled on third metal in the top cell. The extraction adds 5.2 pF of wiring in all, of which 1.5 pF is on ITRIM, 0.57 pF on SUM and 0.59 pF on X.
+Every terminal goes up a second-metal strap to a third-metal track, and channels are joined by fourth-metal trunks. The ports and the inner nets SUM, OC, X and DUMP are labelled on third metal in the top cell. The extraction adds 5.6 pF of wiring in all, of which 1.6 pF is on ITRIM, 0.60 pF on SUM and 0.62 pF on X (run of signoff/trim.toml on revision e3b3518). SUM, X and the legs' drains follow VDD, so VDD guard tracks on third metal run beside their tracks and VDD guard wires on fourth metal beside their trunks. That puts their fringe capacitance on VDD rather than on the substrate, where it would draw supply ripple out of the output. The cascodes' wells are on VDD for the same reason.
 
 ## Results
 
