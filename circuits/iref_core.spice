@@ -88,7 +88,7 @@ XCNM VSS A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 
 * Ripple on VDD drives current into the left arm's capacitance to VSS at B and D7, which M8
 * copies into node A, and into A through the start-up's gates. XCD8 draws the same current
 * out of D8. It is sized on the extracted core, so the schematic alone is overcompensated.
-XCD8 VSS D8 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=13 l=13 ad=3.77 as=3.77 pd=26.58 ps=26.58  $ about 1.2 pF, inverted at every corner
+XCD8 VSS D8 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=13 l=13 ad=3.77 as=3.77 pd=26.58 ps=26.58  $ about 1.3 pF, inverted at every corner
 
 * start-up
 XMS1 X D7 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ senses I5 / 8 at M7's length

@@ -16,11 +16,16 @@ read_sdc $::env(FLOW_SDC)
 set_propagated_clock [all_clocks]
 read_spef $results/6_final.spef
 
+proc read_report {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # Check that every endpoint and port is constrained
 check_setup -verbose > $check_dir/check_setup.rpt
-set channel [open $check_dir/check_setup.rpt]
-set warnings [string trim [read $channel]]
-close $channel
+set warnings [string trim [read_report $check_dir/check_setup.rpt]]
 puts "figure unconstrained_lines [expr {$warnings eq "" ? 0 : [llength [split $warnings \n]]}]"
 
 # Report the worst slack at each corner
@@ -34,9 +39,7 @@ foreach corner {slow fast} {
 # Report the leakage current at the typical and hot corners, as it flows in standby
 foreach {corner supply} {typical 1.80 hot 1.95} {
     report_power -corner $corner -digits 4 > $check_dir/power_$corner.rpt
-    set channel [open $check_dir/power_$corner.rpt]
-    set text [read $channel]
-    close $channel
+    set text [read_report $check_dir/power_$corner.rpt]
     if {![regexp -line {^Total\s+\S+\s+\S+\s+(\S+)} $text -> leakage]} {
         error "no total in the $corner power report"
     }

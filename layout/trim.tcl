@@ -587,9 +587,12 @@ foreach pin $small_pins {
 report "wired [llength $small_pins] small device pins"
 
 # Draw the tracks
+proc draw_track {centre lo hi} {
+    rect metal3 $lo [expr {$centre - $::track_w / 2}] $hi [expr {$centre + $::track_w - $::track_w / 2}]
+}
 foreach track $track_list {
     lassign $track net centre lo hi
-    rect metal3 $lo [expr {$centre - $track_w / 2}] $hi [expr {$centre + $track_w - $track_w / 2}]
+    draw_track $centre $lo $hi
 }
 
 # Draw the trunks and their vias to the tracks
@@ -597,7 +600,7 @@ proc draw_trunk {x ys} {
     set lo [tcl::mathfunc::min {*}$ys]
     set hi [tcl::mathfunc::max {*}$ys]
     rect metal4 [expr {$x - $::trunk_w / 2}] [expr {$lo - 40}] [expr {$x + $::trunk_w / 2}] [expr {$hi + 40}]
-    foreach y $ys {centred via3 $x $y 64 64}
+    foreach y $ys {via 3 $x $y}
 }
 set trunk_ys [dict create]
 dict for {net x} $array_trunks {
@@ -612,7 +615,7 @@ dict for {net x} $array_trunks {
         set hi [tcl::mathfunc::max {*}$ys]
         set lo [expr {[unit_y 0] + ($net eq "VDD" ? $tap_y : $bar_y)}]
         rect metal4 [expr {$x - $trunk_w / 2}] [expr {$lo - 40}] [expr {$x + $trunk_w / 2}] [expr {$hi + 40}]
-        centred via3 $x $hi 64 64
+        via 3 $x $hi
     } else {
         draw_trunk $x $ys
     }
@@ -632,7 +635,7 @@ report "drew [llength $track_list] tracks"
 # track that it crosses
 foreach guard $guard_tracks {
     lassign $guard centre lo hi row
-    rect metal3 $lo [expr {$centre - $track_w / 2}] $hi [expr {$centre + $track_w - $track_w / 2}]
+    draw_track $centre $lo $hi
     if {$row eq ""} continue
     set col 0
     foreach entry [lindex $unit_rows $row] {
@@ -662,7 +665,7 @@ foreach {kind trunks} [list array $array_trunks small $small_trunks] {
                 lassign $track centre track_lo track_hi
                 if {$centre - 40 > $lo && $centre + 40 < $hi && \
                     $guard_x - 40 > $track_lo && $guard_x + 40 < $track_hi} {
-                    centred via3 $guard_x $centre 64 64
+                    via 3 $guard_x $centre
                 }
             }
         }

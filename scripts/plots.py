@@ -68,6 +68,20 @@ def finish(axis, xlabel, ylabel, title):
     axis.legend(fontsize=8)
 
 
+def panel(axis, ylabel):
+    axis.set_ylabel(ylabel)
+    axis.legend(fontsize=8)
+    axis.grid(True, alpha=0.3)
+
+
+def plot_outputs(axis, time_us, table):
+    """The currents into RCAL and IOUT of a whole-circuit transient"""
+    axis.plot(time_us, [value * 1e6 for value in table["i(vrcal)"]], label="into RCAL")
+    axis.plot(time_us, [value * 1e6 for value in table["i(viout)"]], label="into IOUT")
+    axis.set_ylim(-0.1, 1.6)
+    panel(axis, "uA")
+
+
 def save(figure, name, folder=OUT):
     path = os.path.join(folder, name)
     figure.tight_layout()
@@ -107,16 +121,9 @@ time_us = [value * 1e6 for value in table["time"]]
 figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.6), sharex=True)
 top.plot(time_us, table["v(vdd)"], label="VDD")
 top.plot(time_us, table["v(done)"], label="DONE")
-top.set_ylabel("V")
-top.legend(fontsize=8)
-top.grid(True, alpha=0.3)
-bottom.plot(time_us, [value * 1e6 for value in table["i(vrcal)"]], label="into RCAL")
-bottom.plot(time_us, [value * 1e6 for value in table["i(viout)"]], label="into IOUT")
-bottom.set_ylim(-0.1, 1.6)
+panel(top, "V")
+plot_outputs(bottom, time_us, table)
 bottom.set_xlabel("Time (us)")
-bottom.set_ylabel("uA")
-bottom.legend(fontsize=8)
-bottom.grid(True, alpha=0.3)
 top.set_title("Power-up calibration at tt")
 save(figure, "powerup.png")
 
@@ -127,21 +134,12 @@ figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6, 5.6), sharex=True
 top.plot(time_us, table["v(en_pin)"], label="EN")
 top.plot(time_us, table["v(stby)"], label="STBY")
 top.plot(time_us, table["v(done)"], label="DONE", linestyle="--")
-top.set_ylabel("V")
-top.legend(fontsize=8)
-top.grid(True, alpha=0.3)
-middle.plot(time_us, [value * 1e6 for value in table["i(vrcal)"]], label="into RCAL")
-middle.plot(time_us, [value * 1e6 for value in table["i(viout)"]], label="into IOUT")
-middle.set_ylim(-0.1, 1.6)
-middle.set_ylabel("uA")
-middle.legend(fontsize=8)
-middle.grid(True, alpha=0.3)
+panel(top, "V")
+plot_outputs(middle, time_us, table)
 bottom.plot(time_us, [max(value * 1e6, 1e-4) for value in table["i(vidd)"]], label="supply of iref_top")
 bottom.set_yscale("log")
 bottom.set_xlabel("Time (us)")
-bottom.set_ylabel("uA")
-bottom.legend(fontsize=8)
-bottom.grid(True, alpha=0.3)
+panel(bottom, "uA")
 top.set_title("Calibration, standby and wake at tt")
 save(figure, "standby_wake.png")
 
