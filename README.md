@@ -61,7 +61,7 @@ A wake takes eight to nine clock periods from the rise of EN: two or three to sy
 
 ![Calibration, standby and wake at tt](doc/standby_wake.png)
 
-The plot is drawn from the wake bench at tt in the sign-off run of the Results section. The standby current, the wake time and their rows are in the Results section.
+The plot is drawn from the wake bench at tt in the sign-off run of the Results section, with every block extracted. The standby current, the wake time and their rows are in the Results section.
 
 ## Core
 
@@ -158,11 +158,11 @@ benches/ripple.sp finds the word by the DC search, holds it with CAL low through
 | tt, 1.80 V | 0.23 / 0.46 / 0.72 | 0.000 / -0.000 / -0.013 |
 | ss_cold, 1.65 V | 0.24 / 0.29 / 0.92 | 0.000 / -0.000 / -0.017 |
 
-Between those frequencies the rejection is poorer: 1.42 / 1.71 / 1.49% at 300 / 500 / 700 kHz at tt and 1.64 / 1.96 / 1.74% at ss_cold (same bench and revision). The row also runs at 300 and 500 kHz, misses there, and is listed as out of reach after three recorded attempts in doc/attempts/ and open in signoff/pending. Before this revision the same bench read 2.34 / 5.03 / 5.07% at tt and 2.60 / 6.58 / 5.99% at ss_cold at 20 kHz, 100 kHz and 1 MHz (revision bec0ca4). Ripple on VDD drove current into the capacitance of the core's left arm at B and D7, which M8 copied into node A, and into nets of the trim mirror that follow VDD but had capacitance to the substrate (SUM, X and the legs' drains). The core now balances its arms with the MOS capacitor XCD8 at D8, with CPM and CNM grown, and the trim mirror runs VDD guards beside those nets and ties its cascodes' wells to VDD. XCD8 cancels the left arm's current at D8, while the copy through M7 and M8 rolls off from a few hundred kHz, which leaves the peak near 500 kHz. XCD8 is sized for the drawn core's wiring, so the ripple is judged on the extracted blocks; the core from its schematic over-compensates (2.0% at 100 kHz at tt). The review of the change is in doc/design_review.rst. The notes on the supply ripple through the core's arms and through the drawn trim mirror's wiring give the analysis. benches/psrr.sp repeats it as an .ac run from VDD to I6 and IOUT with the A1 loop closed (crossings/crossings.toml, `--at code=27` at tt).
+Between those frequencies the rejection is poorer: 1.42 / 1.71 / 1.49% at 300 / 500 / 700 kHz at tt and 1.64 / 1.96 / 1.74% at ss_cold (same bench and revision, every block extracted, `signoff sim signoff/iref.toml ripple --at ripple_freq=300k,500k,700k`). The row also runs at 300 and 500 kHz, misses there, and is listed as out of reach after three recorded attempts in doc/attempts/ and open in signoff/pending. Before this revision the same bench read 2.34 / 5.03 / 5.07% at tt and 2.60 / 6.58 / 5.99% at ss_cold at 20 kHz, 100 kHz and 1 MHz (revision bec0ca4). Ripple on VDD drove current into the capacitance of the core's left arm at B and D7, which M8 copied into node A, and into nets of the trim mirror that follow VDD but had capacitance to the substrate (SUM, X and the legs' drains). The core now balances its arms with the MOS capacitor XCD8 at D8, with CPM and CNM grown, and the trim mirror runs VDD guards beside those nets and ties its cascodes' wells to VDD. XCD8 cancels the left arm's current at D8, while the copy through M7 and M8 rolls off from a few hundred kHz, which leaves the peak near 500 kHz. XCD8 is sized for the drawn core's wiring, so the ripple is judged on the extracted blocks; the core from its schematic over-compensates (2.04% at 100 kHz at tt in the reader's ripple deck of the review, every block from its schematic, revision e3b3518). The review of the change is in doc/design_review.rst. The notes on the supply ripple through the core's arms and through the drawn trim mirror's wiring give the analysis. benches/psrr.sp repeats it as an .ac run from VDD to I6 and IOUT with the A1 loop closed (crossings/crossings.toml, `--at code=27` at tt).
 
 benches/noise.sp runs a .noise analysis of IOUT with the word held, solved by Sparse 1.3 (KLU off). On revision e3b3518 with every block extracted (`signoff sim crossings/crossings.toml noise --at resistor_check=0`), the output current noise is 3.82 pA/sqrt(Hz) at 1 kHz and 0.97 pA/sqrt(Hz) at 100 kHz at tt (4.16 and 1.02 pA/sqrt(Hz) at ss_cold), and the integrated noise from 10 Hz to 100 kHz is 0.059% of 1 uA rms at tt and 0.063% at ss_cold. The poly resistors R1 and R9 make 2.7% of the output's noise power at 1 kHz at tt and 2.2% at ss_cold (every block from its schematic, where their instance names are known, same revision). Most of the noise is the flicker noise of M6 and of the ITRIM mirror device XMO1.
 
-When S_run closes on OC at the end of the search, IOUT carries a reverse spike of a few hundred picoseconds: 3.49 uA at tt, 2.34 uA at ss_cold, 4.58 uA at ff_hot, 2.35 uA at ss_lowR_cold and 2.95 uA at ff_highR_hot (figure reverse_spike_ua of the cal bench), and 8.83 uA with RCAL open at tt. Its charge is about 0.5 fC (0.50 fC at tt, 0.64 fC at ff_hot, 218 ps wide, from the cal bench's table). It was 1.1 to 2.3 uA on revision bec0ca4. With the comparator's enable taken from CAL directly, as there, the cal bench read 1.76 uA at tt on this design (a trial, not kept), so most of the rise comes with the NOR gate that now enables the comparator.
+When S_run closes on OC at the end of the search, IOUT carries a reverse spike of a few hundred picoseconds: 3.49 uA at tt, 2.34 uA at ss_cold, 4.58 uA at ff_hot, 2.35 uA at ss_lowR_cold and 2.95 uA at ff_highR_hot (figure reverse_spike_ua of the cal bench in the sign-off run of the Results section, every block extracted), and 8.83 uA with RCAL open at tt. Its charge is about 0.5 fC (0.50 fC at tt, 0.64 fC at ff_hot, 218 ps wide, from the cal bench's table). It was 1.1 to 2.3 uA on revision bec0ca4. With the comparator's enable taken from CAL directly, as there, the cal bench read 1.76 uA at tt on this design (a trial with every block extracted, not kept), so most of the rise comes with the NOR gate that now enables the comparator.
 
 crossings/well_pnp.sp places the kit's pnp_05v5 at the forward-biased sources of M9 and M12. It moves I6 by at most -0.042% at 105 C and the drift by at most +2.9 ppm/C, as the design note on the PTAT subtraction records.
 

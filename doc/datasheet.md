@@ -118,7 +118,7 @@ The word is found by the DC search and held with CAL low, as after DONE, and 100
 | tt, 1.80 V | at most 1 | 0.23 | 0.46 | 0.72 | 0.000 to -0.013 |
 | ss_cold, 1.65 V | at most 1 | 0.24 | 0.29 | 0.92 | 0.000 to -0.017 |
 
-Between those frequencies the rejection is poorer. The same bench reads 1.42%, 1.71% and 1.49% at 300, 500 and 700 kHz at tt, and 1.64%, 1.96% and 1.74% at ss_cold (revision e3b3518), so the 1% target is missed from about 200 to 800 kHz. The row ripple_rejection runs at 300 and 500 kHz too and is listed among the open items. The ripple figures hold for the drawn and extracted blocks only. The core's balance capacitor is sized for the drawn core's wiring, so the core from its schematic over-compensates (2.0% at 100 kHz at tt).
+Between those frequencies the rejection is poorer. The same bench reads 1.42%, 1.71% and 1.49% at 300, 500 and 700 kHz at tt, and 1.64%, 1.96% and 1.74% at ss_cold (revision e3b3518), so the 1% target is missed from about 200 to 800 kHz. The row ripple_rejection runs at 300 and 500 kHz too and is listed among the open items. The ripple figures hold for the drawn and extracted blocks only. The core's balance capacitor is sized for the drawn core's wiring, so the core from its schematic over-compensates (2.04% at 100 kHz at tt in the reader's ripple deck of the review of the change, every block from its schematic, revision e3b3518).
 
 The core balances the capacitance of its two mirror arms, so the ripple current that the left arm draws is not copied into the core's gate line, and the trim mirror keeps the nets that follow VDD away from the substrate with VDD guards. An .ac run from VDD with the A1 loop closed (psrr bench, tt, code 27, every block extracted, on the revision of run A) gives 0.23%, 0.46% and 0.73% at IOUT at the three frequencies, while the core's own output I6 into the mirror moves 0.32%, 1.05% and 15.4%. Above the A1 loop's bandwidth of about 100 kHz the mirror's gate line, which follows VDD through the units' gate capacitance, keeps most of I6's ripple out of IOUT.
 
