@@ -50,6 +50,7 @@ Xiref vdd_top 0 iout rcal vref trim0 trim1 trim2 trim3 trim4 trim5 cal stby cmpo
 Vleak_a leak_a 0 0
 Vleak_x leak_x 0 0
 Vleak_d7 leak_d7 0 0
+Vleak_d8 leak_d8 0 0
 Vleak_g leak_g 0 0
 Vleak_itrim leak_itrim 0 0
 Vleak_kn leak_kn 0 0
@@ -57,6 +58,7 @@ Vleak_supply leak_supply 0 {vdd}
 XQA leak_a 0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XQX leak_x 0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XQD leak_d7 leak_supply leak_supply leak_supply sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XQD8 leak_d8 leak_supply leak_supply leak_supply sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XQG leak_g leak_supply leak_supply leak_supply sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XQT leak_itrim leak_supply leak_supply leak_supply sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XQK leak_kn leak_supply leak_supply leak_supply sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -82,6 +84,7 @@ echo "operating_ua = $&running"
 let va = v(xiref.xcore.a)
 let vx = v(xiref.xcore.x)
 let vd7 = v(xiref.xcore.d7)
+let vd8 = v(xiref.sense)
 let vg = v(xiref.xcore.g)
 let vitrim = v(xiref.itrim)
 let vkn = v(xiref.xcore.kn)
@@ -89,6 +92,7 @@ let vsupply = v(vdd_top)
 set va = "$&va"
 set vx = "$&vx"
 set vd7 = "$&vd7"
+set vd8 = "$&vd8"
 set vg = "$&vg"
 set vitrim = "$&vitrim"
 set vkn = "$&vkn"
@@ -96,6 +100,7 @@ set vsupply = "$&vsupply"
 alter vleak_a dc = $va
 alter vleak_x dc = $vx
 alter vleak_d7 dc = $vd7
+alter vleak_d8 dc = $vd8
 alter vleak_g dc = $vg
 alter vleak_itrim dc = $vitrim
 alter vleak_kn dc = $vkn
@@ -106,6 +111,7 @@ op
 let leak_a = abs(i(vleak_a)) * 1e9
 let leak_x = abs(i(vleak_x)) * 1e9
 let leak_d7 = abs(i(vleak_d7)) * 1e9
+let leak_d8 = abs(i(vleak_d8)) * 1e9
 let leak_g = abs(i(vleak_g)) * 1e9
 let leak_itrim = abs(i(vleak_itrim)) * 1e9
 let leak_kn = abs(i(vleak_kn)) * 1e9
@@ -115,6 +121,9 @@ if leak_x > worst
 end
 if leak_d7 > worst
   let worst = leak_d7
+end
+if leak_d8 > worst
+  let worst = leak_d8
 end
 if leak_g > worst
   let worst = leak_g
@@ -128,6 +137,7 @@ end
 echo "leak_a_na = $&leak_a"
 echo "leak_x_na = $&leak_x"
 echo "leak_d7_na = $&leak_d7"
+echo "leak_d8_na = $&leak_d8"
 echo "leak_g_na = $&leak_g"
 echo "leak_itrim_na = $&leak_itrim"
 echo "leak_kn_na = $&leak_kn"

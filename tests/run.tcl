@@ -397,10 +397,10 @@ proc device_sizes {path names} {
 }
 
 test standby-copies {the standby bench's switch copies match the core's switches} -body {
-    set core [device_sizes [file join $root circuits iref_core.spice] {XMQA XMQX XMQD XMQG XMQT XMQK}]
-    set bench [device_sizes [file join $root benches standby.sp] {XQA XQX XQD XQG XQT XQK}]
+    set core [device_sizes [file join $root circuits iref_core.spice] {XMQA XMQX XMQD XMQD8 XMQG XMQT XMQK}]
+    set bench [device_sizes [file join $root benches standby.sp] {XQA XQX XQD XQD8 XQG XQT XQK}]
     set differ {}
-    foreach {copy original} {XQA XMQA XQX XMQX XQD XMQD XQG XMQG XQT XMQT XQK XMQK} {
+    foreach {copy original} {XQA XMQA XQX XMQX XQD XMQD XQD8 XMQD8 XQG XMQG XQT XMQT XQK XMQK} {
         if {![dict exists $core $original] || ![dict exists $bench $copy]
                 || [dict get $core $original] ne [dict get $bench $copy]} {
             lappend differ $copy
