@@ -51,7 +51,7 @@ $(LAYOUT_DIR)/iref_$(1).gds: layout/$(1).tcl $(2)
 	cp $(LAYOUT_DIR)/$(1)/iref_$(1).gds $$@
 endef
 
-$(eval $(call draw_block,core,circuits/iref_core.spice))
+$(eval $(call draw_block,core,layout/draw.tcl circuits/iref_core.spice))
 $(eval $(call draw_block,trim,layout/draw.tcl layout/trim_placement.tcl))
 $(eval $(call draw_block,comp,layout/draw.tcl))
 

@@ -6,8 +6,10 @@ XM7_0 D7 D7 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58
 XM7_1 D7 D7 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ halves for an ABBA row with M8
 XM8_0 D8 D7 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 800 um2 a side for about 0.45% pair sigma
 XM8_1 D8 D7 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM7C B G D7 D7 sky130_fd_pr__pfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6  $ 25% wider than M8C, so B rises and M5C stays saturated
-XM8C A G D8 D8 sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6  $ wide, so G stays above A1's output floor, with 49 deg of margin at +10 mV, sf and -40 C
+XM7C_0 B G D7 VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58  $ 25% wider than M8C, so B rises and M5C stays saturated; well on VDD, so B and D7 see no well capacitance
+XM7C_1 B G D7 VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58  $ halves for an ABBA row with M8C
+XM8C_0 A G D8 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ wide, so G stays above A1's output floor, with 49 deg of margin at +10 mV, sf and -40 C
+XM8C_1 A G D8 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * NMOS pair, M5 is K = 8 units of M6
 XM5_0 X5 A R VSS sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ weak inversion at 0.15 uA a unit
@@ -77,18 +79,14 @@ XM15 Q D7 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.58 
 
 * A1, PMOS pair at D7 level, output on the cascode gates
 XMA5 TAIL D7 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ tail, I5 / 8, slews G after start-up
-XMA1 NA D7 TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ deep weak inversion, Vsg well below Vsg7
-XMA2 G D8S TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMA1_0 NA D7 TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ deep weak inversion, Vsg well below Vsg7
+XMA1_1 NA D7 TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ halves for a common-centroid quad
+XMA2_0 G D8S TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMA2_1 G D8S TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMA3 NA NA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lvt, so G can sit near 0.2 V at ss and -40 C
 XMA4 G NA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCPM VDD G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ dominant pole of the A1 loop, inverted at every corner; grown to win back the phase that XCD8 costs
 XCNM VSS A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ holds node A against fast steps and against supply ripple above the A1 loop's bandwidth
-
-* supply ripple balance
-* Ripple on VDD drives current into the left arm's capacitance to VSS at B and D7, which M8
-* copies into node A, and into A through the start-up's gates. XCD8 draws the same current
-* out of D8. It is sized on the extracted core, so the schematic alone is overcompensated.
-XCD8 VSS D8 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=13 l=13 ad=3.77 as=3.77 pd=26.58 ps=26.58  $ about 1.3 pF, inverted at every corner
 
 * start-up
 XMS1 X D7 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ senses I5 / 8 at M7's length
@@ -141,6 +139,7 @@ XMQS X9S STBY VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=
 XMQX X STBY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds X low, so Y stays low and nothing injects into A
 XMQA A STBY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds node A low; standard Vt and long, so it leaks well under 1 nA at ff_hot
 XMQD D7 STBYB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds D7 high, which cuts M7, M8, M15, MA5 and MS1
+XMQD8 D8 STBYB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds D8 high, which would float once M8 is cut
 XMQG G STBYB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds the cascode gates high
 XMQT ITRIM STBYB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds ITRIM high, so every trim leg is off
 XMQK KN STBYB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds KN high, so KG stays low and MK cannot sink ITRIM

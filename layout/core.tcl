@@ -1,837 +1,803 @@
 # iref_core layout
 
-# Coordinates are Magic internal units of 5 nm, the kit's manufacturing grid,
-# so that nothing is rounded on the way to GDS.
+set layout_name core
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+
+# Coordinates are Magic internal units of 5 nm, the kit's manufacturing grid
 set unit 200
-
-# Take the schematic from IREF_CORE_NETLIST when it is set, to preview a netlist
-set script_dir [file dirname [file normalize [info script]]]
-if {[info exists env(IREF_CORE_NETLIST)]} {
-    set netlist_path $env(IREF_CORE_NETLIST)
-} else {
-    set netlist_path [file join $script_dir .. circuits iref_core.spice]
-}
 set top_cell iref_core
-set substrate VSS
 set supplies {VDD VSS}
-set probed {A B G D7 T S9 D9 X Y TAIL R}
 
-# Wire and via sizes, internal units
-set strap_w      60
-set via1_size    52
-set via2_size    56
-set via3_size    64
-set track_w      68
-set supply_w     160
-set track_gap    80
+# Wire sizes of this block, internal units
+set metal2_space 28
+set supply_w     100
 set track_reach  40
 set track_min    160
-set segment_gap  200
-set trunk_w      80
-set supply_trunk 200
-set trunk_gap    80
-set trunk_step   20
+set segment_gap  160
+set supply_trunk 120
+set trunk_gap    120
+set channel_edge 60
+set track_gap    64
 
-# Placement, internal units
-set device_gap   280
-set channel_edge 200
-set row_limit    40000
+# Cells of one group abut well to well, so a group holds one generator and
+# one body net. Groups keep 1.5 um apart.
+set group_gap    300
 
-# Folding, um. Fingers stay in the kit's widest model bin (7 um and up).
-set finger_max   16.0
-set finger_min   7.0
-set short_gate   0.26
+# VDD guards on metal3 above and below every track of a net that follows
+# the supply, and on metal4 beside its trunk. Magic books a wire's fringe to
+# the substrate unless a neighbour on the same layer takes it, and a fringe
+# to VSS on these nets draws supply ripple into node A through M7 and M8.
+set guarded {B D7 D8 D8S G ITRIM X TAIL KN X9S}
+set guard_gap   60
+set guard_reach 200
 
-# Rows from the bottom up. A rule takes devices whose instance name or model
-# matches its patterns, one group a pattern. Arrangements: cc puts two groups
-# in common centroid, plain puts groups side by side with any resistors as one
-# array first, and rest is plain over what the other rules left, tallest first.
-set row_rules {
-    {nother   rest   {res_high_po nfet}}
-    {pother   rest   {pfet}}
-    {nmirror  cc     {{^XM5_[0-9]+$} {^XM6(_[0-9]+)?$}} dummies}
-    {ncascode cc     {{^XM5C_[0-9]+$} {^XM6C(_[0-9]+)?$}}}
-    {pcascode plain  {{^XM7C} {^XM8C} {^XMA[12]$} {^XMA5$}}}
-    {pmirror  cc     {{^XM7(_[0-9]+)?$} {^XM8(_[0-9]+)?$}}}
+# Devices: generator, finger width, length, fingers, nets as drain, gate and
+# source, and body net. Fingers alternate source and drain from the left.
+# The resistor array lists the top and bottom net of each segment from the
+# left instead. Dummies have every terminal on their body.
+set devices {
+    XM7_0   pfet_01v8_lvt 20   20   1  {D7 D7 VDD}      VDD
+    XM7_1   pfet_01v8_lvt 20   20   1  {D7 D7 VDD}      VDD
+    XM8_0   pfet_01v8_lvt 20   20   1  {D8 D7 VDD}      VDD
+    XM8_1   pfet_01v8_lvt 20   20   1  {D8 D7 VDD}      VDD
+    XM7C_0  pfet_01v8_lvt 12.5 1    4  {B G D7}         VDD
+    XM7C_1  pfet_01v8_lvt 12.5 1    4  {B G D7}         VDD
+    XM8C_0  pfet_01v8_lvt 10   1    4  {A G D8}         VDD
+    XM8C_1  pfet_01v8_lvt 10   1    4  {A G D8}         VDD
+
+    DM5_0   nfet_01v8     16   8    1  {VSS VSS VSS}    VSS
+    DM5_1   nfet_01v8     16   8    1  {VSS VSS VSS}    VSS
+    XM5_0   nfet_01v8     16   8    1  {X5 A R}         VSS
+    XM5_1   nfet_01v8     16   8    1  {X5 A R}         VSS
+    XM5_2   nfet_01v8     16   8    1  {X5 A R}         VSS
+    XM5_3   nfet_01v8     16   8    1  {X5 A R}         VSS
+    XM5_4   nfet_01v8     16   8    1  {X5 A R}         VSS
+    XM5_5   nfet_01v8     16   8    1  {X5 A R}         VSS
+    XM5_6   nfet_01v8     16   8    1  {X5 A R}         VSS
+    XM5_7   nfet_01v8     16   8    1  {X5 A R}         VSS
+    XM6     nfet_01v8     16   8    1  {X6 A VSS}       VSS
+    XM5C_0  nfet_01v8_lvt 32   4    2  {B A X5}         VSS
+    XM5C_1  nfet_01v8_lvt 32   4    2  {B A X5}         VSS
+    XM5C_2  nfet_01v8_lvt 32   4    2  {B A X5}         VSS
+    XM5C_3  nfet_01v8_lvt 32   4    2  {B A X5}         VSS
+    XM5C_4  nfet_01v8_lvt 32   4    2  {B A X5}         VSS
+    XM5C_5  nfet_01v8_lvt 32   4    2  {B A X5}         VSS
+    XM5C_6  nfet_01v8_lvt 32   4    2  {B A X5}         VSS
+    XM5C_7  nfet_01v8_lvt 32   4    2  {B A X5}         VSS
+    XM6C    nfet_01v8_lvt 32   4    2  {A A X6}         VSS
+
+    XR      res_high_po_0p35 0.35 26.49 15 {
+        {VSS VSS} {A R9_1} {R9_2 R9_1} {R9_2 R9_3} {R9_4 R9_3} {R9_4 R9_5}
+        {R R1_1} {R9_6 R9_5} {VSS R1_1} {R9_6 R9_7} {R9_8 R9_7} {R9_8 R9_9}
+        {R9_10 R9_9} {R9_10 S9} {VSS VSS}
+    } VSS
+
+    XMA1_0  pfet_01v8_lvt 10   2    2  {NA D7 TAIL}     TAIL
+    XMA1_1  pfet_01v8_lvt 10   2    2  {NA D7 TAIL}     TAIL
+    XMA2_0  pfet_01v8_lvt 10   2    2  {G D8S TAIL}     TAIL
+    XMA2_1  pfet_01v8_lvt 10   2    2  {G D8S TAIL}     TAIL
+    XMA3    nfet_01v8_lvt 4    8    1  {NA NA VSS}      VSS
+    XMA4    nfet_01v8_lvt 4    8    1  {G NA VSS}       VSS
+    XMA5    pfet_01v8_lvt 5    20   1  {TAIL D7 VDD}    VDD
+    XCPM    pfet_01v8_lvt 16   16   1  {VDD G VDD}      VDD
+    XCNM    nfet_01v8_lvt 20   20   1  {VSS A VSS}      VSS
+
+    XMO1    nfet_01v8     16   8    1  {XO1 A VSS}      VSS
+    XMO2    nfet_01v8     16   8    1  {XO2 A VSS}      VSS
+    XMO1C   nfet_01v8_lvt 32   4    2  {ITRIM A XO1}    VSS
+    XMO2C   nfet_01v8_lvt 16   1    1  {ICMP A XO2}     VSS
+
+    XM9     pfet_01v8_lvt 20   2    20 {D9 T S9}        T
+    XM12    pfet_01v8_lvt 16   2    1  {T T A}          T
+    XM10    nfet_01v8_lvt 10   1    2  {D9 D9 E}        VSS
+    XM11    nfet_01v8     9.3  4    2  {E D9 VSS}       VSS
+    XM13_00 nfet_01v8     8.64 2    1  {T Q T0A}        VSS
+    XM13_01 nfet_01v8     8.64 2    1  {T0A Q VSS}      VSS
+    XM13_10 nfet_01v8     8.64 2    1  {T Q T1A}        VSS
+    XM13_11 nfet_01v8     8.64 2    1  {T1A Q VSS}      VSS
+    XM14_00 nfet_01v8_lvt 3.1  4    1  {Q Q Q0A}        VSS
+    XM14_01 nfet_01v8_lvt 3.1  4    1  {Q0A Q Q0B}      VSS
+    XM14_02 nfet_01v8_lvt 3.1  4    1  {Q0B Q Q0C}      VSS
+    XM14_03 nfet_01v8_lvt 3.1  4    1  {Q0C Q VSS}      VSS
+    XM14_10 nfet_01v8_lvt 3.1  4    1  {Q Q Q1A}        VSS
+    XM14_11 nfet_01v8_lvt 3.1  4    1  {Q1A Q Q1B}      VSS
+    XM14_12 nfet_01v8_lvt 3.1  4    1  {Q1B Q Q1C}      VSS
+    XM14_13 nfet_01v8_lvt 3.1  4    1  {Q1C Q VSS}      VSS
+    XM14_20 nfet_01v8_lvt 3.1  4    1  {Q Q Q2A}        VSS
+    XM14_21 nfet_01v8_lvt 3.1  4    1  {Q2A Q Q2B}      VSS
+    XM14_22 nfet_01v8_lvt 3.1  4    1  {Q2B Q Q2C}      VSS
+    XM14_23 nfet_01v8_lvt 3.1  4    1  {Q2C Q VSS}      VSS
+    XM14_30 nfet_01v8_lvt 3.1  4    1  {Q Q Q3A}        VSS
+    XM14_31 nfet_01v8_lvt 3.1  4    1  {Q3A Q Q3B}      VSS
+    XM14_32 nfet_01v8_lvt 3.1  4    1  {Q3B Q Q3C}      VSS
+    XM14_33 nfet_01v8_lvt 3.1  4    1  {Q3C Q VSS}      VSS
+    XM15    pfet_01v8_lvt 5    20   1  {Q D7 VDD}       VDD
+
+    XMS1    pfet_01v8_lvt 5    20   1  {X D7 VDD}       VDD
+    XMS2    nfet_01v8     6.4  8    1  {X A VSS}        VSS
+    XMS9_0  pfet_01v8_lvt 0.5  20   1  {X9A A X9S}      VDD
+    XMS9_1  pfet_01v8_lvt 0.5  20   1  {X9B A X9A}      VDD
+    XMS9_2  pfet_01v8_lvt 0.5  20   1  {X9C A X9B}      VDD
+    XMS9_3  pfet_01v8_lvt 0.5  20   1  {X9D A X9C}      VDD
+    XMS9_4  pfet_01v8_lvt 0.5  20   1  {X9E A X9D}      VDD
+    XMS9_5  pfet_01v8_lvt 0.5  20   1  {X A X9E}        VDD
+    XMS3    pfet_01v8_lvt 0.42 1    1  {XB X VDD}       VDD
+    XMS4    nfet_01v8     0.42 1    1  {XB X VSS}       VSS
+    XMS7    pfet_01v8_lvt 0.42 1    1  {Y XB VDD}       VDD
+    XMS8    nfet_01v8     0.42 1    1  {Y XB VSS}       VSS
+    XMS5    nfet_01v8     0.42 1    1  {VDD Y A}        VSS
+    XMS6    nfet_01v8     0.42 1    1  {G Y VSS}        VSS
+    XCX     pfet_01v8     2    2    1  {VDD X VDD}      VDD
+    XMQS    pfet_01v8     0.42 1    1  {X9S STBY VDD}   VDD
+    XMQX    nfet_01v8     0.42 1    1  {X STBY VSS}     VSS
+    XMQA    nfet_01v8     0.42 2    1  {A STBY VSS}     VSS
+    XMQD    pfet_01v8     0.42 1    1  {D7 STBYB VDD}   VDD
+    XMQD8   pfet_01v8     0.42 1    1  {D8 STBYB VDD}   VDD
+    XMQG    pfet_01v8     0.42 1    1  {G STBYB VDD}    VDD
+    XMQT    pfet_01v8     0.42 1    1  {ITRIM STBYB VDD} VDD
+    XMQK    pfet_01v8     0.42 1    1  {KN STBYB VDD}   VDD
+
+    XMD_0   pfet_01v8     8    6    1  {KN ITRIM VDD}   VDD
+    XMD_1   pfet_01v8     8    6    1  {KN ITRIM VDD}   VDD
+    XMD_2   pfet_01v8     8    6    1  {KN ITRIM VDD}   VDD
+    XMD_3   pfet_01v8     8    6    1  {KN ITRIM VDD}   VDD
+    XMD_4   pfet_01v8     8    6    1  {KN ITRIM VDD}   VDD
+    XMD_5   pfet_01v8     8    6    1  {KN ITRIM VDD}   VDD
+    XMD_6   pfet_01v8     8    6    1  {KN ITRIM VDD}   VDD
+    XMD_7   pfet_01v8     8    6    1  {KN ITRIM VDD}   VDD
+    XMKS_0  nfet_01v8     2    20   1  {KN A KS1}       VSS
+    XMKS_1  nfet_01v8     2    20   1  {KS1 A KS2}      VSS
+    XMKS_2  nfet_01v8     2    20   1  {KS2 A KS3}      VSS
+    XMKS_3  nfet_01v8     2    20   1  {KS3 A VSS}      VSS
+    XMKP    pfet_01v8     0.42 1    1  {KG KN VDD}      VDD
+    XMKN    nfet_01v8     0.42 1    1  {KG KN VSS}      VSS
+    XMK     nfet_01v8     0.42 4    1  {ITRIM KG VSS}   VSS
 }
 
-# Segments at the middle of the resistor array
-set array_centre {^XR1_}
-
-proc report {text} {
-    puts stdout "layout_core: $text"
+# Rows from the bottom up, each a list of groups from the left. The group
+# after * is centred on x = 0, the axis of both arms; a row without * is
+# centred as a whole. A group after @X starts X um right of the axis, so
+# the halves of A1's quad stand in the same columns in both rows.
+set rows {
+    {{XM14_00 XM14_01 XM14_02 XM14_03 XM14_10 XM14_11 XM14_12 XM14_13
+      XM14_20 XM14_21 XM14_22 XM14_23 XM14_30 XM14_31 XM14_32 XM14_33}
+     {XM13_00 XM13_01 XM13_10 XM13_11 XM11} {XM10}}
+    {{XM9 XM12} {XM15} {XCNM}}
+    {{XMO1} * {DM5_0 XM5_0 XM5_1 XM5_2 XM5_3 XM6 XM5_4 XM5_5 XM5_6 XM5_7 DM5_1} {XMO2}}
+    {{XR} * {XM5C_0 XM5C_1 XM5C_2 XM5C_3 XM6C XM5C_4 XM5C_5 XM5C_6 XM5C_7} {XMO1C XMO2C}}
+    {{XMA3 XMA4} * {XM7C_0 XM8C_0 XM8C_1 XM7C_1} @46 {XMA1_0 XMA2_0}}
+    {{XCPM} * {XM7_0 XM8_0 XM8_1 XM7_1} @46 {XMA2_1 XMA1_1}}
+    {{XMS9_0 XMS9_1 XMS9_2 XMS9_3 XMS9_4 XMS9_5}}
+    {{XMKS_0 XMKS_1 XMKS_2 XMKS_3} {XMS1 XMA5}}
+    {{XMD_0 XMD_1 XMD_2 XMD_3 XMD_4 XMD_5 XMD_6 XMD_7}
+     {XMS2 XMS4 XMS8 XMS5 XMS6 XMQX XMQA XMKN XMK} {XMS3 XMS7}
+     {XCX XMQS XMQD XMQD8 XMQG XMQT XMQK XMKP}}
 }
 
-proc fail {text} {
-    puts stderr "layout_core: error: $text"
-    exit 1
+# Turn the lower half of the quad upside down, so that both halves bring
+# their gates into the channel between them
+set flipped {XMA1_0 XMA2_0}
+
+# Trunks on metal4 of the nets that reach more than one channel, each over
+# a device or at an edge of the block
+set trunks_wanted {
+    VSS   left
+    VDD   right
+    A     XM6
+    B     XM5C_3
+    G     XM8C_0
+    D7    XM7_0
+    D8    XM8_1
+    X5    XM5C_5
+    X6    XM6C
+    R     XR
+    S9    XR
+    T     XM12
+    D9    XM10
+    Q     XM13_10
+    TAIL  XMA2_1
+    NA    XMA3
+    ITRIM XMO1C
+    XO1   XMO1
+    XO2   XMO2
+    X     XMS2
+    X9S   XMQS
+    KN    XMKS_0
+    STBY  XMQX
+    STBYB XMQD
+    Y     XMS6
+    XB    XMS4
+    KG    XMKN
 }
 
-proc fmt_um {value} {
-    set text [string trimright [format %.3f $value] 0]
-    return [string trimright $text .]
-}
+set ports  {VDD VSS ITRIM ICMP D8 D8S STBY STBYB}
+set probed {A B G D7 T S9 D9 X Y TAIL R NA KN}
 
-proc draw {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-proc union_box {a b} {
-    if {$a eq ""} {return $b}
-    lassign $a x1 y1 x2 y2
-    lassign $b u1 v1 u2 v2
-    return [list [expr {min($x1, $u1)}] [expr {min($y1, $v1)}] \
-                 [expr {max($x2, $u2)}] [expr {max($y2, $v2)}]]
-}
-
-proc overlaps {a b} {
-    lassign $a ax1 ay1 ax2 ay2
-    lassign $b bx1 by1 bx2 by2
-    return [expr {$ax1 < $bx2 && $bx1 < $ax2 && $ay1 < $by2 && $by1 < $ay2}]
-}
-
-# Read the device lines of one subcircuit
-proc read_netlist {path cell} {
-    set handle [open $path r]
-    set lines {}
-    foreach line [split [read $handle] \n] {
-        set line [string trim $line]
-        if {[string match +* $line] && [llength $lines] > 0} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
-    close $handle
-
-    set ports {}
-    set devices [dict create]
-    set ideal {}
-    set inside 0
-    foreach line $lines {
-        regsub {\$.*$} $line {} line
-        set words [regexp -all -inline {\S+} $line]
-        if {$words eq "" || [string match {\**} [lindex $words 0]]} continue
-        set head [string tolower [lindex $words 0]]
-        if {$head eq ".subckt" && [lindex $words 1] eq $cell} {
-            set inside 1
-            set ports [lrange $words 2 end]
-            continue
-        }
-        if {!$inside} continue
-        if {$head eq ".ends"} break
-        switch -glob -- $head {
-            x* {
-                set positional {}
-                set params [dict create nf 1]
-                foreach word [lrange $words 1 end] {
-                    if {[regexp {^([^=]+)=(.*)$} $word -> key value]} {
-                        dict set params [string tolower $key] $value
-                    } else {
-                        lappend positional $word
-                    }
-                }
-                dict set devices [lindex $words 0] [dict create \
-                    nets [lrange $positional 0 end-1] \
-                    model [lindex $positional end] params $params]
-            }
-            c* - r* - l* {
-                lappend ideal [lindex $words 0]
-            }
-            default {
-                fail "unexpected line in $cell: $line"
-            }
-        }
-    }
-    if {!$inside} {fail "no subcircuit $cell in $path"}
-    return [list $ports $devices $ideal]
-}
-
-# Split a MOS device into fingers on the 5 nm grid. A device that the
-# schematic already splits keeps its fingers; others get fingers no wider
-# than finger_max and no narrower than finger_min.
-proc fold {w l nf} {
-    set w [expr {double($w)}]
-    if {$l < $::short_gate || $nf > 1} {
-        return [list $nf [expr {$w / $nf}]]
-    }
-    set first [expr {max($nf, int(ceil($w / $::finger_max - 1e-9)))}]
-    for {set count $first} {$count <= $first + 8} {incr count} {
-        set finger [expr {$w / $count}]
-        set grid [expr {$finger * $::unit}]
-        if {abs($grid - round($grid)) < 1e-6 && $finger >= $::finger_min} {
-            return [list $count $finger]
-        }
-    }
-    return [list $nf [expr {$w / $nf}]]
-}
-
-# Read a saved .mag cell into layer rectangles
-proc read_mag {path} {
-    set handle [open $path r]
-    set layer ""
-    set rects [dict create]
-    foreach line [split [read $handle] \n] {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-        if {$layer ne "checkpaint" && \
-            [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
-            dict lappend rects $layer [list $x1 $y1 $x2 $y2]
-        }
-    }
-    close $handle
-    return $rects
-}
-
-proc layer_rects {rects pattern} {
-    set found {}
-    dict for {layer list} $rects {
-        if {[regexp $pattern $layer]} {lappend found {*}$list}
-    }
-    return $found
-}
-
-proc contact_span {rects area} {
+# Union of the contacts that touch an area
+proc contact_span {contacts area} {
+    lassign $area ax1 ay1 ax2 ay2
     set span {}
-    foreach rect $rects {
-        if {[overlaps $rect $area]} {set span [union_box $span $rect]}
+    foreach rect $contacts {
+        lassign $rect x1 y1 x2 y2
+        if {$x1 < $ax2 && $ax1 < $x2 && $y1 < $ay2 && $ay1 < $y2} {
+            set span [union_box $span $rect]
+        }
     }
     return $span
 }
 
-proc via_box {xc y1} {
-    set half [expr {$::via1_size / 2}]
-    return [list [expr {$xc - $half}] $y1 [expr {$xc + $half}] [expr {$y1 + $::via1_size}]]
-}
+# Find a generated cell's bounding box and terminals in its own
+# coordinates: the guard ring's left column 12 units below its top, and
+# either the top of each source and drain contact column and the gate bar
+# that joins the lower gate contacts, or each resistor head
+proc cell_shapes {cell} {
+    set rects [read_mag $cell.mag]
+    set contacts [layer_rects $rects {^viali$}]
+    set bbox {}
+    foreach rect [concat {*}[dict values $rects]] {set bbox [union_box $bbox $rect]}
+    set shape [dict create bbox $bbox]
 
-# Find the terminals of one generated cell in its own coordinates, each as
-# {role index x via direction bar}. The via sits on first metal at the end of
-# the terminal that faces its channel, above the row for up, below for down.
-# A gate's bar is the first metal that joins its fingers' lower contacts.
-proc cell_terminals {rects kind} {
-    set mcon [layer_rects $rects {^viali$}]
-    set terminals {}
-
-    # Take the left side of the guard ring, 12 units below its top, where
-    # first metal still runs past the via
     set left {}
     foreach rect [layer_rects $rects {subdiffcont$}] {
         lassign $rect x1 y1 x2 y2
         if {$y2 - $y1 <= $x2 - $x1} continue
         if {$left eq "" || $x1 < [lindex $left 0]} {set left $rect}
     }
-    if {$left eq ""} {return -code error "no guard ring contact"}
-    lassign [contact_span $mcon [list [lindex $left 0] -1000000 [lindex $left 2] 1000000]] x1 y1 x2 y2
-    set xc [expr {($x1 + $x2) / 2}]
-    lappend terminals [list body 0 $xc [via_box $xc [expr {$y2 - 12 - $::via1_size}]] up {}]
+    if {$left eq ""} {fail "cell $cell: no guard ring"}
+    lassign [contact_span $contacts [list [lindex $left 0] -1000000 [lindex $left 2] 1000000]] x1 y1 x2 y2
+    dict set shape ring [list [expr {($x1 + $x2) / 2}] [expr {$y2 - 12}]]
 
-    if {$kind eq "mos"} {
-        # Alternate drain and source stripes from the left, drain first
-        set index 0
-        foreach rect [lsort -integer -index 0 [layer_rects $rects {^[np]diffc$}]] {
-            lassign [contact_span $mcon $rect] x1 y1 x2 y2
-            set xc [expr {($x1 + $x2) / 2}]
-            set role [expr {$index % 2 == 0 ? "drain" : "source"}]
-            lappend terminals [list $role $index $xc [via_box $xc [expr {$y2 - $::via1_size}]] up {}]
-            incr index
-        }
-
-        # Join the lower gate contacts and tap the bar at its middle
-        set bar {}
-        foreach rect [layer_rects $rects {^polycont$}] {
+    if {[string match *res_* $cell]} {
+        set tops {}
+        set bottoms {}
+        foreach rect [lsort -integer -index 0 [layer_rects $rects {^xpolycontact$}]] {
             lassign $rect x1 y1 x2 y2
-            if {$y1 + $y2 >= 0} continue
-            lassign [contact_span $mcon $rect] u1 v1 u2 v2
-            set bar [union_box $bar [list [expr {$x1 - 12}] [expr {$v1 - 6}] \
-                [expr {$x2 + 12}] [expr {$v2 + 6}]]]
+            lassign [contact_span $contacts $rect] u1 v1 u2 v2
+            set xc [expr {($u1 + $u2) / 2}]
+            if {$y1 + $y2 > 0} {lappend tops [list $xc $v2]} else {lappend bottoms [list $xc $v1]}
         }
-        if {$bar eq ""} {return -code error "no lower gate contact"}
-        lassign $bar x1 y1 x2 y2
-        set xc [expr {(($x1 + $x2) / 4) * 2}]
-        set yc [expr {($y1 + $y2) / 2 - $::via1_size / 2}]
-        lappend terminals [list gate 0 $xc [via_box $xc $yc] down $bar]
-    } else {
-        # Take each resistor segment's upper and lower head
-        set upper {}
-        set lower {}
-        foreach rect [layer_rects $rects {^xpolycontact$}] {
-            lassign $rect x1 y1 x2 y2
-            if {$y1 + $y2 > 0} {lappend upper $rect} else {lappend lower $rect}
-        }
-        set index 0
-        foreach rect [lsort -integer -index 0 $upper] {
-            lassign [contact_span $mcon $rect] x1 y1 x2 y2
-            set xc [expr {($x1 + $x2) / 2}]
-            lappend terminals [list top $index $xc [via_box $xc [expr {$y2 - $::via1_size}]] up {}]
-            incr index
-        }
-        set index 0
-        foreach rect [lsort -integer -index 0 $lower] {
-            lassign [contact_span $mcon $rect] x1 y1 x2 y2
-            set xc [expr {($x1 + $x2) / 2}]
-            lappend terminals [list bottom $index $xc [via_box $xc $y1] down {}]
-            incr index
-        }
+        dict set shape tops $tops
+        dict set shape bottoms $bottoms
+        return $shape
     }
-    return $terminals
+
+    set stripes {}
+    foreach rect [lsort -integer -index 0 [layer_rects $rects {^[np]diffc$}]] {
+        lassign [contact_span $contacts $rect] x1 y1 x2 y2
+        lappend stripes [list [expr {($x1 + $x2) / 2}] $y2]
+    }
+    set bar {}
+    foreach rect [layer_rects $rects {^polycont$}] {
+        lassign $rect x1 y1 x2 y2
+        if {$y1 + $y2 >= 0} continue
+        lassign [contact_span $contacts $rect] u1 v1 u2 v2
+        set bar [union_box $bar [list [expr {$x1 - 12}] [expr {$v1 - 6}] \
+            [expr {$x2 + 12}] [expr {$v2 + 6}]]]
+    }
+    if {$stripes eq "" || $bar eq ""} {fail "cell $cell: terminals not found"}
+    dict set shape stripes $stripes
+    dict set shape bar $bar
+    return $shape
 }
 
-# Order two groups in common centroid, the smaller one at the centre
-proc centroid {first second} {
-    if {[llength $second] > [llength $first]} {
-        set outer $second; set inner $first
-    } else {
-        set outer $first; set inner $second
-    }
-    set outer_half [expr {[llength $outer] / 2}]
-    set inner_half [expr {[llength $inner] / 2}]
-    set middle {}
-    if {[llength $inner] % 2} {lappend middle [lindex $inner end]}
-    if {[llength $outer] % 2} {lappend middle [lindex $outer end]}
-    return [concat \
-        [lrange $outer 0 $outer_half-1] [lrange $inner 0 $inner_half-1] $middle \
-        [lreverse [lrange $inner $inner_half [expr {2 * $inner_half - 1}]]] \
-        [lreverse [lrange $outer $outer_half [expr {2 * $outer_half - 1}]]]]
+proc cell_box {name} {
+    global shapes placed
+    return [dict get $shapes [dict get $placed $name cell] bbox]
 }
 
-# Order the resistor array with the centre segments in the middle, the rest
-# split in netlist order on either side and a dummy at each end
-proc array_order {names} {
-    set centre {}
-    set rest {}
-    foreach name $names {
-        if {[regexp $::array_centre $name]} {lappend centre $name} else {lappend rest $name}
+proc group_width {group} {
+    set width 0
+    foreach name $group {
+        lassign [cell_box $name] x1 y1 x2 y2
+        incr width [expr {$x2 - $x1}]
     }
-    set half [expr {[llength $rest] / 2}]
-    return [concat DUMMY_R_0 [lrange $rest 0 $half-1] $centre [lrange $rest $half end] DUMMY_R_1]
+    return $width
 }
 
-# Put the net that a segment shares with its left neighbour on the same
-# end, so that chains close on short tracks
-proc resistor_ends {segments} {
-    global devices
-    set ends [dict create]
-    set previous {}
-    foreach name $segments {
-        lassign [dict get $devices $name nets] top bottom
-        if {$previous ne ""} {
-            lassign $previous last_top last_bottom
-            if {$top eq $last_bottom || $bottom eq $last_top} {
-                lassign [list $bottom $top] top bottom
-            }
-        }
-        dict set ends $name [list $top $bottom]
-        set previous [list $top $bottom]
+proc wire_width {net kind} {
+    set supply [expr {$net in $::supplies}]
+    if {$kind eq "track"} {
+        return [expr {$supply ? $::supply_w : $::track_w}]
     }
-    return $ends
-}
-
-proc terminal_net {item role index} {
-    global devices placed
-    if {[dict get $placed $item kind] eq "array"} {
-        set segments [dict get $placed $item segments]
-        if {$role eq "body"} {
-            return [lindex [dict get $devices [lindex $segments 0] nets] 2]
-        }
-        lassign [dict get [dict get $placed $item ends] [lindex $segments $index]] top bottom
-        return [expr {$role eq "top" ? $top : $bottom}]
-    }
-    lassign [dict get $devices $item nets] drain gate source body
-    return [set $role]
-}
-
-proc net_width {net} {
-    if {[lsearch -exact $::supplies $net] >= 0} {return $::supply_w}
-    return $::track_w
+    return [expr {$supply ? $::supply_trunk : $::trunk_w}]
 }
 
 proc trunk_width {net} {
-    if {[lsearch -exact $::supplies $net] >= 0} {return $::supply_trunk}
-    return $::trunk_w
+    set width [wire_width $net trunk]
+    if {$net in $::guarded} {set width [expr {3 * $width + 2 * $::guard_gap}]}
+    return $width
 }
 
-proc channel_rank {channel} {
-    lassign $channel row direction
-    return [expr {2 * $row + ($direction eq "up")}]
-}
-
-# Read the schematic
-lassign [read_netlist $netlist_path $top_cell] ports devices ideal
-report "read [dict size $devices] devices from $netlist_path"
-if {$ideal ne ""} {
-    report "left out ideal elements [join $ideal { }]"
-}
-dict for {name device} $devices {
-    set model [dict get $device model]
-    set nets [dict get $device nets]
-    if {[regexp {^sky130_fd_pr__([np])fet_01v8(_lvt|_hvt)?$} $model -> type]} {
-        if {[llength $nets] != 4} {fail "$name has [llength $nets] terminals"}
-        if {$type eq "n" && [lindex $nets 3] ne $substrate} {
-            fail "$name has its body on [lindex $nets 3], and an NMOS body is the substrate"
-        }
-        dict set devices $name kind mos
-    } elseif {[regexp {^sky130_fd_pr__res_high_po_0p35$} $model]} {
-        if {[lindex $nets 2] ne $substrate} {
-            fail "$name has its body on [lindex $nets 2], and a resistor body is the substrate"
-        }
-        dict set devices $name kind res
-    } else {
-        fail "no generator draws $name ($model)"
-    }
-}
-
-# Assign devices to rows, specific rules before the rest
-set taken [dict create]
-set row_groups [dict create]
-foreach pass {specific rest} {
-    foreach rule $row_rules {
-        lassign $rule row_name arrangement patterns
-        if {($arrangement eq "rest") != ($pass eq "rest")} continue
-        set groups {}
-        foreach pattern $patterns {
-            set group {}
-            foreach name [lsort -dictionary [dict keys $devices]] {
-                if {[dict exists $taken $name]} continue
-                if {[regexp $pattern $name] || [regexp $pattern [dict get $devices $name model]]} {
-                    lappend group $name
-                    dict set taken $name 1
-                }
-            }
-            lappend groups $group
-        }
-        dict set row_groups $row_name $groups
-    }
-}
-foreach name [dict keys $devices] {
-    if {![dict exists $taken $name]} {fail "no row rule takes $name"}
-}
-
-# Generate one cell a size in a scratch cell
+# Generate one cell a size
 load scratch
 units internal
 snap internal
 set generated [dict create]
-
-proc generate {key generator params} {
-    global generated
-    if {[dict exists $generated $key]} {return [dict get $generated $key]}
-    set x [expr {[dict size $generated] * 20000}]
-    box values $x 0 $x 0
-    set instance "g[dict size $generated]"
-    magic::gencell sky130::$generator $instance {*}$params
-    set cell [instance list celldef $instance]
-    dict set generated $key $cell
-    return $cell
-}
-
-proc add_mos {name} {
-    global devices placed short_gate
-    set model [dict get $devices $name model]
-    set params [dict get $devices $name params]
-    set l [dict get $params l]
-    lassign [fold [dict get $params w] $l [dict get $params nf]] fingers finger
-    if {$fingers > 1 && $l < $short_gate} {
-        fail "$name: fingers shorter than $short_gate um alternate their gate contacts"
+set placed [dict create]
+foreach {name generator w l nf nets body} $devices {
+    if {[string match res_* $generator]} {
+        set params [list l $l nx $nf viagl 100]
+    } else {
+        set params [list w $w l $l nf $nf topc 0 viagl 100]
     }
-    set cell [generate "$model $finger $l $fingers" $model \
-        [list w [fmt_um $finger] l [fmt_um $l] nf $fingers topc 0 viagl 100]]
-    dict set placed $name [dict create cell $cell kind mos]
+    dict set placed $name [dict create cell [generate $generator $params] generator $generator \
+        nf $nf nets $nets body $body flip [expr {$name in $flipped}]]
 }
+writeall force {*}[lsort -unique [dict values $generated]]
+set shapes [dict create]
+foreach cell [lsort -unique [dict values $generated]] {
+    dict set shapes $cell [cell_shapes $cell]
+}
+report "generated [dict size $shapes] device cells for [dict size $placed] devices"
 
-proc add_array {name segments} {
-    global devices placed
-    set first [lindex $segments 1]
-    set model [dict get $devices $first model]
-    set l [dict get $devices $first params l]
-    foreach segment $segments {
-        if {[string match DUMMY_* $segment]} {
-            set body [lindex [dict get $devices $first nets] 2]
-            dict set devices $segment [dict create nets [list $body $body $body] \
-                model $model params [dict get $devices $first params] kind res]
-        } elseif {[dict get $devices $segment model] ne $model || \
-                  [dict get $devices $segment params l] != $l} {
-            fail "$segment differs from the unit segment of the resistor array"
+# Check that each device sits in one row and that a group shares one well
+set seen [dict create]
+foreach row $rows {
+    foreach group $row {
+        if {$group eq "*" || [string match @* $group]} continue
+        set kind {}
+        foreach name $group {
+            if {![dict exists $placed $name]} {fail "$name is in a row but not in the device table"}
+            if {[dict exists $seen $name]} {fail "$name is in two rows"}
+            dict set seen $name 1
+            set this [list [dict get $placed $name generator] [dict get $placed $name body]]
+            if {$kind ne "" && $this ne $kind} {fail "group of $name mixes wells or implants"}
+            set kind $this
         }
     }
-    set cell [generate "$model array [llength $segments]" $model \
-        [list l [fmt_um $l] nx [llength $segments] viagl 100]]
-    dict set placed $name [dict create cell $cell kind array segments $segments \
-        ends [resistor_ends $segments]]
+}
+dict for {name info} $placed {
+    if {![dict exists $seen $name]} {fail "$name is in no row"}
 }
 
-set placed [dict create]
-set row_items {}
-foreach rule $row_rules {
-    lassign $rule row_name arrangement patterns option
-    set groups [dict get $row_groups $row_name]
-    set items {}
-    if {$arrangement eq "cc"} {
-        set items [centroid {*}$groups]
+# Place the groups of each row left to right around the centre group, and
+# give each cell its origin relative to the row's lower edge
+set row_heights {}
+foreach row $rows {
+    set groups {}
+    set starts [dict create]
+    set centre ""
+    set mark ""
+    foreach item $row {
+        if {$item eq "*" || [string match @* $item]} {
+            set mark $item
+            continue
+        }
+        lappend groups $item
+        if {$mark eq "*"} {set centre $item}
+        if {[string match @* $mark]} {
+            dict set starts [expr {[llength $groups] - 1}] [expr {int([string range $mark 1 end] * $unit)}]
+        }
+        set mark ""
+    }
+    if {$centre eq ""} {
+        set total [expr {([llength $groups] - 1) * $group_gap}]
+        foreach group $groups {incr total [group_width $group]}
+        set x [expr {-$total / 2}]
     } else {
-        set resistors {}
-        foreach group $groups {
-            foreach name $group {
-                if {[dict get $devices $name kind] eq "res"} {
-                    lappend resistors $name
-                } else {
-                    lappend items $name
-                }
+        set x [expr {-[group_width $centre] / 2}]
+        foreach group [lrange $groups 0 [lsearch -exact $groups $centre]-1] {
+            incr x [expr {-[group_width $group] - $group_gap}]
+        }
+    }
+    set height 0
+    set index 0
+    foreach group $groups {
+        if {[dict exists $starts $index]} {
+            set start [dict get $starts $index]
+            if {$start < $x} {fail "group of [lindex $group 0] cannot start at $start"}
+            set x $start
+        }
+        foreach name $group {
+            lassign [cell_box $name] x1 y1 x2 y2
+            set flip [dict get $placed $name flip]
+            dict set placed $name row [llength $row_heights]
+            dict set placed $name dx [expr {$x - $x1}]
+            dict set placed $name rise [expr {$flip ? $y2 : -$y1}]
+            incr x [expr {$x2 - $x1}]
+            set height [expr {max($height, $y2 - $y1)}]
+        }
+        incr x $group_gap
+        incr index
+    }
+    lappend row_heights $height
+}
+report "placed [dict size $placed] devices in [llength $rows] rows"
+
+# Find the block's left and right edges
+set block_left 0
+set block_right 0
+dict for {name info} $placed {
+    lassign [cell_box $name] x1 y1 x2 y2
+    set block_left [expr {min($block_left, $x1 + [dict get $info dx])}]
+    set block_right [expr {max($block_right, $x2 + [dict get $info dx])}]
+}
+
+# List the pins with their via's lower edge relative to the row. A source,
+# drain, ring or upper resistor head leaves its cell upwards, and a gate or
+# lower head downwards; an upside-down cell swaps the two. Fingers right of
+# the axis take their nets in mirror order.
+set pins {}
+dict for {name info} $placed {
+    set shape [dict get $shapes [dict get $info cell]]
+    set dx [dict get $info dx]
+    set rise [dict get $info rise]
+    set flip [dict get $info flip]
+    set row [dict get $info row]
+    set terminals {}
+    if {[dict exists $shape tops]} {
+        foreach head [dict get $shape tops] nets [dict get $info nets] {
+            lappend terminals [list stripe [lindex $nets 0] {*}$head]
+        }
+        foreach head [dict get $shape bottoms] nets [dict get $info nets] {
+            lassign $head xc bottom
+            lappend pins [dict create name $name net [lindex $nets 1] kind head x [expr {$xc + $dx}] \
+                via [expr {$rise + $bottom}] up 0 channel $row]
+        }
+    } else {
+        lassign [dict get $info nets] drain gate source
+        set stripes [dict get $shape stripes]
+        if {[llength $stripes] != [dict get $info nf] + 1} {
+            fail "$name has [llength $stripes] stripes"
+        }
+        lassign [cell_box $name] x1 y1 x2 y2
+        set mirror [expr {$x1 + $x2 + 2 * $dx > 0}]
+        set index 0
+        foreach stripe $stripes {
+            set net [expr {($index + $mirror * [dict get $info nf]) % 2 ? $drain : $source}]
+            lappend terminals [list stripe $net {*}$stripe]
+            incr index
+        }
+    }
+    lappend terminals [list ring [dict get $info body] {*}[dict get $shape ring]]
+    foreach terminal $terminals {
+        lassign $terminal kind net xc top
+        set edge [expr {$flip ? $rise - $top : $rise + $top - $via1_size}]
+        lappend pins [dict create name $name net $net kind $kind x [expr {$xc + $dx}] \
+            via $edge up [expr {!$flip}] channel [expr {$flip ? $row : $row + 1}]]
+    }
+    if {[dict exists $shape bar]} {
+        lassign [dict get $shape bar] x1 y1 x2 y2
+        set bar_low [expr {$flip ? $rise - $y2 : $rise + $y1}]
+        set bar_high [expr {$flip ? $rise - $y1 : $rise + $y2}]
+        lappend pins [dict create name $name net $gate kind gate \
+            x [expr {($x1 + $x2) / 4 * 2 + $dx}] via [expr {($bar_low + $bar_high) / 2 - $via1_size / 2}] \
+            up $flip channel [expr {$flip ? $row + 1 : $row}] \
+            bar [list [expr {$x1 + $dx}] $bar_low [expr {$x2 + $dx}] $bar_high]]
+    }
+}
+
+# Find the nets that enter each channel from below. Their tracks go under
+# the others, so only their straps can cross ones that come down.
+set from_below [dict create]
+foreach pin $pins {
+    if {[dict get $pin up]} {
+        dict set from_below [dict get $pin channel] [dict get $pin net] 1
+    }
+}
+proc low_track {pin} {
+    return [dict exists $::from_below [dict get $pin channel] [dict get $pin net]]
+}
+
+# Slide each gate via on such a net along its bar until its strap clears
+# the straps of other such nets that come the other way
+set half_via1 [expr {$via1_size / 2}]
+set clearance [expr {$strap_w + $metal2_space}]
+for {set index 0} {$index < [llength $pins]} {incr index} {
+    set pin [lindex $pins $index]
+    if {[dict get $pin kind] ne "gate" || ![low_track $pin]} continue
+    set opposing {}
+    foreach other $pins {
+        if {[dict get $other channel] == [dict get $pin channel] && [low_track $other] && \
+            [dict get $other up] != [dict get $pin up] && \
+            [dict get $other net] ne [dict get $pin net]} {
+            lappend opposing [dict get $other x]
+        }
+    }
+    lassign [dict get $pin bar] x1 y1 x2 y2
+    set start [dict get $pin x]
+    set found 0
+    for {set step 0} {$step < 2000} {incr step} {
+        set x [expr {$start + ($step + 1) / 2 * 20 * ($step % 2 ? 1 : -1)}]
+        if {$x - $half_via1 - 12 < $x1 || $x + $half_via1 + 12 > $x2} continue
+        set found 1
+        foreach other_x $opposing {
+            if {abs($other_x - $x) < $clearance} {
+                set found 0
+                break
             }
         }
-        if {$resistors ne ""} {
-            add_array RES_$row_name [array_order $resistors]
-            set items [linsert $items 0 RES_$row_name]
-        }
+        if {$found} break
     }
-    if {$items eq ""} continue
-
-    # Add dummies of the first unit at both ends, every terminal on its body
-    if {$option eq "dummies"} {
-        set first [lindex $items 0]
-        set body [lindex [dict get $devices $first nets] 3]
-        set dummies [list DUMMY_${row_name}_0 DUMMY_${row_name}_1]
-        foreach dummy $dummies {
-            dict set devices $dummy [dict merge [dict get $devices $first] \
-                [dict create nets [lrepeat 4 $body]]]
-        }
-        set items [concat [lindex $dummies 0] $items [lindex $dummies 1]]
-    }
-    foreach name $items {
-        if {![dict exists $placed $name]} {add_mos $name}
-    }
-    lappend row_items [list $row_name $arrangement $items]
+    if {!$found} {fail "no clear place on the gate bar of [dict get $pin name]"}
+    lset pins $index [dict replace $pin x $x]
 }
 
-# Read the generated cells back
-writeall force
-set geometry [dict create]
-foreach cell [lsort -unique [dict values $generated]] {
-    set rects [read_mag $cell.mag]
-    set kind [expr {[string match *res_* $cell] ? "array" : "mos"}]
-    if {[catch {cell_terminals $rects $kind} terminals]} {
-        fail "cell $cell: $terminals"
-    }
-    set bbox {}
-    foreach rect [concat {*}[dict values $rects]] {set bbox [union_box $bbox $rect]}
-    dict set geometry $cell [dict create bbox $bbox terminals $terminals]
-}
-report "generated [dict size $geometry] cells"
-
-proc item_width {item} {
-    global geometry placed
-    lassign [dict get $geometry [dict get $placed $item cell] bbox] x1 y1 x2 y2
-    return [expr {$x2 - $x1}]
-}
-
-proc items_width {items} {
-    set width [expr {-$::device_gap}]
-    foreach item $items {incr width [expr {[item_width $item] + $::device_gap}]}
-    return $width
-}
-
-proc item_height {item} {
-    global geometry placed
-    lassign [dict get $geometry [dict get $placed $item cell] bbox] x1 y1 x2 y2
-    return [expr {$y2 - $y1}]
-}
-
-# Wrap long rows of plain arrangement, then join neighbouring rows that fit.
-# A rest row is sorted tallest first, so that each wrapped row holds items of
-# like height and short devices do not hang long straps in a tall row.
-set layout_rows {}
-foreach row $row_items {
-    lassign $row row_name arrangement items
-    if {$arrangement eq "rest"} {
-        set items [lsort -decreasing -command {apply {{a b} {
-            expr {[item_height $a] - [item_height $b]}}}} $items]
-    }
-    set chunk {}
-    foreach item $items {
-        if {$arrangement ne "cc" && $chunk ne "" && \
-            [items_width [concat $chunk $item]] > $row_limit} {
-            lappend layout_rows $chunk
-            set chunk {}
-        }
-        lappend chunk $item
-    }
-    lappend layout_rows $chunk
-}
-set joined {}
-foreach items $layout_rows {
-    if {$joined ne "" && [items_width [concat [lindex $joined end] $items]] <= $row_limit} {
-        lset joined end [concat [lindex $joined end] $items]
-    } else {
-        lappend joined $items
-    }
-}
-set layout_rows $joined
-
-# Place items left to right, bottom-aligned in each row, and list their pins
-set pins {}
-set row_heights {}
-set right_edge 0
-set row_count 0
-foreach items $layout_rows {
-    set x 0
-    set height 0
-    foreach item $items {
-        set cell [dict get $placed $item cell]
-        lassign [dict get $geometry $cell bbox] x1 y1 x2 y2
-        set dx [expr {$x - $x1}]
-        dict set placed $item row $row_count
-        dict set placed $item dx $dx
-        dict set placed $item dy [expr {-$y1}]
-        set height [expr {max($height, $y2 - $y1)}]
-        foreach terminal [dict get $geometry $cell terminals] {
-            lassign $terminal role index xc via direction bar
-            lappend pins [dict create item $item row $row_count \
-                net [terminal_net $item $role $index] x [expr {$xc + $dx}] \
-                via $via bar $bar direction $direction]
-        }
-        incr x [expr {$x2 - $x1 + $device_gap}]
-    }
-    set right_edge [expr {max($right_edge, $x - $device_gap)}]
-    lappend row_heights $height
-    incr row_count
-}
-report "placed [dict size $placed] items in $row_count rows"
-
-# Check that the straps of each channel clear one another
-set channels [dict create]
-foreach pin $pins {
-    dict lappend channels [list [dict get $pin row] [dict get $pin direction]] $pin
-}
-dict for {channel channel_pins} $channels {
-    set last {}
-    foreach pin [lsort -command {apply {{a b} {
-            expr {[dict get $a x] - [dict get $b x]}}}} $channel_pins] {
-        if {$last ne "" && [dict get $pin x] - [dict get $last x] < $strap_w + 28} {
-            fail "straps of [dict get $last item] and [dict get $pin item] collide in channel $channel"
-        }
-        set last $pin
-    }
-}
-
-# Give every net that reaches more than one channel a metal4 trunk. Trunks
-# run over the devices, which use nothing above metal2, as near the middle
-# of their pins as the trunks already placed allow. Two trunks in line must
-# not meet even in one channel region, so neighbouring channels count as
-# shared.
+# Place the trunks of the wire list, the edge ones first, then the longest
 set net_channels [dict create]
-set net_xs [dict create]
 foreach pin $pins {
-    set net [dict get $pin net]
-    dict set net_channels $net [list [dict get $pin row] [dict get $pin direction]] 1
-    dict lappend net_xs $net [dict get $pin x]
+    dict set net_channels [dict get $pin net] [dict get $pin channel] 1
 }
 set wanted {}
+set missing {}
 dict for {net channel_set} $net_channels {
-    if {[dict size $channel_set] < 2} continue
-    set ranks [lmap channel [dict keys $channel_set] {channel_rank $channel}]
-    set xs [lsort -integer [dict get $net_xs $net]]
-    set middle [lindex $xs [expr {[llength $xs] / 2}]]
-    lappend wanted [list $net [tcl::mathfunc::min {*}$ranks] [tcl::mathfunc::max {*}$ranks] \
-        [expr {$middle / $trunk_step * $trunk_step}]]
+    if {[dict size $channel_set] > 1 && ![dict exists $trunks_wanted $net]} {lappend missing $net}
+}
+if {$missing ne ""} {fail "no trunk in the wire list for [join $missing {, }]"}
+dict for {net channel_set} $net_channels {
+    set channels [lsort -integer [dict keys $channel_set]]
+    if {[llength $channels] < 2} continue
+    set anchor [dict get $trunks_wanted $net]
+    set half [expr {[trunk_width $net] / 2}]
+    switch $anchor {
+        left    {set middle [expr {$block_left + $half}]; set rank 2}
+        right   {set middle [expr {$block_right - $half}]; set rank 2}
+        default {
+            lassign [cell_box $anchor] x1 y1 x2 y2
+            set middle [expr {($x1 + $x2) / 2 + [dict get $placed $anchor dx]}]
+            set rank 1
+        }
+    }
+    lappend wanted [list $net [lindex $channels 0] [lindex $channels end] \
+        [expr {$middle / $trunk_step * $trunk_step}] $rank]
 }
 set trunks [dict create]
 set trunk_spans {}
 foreach entry [lsort -decreasing -command {apply {{a b} {
-        expr {([lindex $a 2] - [lindex $a 1]) - ([lindex $b 2] - [lindex $b 1])}}}} $wanted] {
+        expr {[lindex $a 4] != [lindex $b 4] ? [lindex $a 4] - [lindex $b 4] :
+              ([lindex $a 2] - [lindex $a 1]) - ([lindex $b 2] - [lindex $b 1])}}}} $wanted] {
     lassign $entry net lo hi middle
     set width [trunk_width $net]
-    set clear 0
-    for {set step 0} {$step < 2 * $right_edge / $trunk_step} {incr step} {
-        set x [expr {$middle + ($step + 1) / 2 * $trunk_step * ($step % 2 ? 1 : -1)}]
-        if {$x - $width / 2 < 0 || $x + $width / 2 > $right_edge} continue
-        set clear 1
-        foreach span $trunk_spans {
-            lassign $span other_x other_w other_lo other_hi
-            if {$lo <= $other_hi + 1 && $other_lo <= $hi + 1 && \
-                abs($x - $other_x) < ($width + $other_w) / 2 + $trunk_gap} {
-                set clear 0
-                break
-            }
-        }
-        if {$clear} break
-    }
-    if {!$clear} {fail "no room for the trunk of $net"}
+    set x [clear_trunk $middle $width $lo $hi $trunk_spans $trunk_step $trunk_gap]
+    if {$x eq ""} {fail "no room for the trunk of $net"}
     dict set trunks $net $x
     lappend trunk_spans [list $x $width $lo $hi]
 }
+report "placed [dict size $trunks] trunks"
 
-# Pack each channel's nets onto tracks, left edge first
-set tracks [dict create]
-dict for {channel channel_pins} $channels {
+# Pack each channel's nets onto third-metal tracks, left edge first, the
+# nets that enter from below on the lower tracks. Within each half the
+# tracks of VDD and of the guarded nets go next to the middle and node A's
+# to the outside, so that A runs as far from the supply as it can.
+proc away_from_supply {low a b} {
+    set a_first [expr {"A" in [lmap interval $a {lindex $interval 0}]}]
+    set b_first [expr {"A" in [lmap interval $b {lindex $interval 0}]}]
+    return [expr {$low ? $b_first - $a_first : $a_first - $b_first}]
+}
+set channel_count [expr {[llength $rows] + 1}]
+set channel_tracks {}
+for {set channel 0} {$channel < $channel_count} {incr channel} {
     set spans [dict create]
-    foreach pin $channel_pins {
+    foreach pin $pins {
+        if {[dict get $pin channel] != $channel} continue
         set net [dict get $pin net]
         set x [dict get $pin x]
-        if {[dict exists $trunks $net]} {
-            set span [list [dict get $trunks $net] [dict get $trunks $net]]
-        } else {
-            set span [list $x $x]
+        if {![dict exists $spans $net]} {
+            set start [expr {[dict exists $trunks $net] ? [dict get $trunks $net] : $x}]
+            dict set spans $net [list $start $start]
         }
-        if {[dict exists $spans $net]} {set span [dict get $spans $net]}
-        lassign $span lo hi
+        lassign [dict get $spans $net] lo hi
         dict set spans $net [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
     }
-    set intervals {}
-    dict for {net span} $spans {
-        lassign $span lo hi
-        set lo [expr {$lo - $track_reach}]
-        set hi [expr {max($hi + $track_reach, $lo + $track_min)}]
-        lappend intervals [list $net $lo $hi]
-    }
-    set packed {}
-    foreach interval [lsort -integer -index 1 $intervals] {
-        lassign $interval net lo hi
-        set slot -1
-        for {set t 0} {$t < [llength $packed]} {incr t} {
-            if {[lindex $packed $t 0] + $segment_gap <= $lo} {
-                set slot $t
-                break
-            }
+    set tracks {}
+    foreach {low side} {1 quiet 1 supply 0 supply 0 quiet} {
+        set intervals {}
+        dict for {net span} $spans {
+            if {[dict exists $from_below $channel $net] != $low} continue
+            if {($net in $guarded || $net eq "VDD") != ($side eq "supply")} continue
+            lassign $span lo hi
+            set half [expr {[wire_width $net trunk] / 2}]
+            set lo [expr {$lo - $track_reach - $half}]
+            set hi [expr {max($hi + $track_reach + $half, $lo + $track_min)}]
+            lappend intervals [list $net $lo $hi]
         }
-        if {$slot < 0} {
-            lappend packed [list $hi [list $interval]]
-        } else {
-            lassign [lindex $packed $slot] end members
-            lset packed $slot [list $hi [concat $members [list $interval]]]
+        set packed [left_edge_tracks $intervals $segment_gap]
+        if {$side eq "quiet"} {
+            set packed [lsort -command [list away_from_supply $low] $packed]
         }
+        lappend tracks {*}$packed
     }
-    dict set tracks $channel [lmap track $packed {lindex $track 1}]
+    lappend channel_tracks $tracks
 }
 
-# Stack channels and rows from the bottom up
+# Stack channels and rows from the bottom up, with a VDD guard track below
+# and above every track that carries a guarded net
 set track_list {}
+set guard_list {}
 set net_track [dict create]
+set row_base {}
 set y 0
-proc stack_channel {channel} {
-    global tracks track_list net_track y track_gap
-    if {![dict exists $tracks $channel]} return
-    foreach members [dict get $tracks $channel] {
+proc add_guard {span} {
+    global y track_w track_gap guard_list guard_reach
+    lappend guard_list [list [expr {$y + $track_w / 2}] \
+        [expr {[lindex $span 0] - $guard_reach}] [expr {[lindex $span 1] + $guard_reach}]]
+    incr y [expr {$track_w + $track_gap}]
+}
+for {set channel 0} {$channel < $channel_count} {incr channel} {
+    if {$channel > 0} {incr y $channel_edge}
+    set last_guarded 0
+    foreach members [lindex $channel_tracks $channel] {
         set width 0
+        set span {}
         foreach interval $members {
-            set width [expr {max($width, [net_width [lindex $interval 0]])}]
+            lassign $interval net lo hi
+            set width [expr {max($width, [wire_width $net track])}]
+            if {$net in $guarded} {
+                set span [expr {$span eq "" ? [list $lo $hi] : [list [expr {min([lindex $span 0], $lo)}] [expr {max([lindex $span 1], $hi)}]]}]
+            }
         }
+        if {$span ne "" && !$last_guarded} {add_guard $span}
         set centre [expr {$y + $width / 2}]
         incr y [expr {$width + $track_gap}]
         foreach interval $members {
             lassign $interval net lo hi
-            lappend track_list [list $net $centre $lo $hi [net_width $net]]
+            lappend track_list [list $net $centre $lo $hi [wire_width $net track]]
             dict set net_track $net $channel $centre
+        }
+        set last_guarded [expr {$span ne ""}]
+        if {$last_guarded} {add_guard $span}
+    }
+    if {[info exists ::env(CORE_DEBUG)]} {
+        report "channel $channel: [lmap members [lindex $channel_tracks $channel] {lmap i $members {lindex $i 0}}]"
+    }
+    if {$channel < [llength $rows]} {
+        incr y [expr {$channel_edge - $track_gap}]
+        lappend row_base $y
+        incr y [lindex $row_heights $channel]
+    }
+}
+
+set previous 0
+foreach base $row_base height $row_heights {
+    report "row at [expr {$base / $unit}] um, [expr {$height / $unit}] um high, channel below [expr {($base - $previous) / $unit}] um"
+    set previous [expr {$base + $height}]
+}
+
+# Work out every strap, then check that no two nets' second metal meet
+set half_strap [expr {$strap_w / 2}]
+set half_via2 [expr {$via2_size / 2}]
+set straps {}
+foreach pin $pins {
+    set base [lindex $row_base [dict get [dict get $placed [dict get $pin name]] row]]
+    set vy1 [expr {$base + [dict get $pin via]}]
+    set vy2 [expr {$vy1 + $via1_size}]
+    set yt [dict get $net_track [dict get $pin net] [dict get $pin channel]]
+    set x [dict get $pin x]
+    if {[dict get $pin up]} {
+        set strap [list [expr {$x - $half_strap}] [expr {$vy1 - 10}] \
+            [expr {$x + $half_strap}] [expr {$yt + $half_via2 + 20}]]
+    } else {
+        set strap [list [expr {$x - $half_strap}] [expr {$yt - $half_via2 - 20}] \
+            [expr {$x + $half_strap}] [expr {$vy2 + 10}]]
+    }
+    lappend straps [dict create pin $pin vy1 $vy1 vy2 $vy2 yt $yt box $strap]
+}
+foreach a $straps {
+    lassign [dict get $a box] ax1 ay1 ax2 ay2
+    foreach b $straps {
+        if {[dict get $a pin net] eq [dict get $b pin net]} continue
+        lassign [dict get $b box] bx1 by1 bx2 by2
+        if {max($bx1 - $ax2, $ax1 - $bx2, $by1 - $ay2, $ay1 - $by2) < $metal2_space} {
+            fail "straps of [dict get $a pin name] and [dict get $b pin name] meet"
         }
     }
 }
-set row_base {}
-for {set row 0} {$row < $row_count} {incr row} {
-    stack_channel [list $row down]
-    incr y $channel_edge
-    lappend row_base $y
-    incr y [expr {[lindex $row_heights $row] + $channel_edge}]
-    stack_channel [list $row up]
-}
-set top_y [expr {$y - $track_gap}]
 
 # Place the cells
 load $top_cell
 units internal
 snap internal
-dict for {item info} $placed {
-    set tx [dict get $info dx]
-    set ty [expr {[dict get $info dy] + [lindex $row_base [dict get $info row]]}]
-    dict set placed $item ty $ty
-    box values $tx $ty $tx $ty
-    getcell [dict get $info cell] child 0 0 parent $tx $ty
-    identify $item
+dict for {name info} $placed {
+    set base [lindex $row_base [dict get $info row]]
+    place $name [dict get $info cell] [dict get $info dx] \
+        [expr {$base + [dict get $info rise]}] [dict get $info flip]
 }
 cellname delete scratch
 file delete scratch.mag
+report "placed the device cells"
 
-# Draw each pin's via, strap and landing on its track
-set half_via2 [expr {$via2_size / 2}]
-set half_strap [expr {$strap_w / 2}]
-foreach pin $pins {
-    set item [dict get $pin item]
-    set dx [dict get $placed $item dx]
-    set dy [dict get $placed $item ty]
-    lassign [dict get $pin via] vx1 vy1 vx2 vy2
-    set vx1 [expr {$vx1 + $dx}]
-    set vx2 [expr {$vx2 + $dx}]
-    set vy1 [expr {$vy1 + $dy}]
-    set vy2 [expr {$vy2 + $dy}]
+# Draw each pin's via, second-metal strap and landing on its track. First
+# metal runs 30 nm past a via along a stripe and across a gate bar.
+foreach strap $straps {
+    set pin [dict get $strap pin]
     set x [dict get $pin x]
-    set channel [list [dict get $pin row] [dict get $pin direction]]
-    set yt [dict get $net_track [dict get $pin net] $channel]
-
-    # Widen first metal so that it runs 30 nm past the via, across a gate
-    # bar and along a stripe
-    set bar [dict get $pin bar]
-    if {$bar ne ""} {
-        lassign $bar bx1 by1 bx2 by2
-        draw metal1 [expr {$bx1 + $dx}] [expr {$by1 + $dy}] [expr {$bx2 + $dx}] [expr {$by2 + $dy}]
-        draw metal1 [expr {$vx1 - 12}] $vy1 [expr {$vx2 + 12}] $vy2
+    set vy1 [dict get $strap vy1]
+    set vy2 [dict get $strap vy2]
+    if {[dict get $pin kind] eq "gate"} {
+        lassign [dict get $pin bar] bx1 by1 bx2 by2
+        set base [expr {$vy1 - [dict get $pin via]}]
+        rect metal1 $bx1 [expr {$base + $by1}] $bx2 [expr {$base + $by2}]
+        rect metal1 [expr {$x - $half_via1 - 12}] $vy1 [expr {$x + $half_via1 + 12}] $vy2
     } else {
-        draw metal1 $vx1 [expr {$vy1 - 6}] $vx2 [expr {$vy2 + 6}]
+        rect metal1 [expr {$x - $half_via1}] [expr {$vy1 - 6}] [expr {$x + $half_via1}] [expr {$vy2 + 6}]
     }
-    draw via1 $vx1 $vy1 $vx2 $vy2
-
-    if {[dict get $pin direction] eq "up"} {
-        draw metal2 [expr {$x - $half_strap}] [expr {$vy1 - 10}] \
-            [expr {$x + $half_strap}] [expr {$yt + $half_via2 + 20}]
-    } else {
-        draw metal2 [expr {$x - $half_strap}] [expr {$yt - $half_via2 - 20}] \
-            [expr {$x + $half_strap}] [expr {$vy2 + 10}]
-    }
-    draw via2 [expr {$x - $half_via2}] [expr {$yt - $half_via2}] \
-        [expr {$x + $half_via2}] [expr {$yt + $half_via2}]
+    rect metal2 {*}[dict get $strap box]
+    via 1 $x [expr {($vy1 + $vy2) / 2}]
+    via 2 $x [dict get $strap yt]
 }
+report "drew [llength $straps] pins"
 
 # Draw the tracks
 foreach track $track_list {
     lassign $track net centre lo hi width
-    draw metal3 $lo [expr {$centre - $width / 2}] $hi [expr {$centre + $width / 2}]
+    rect metal3 $lo [expr {$centre - $width / 2}] $hi [expr {$centre + $width / 2}]
 }
+report "drew [llength $track_list] tracks"
 
 # Draw the trunks and their vias to the tracks
-set half_via3 [expr {$via3_size / 2}]
 dict for {net x} $trunks {
-    set half [expr {[trunk_width $net] / 2}]
+    set half [expr {[wire_width $net trunk] / 2}]
     set ys [dict values [dict get $net_track $net]]
-    draw metal4 [expr {$x - $half}] [expr {[tcl::mathfunc::min {*}$ys] - $half}] \
+    rect metal4 [expr {$x - $half}] [expr {[tcl::mathfunc::min {*}$ys] - $half}] \
         [expr {$x + $half}] [expr {[tcl::mathfunc::max {*}$ys] + $half}]
-    foreach yt $ys {
-        draw via3 [expr {$x - $half_via3}] [expr {$yt - $half_via3}] \
-            [expr {$x + $half_via3}] [expr {$yt + $half_via3}]
+    foreach yt $ys {via 3 $x $yt}
+}
+report "drew the trunks of [join [lsort [dict keys $trunks]] { }]"
+
+# Draw the guard tracks on to the VDD trunk, and a guard wire on each side
+# of every guarded trunk, tied to each VDD track that it crosses
+set vdd_x [dict get $trunks VDD]
+set vdd_half [expr {$supply_trunk / 2}]
+set vdd_ys [dict values [dict get $net_track VDD]]
+foreach guard $guard_list {
+    lassign $guard centre lo hi
+    rect metal3 [expr {min($lo, $vdd_x - $vdd_half)}] [expr {$centre - $track_w / 2}] \
+        [expr {max($hi, $vdd_x + $vdd_half)}] [expr {$centre + $track_w / 2}]
+    via 3 $vdd_x $centre
+    lappend vdd_ys $centre
+}
+rect metal4 [expr {$vdd_x - $vdd_half}] [expr {[tcl::mathfunc::min {*}$vdd_ys] - $vdd_half}] \
+    [expr {$vdd_x + $vdd_half}] [expr {[tcl::mathfunc::max {*}$vdd_ys] + $vdd_half}]
+set vdd_tracks [concat $guard_list [lmap track $track_list {
+    if {[lindex $track 0] ne "VDD"} continue
+    lrange $track 1 3
+}]]
+set guard_wires 0
+dict for {net x} $trunks {
+    if {$net ni $guarded} continue
+    set ys [dict values [dict get $net_track $net]]
+    set lo [expr {[tcl::mathfunc::min {*}$ys] - $guard_reach}]
+    set hi [expr {[tcl::mathfunc::max {*}$ys] + $guard_reach}]
+    foreach side {-1 1} {
+        set guard_x [expr {$x + $side * ($trunk_w + $guard_gap)}]
+        rect metal4 [expr {$guard_x - $trunk_w / 2}] $lo [expr {$guard_x + $trunk_w / 2}] $hi
+        incr guard_wires
+        foreach track $vdd_tracks {
+            lassign $track centre track_lo track_hi
+            if {$centre - 40 > $lo && $centre + 40 < $hi && \
+                $guard_x - 40 > $track_lo && $guard_x + 40 < $track_hi} {
+                via 3 $guard_x $centre
+            }
+        }
     }
 }
+report "drew [llength $guard_list] guard tracks and $guard_wires guard wires"
 
 # Label ports and probed nets at the left end of their lowest track
 set index 0
 foreach net [concat $ports $probed] {
     incr index
-    set lowest {}
-    foreach track $track_list {
-        if {[lindex $track 0] ne $net} continue
-        if {$lowest eq "" || [lindex $track 1] < [lindex $lowest 1]} {set lowest $track}
-    }
-    if {$lowest eq ""} {
-        if {$index <= [llength $ports]} {fail "port $net has no pin"}
-        report "probed net $net is not in the netlist"
-        continue
-    }
+    set lowest [lowest_track $track_list $net]
+    if {$lowest eq ""} {fail "net $net has no track"}
     lassign $lowest net centre lo hi width
     set half [expr {$width / 2}]
-    box values $lo [expr {$centre - $half}] [expr {$lo + 2 * $half}] [expr {$centre + $half}]
-    label $net c metal3
-    if {$index <= [llength $ports]} {port $net make $index}
+    set box [list $lo [expr {$centre - $half}] [expr {$lo + 2 * $half}] [expr {$centre + $half}]]
+    port_label $net metal3 $box [expr {$index <= [llength $ports] ? $index : 0}]
 }
+report "labelled [llength $ports] ports and [llength $probed] inner nets"
 
-# Check and write
-select top cell
-drc catchup
-report "magic drc errors: [drc listall count total]"
+# Write, then check. The full DRC style leaves Magic's GDS output style at
+# one that drops the resistors' RPM implant, so the GDS is written first.
 save $top_cell
 gds write $top_cell
-report "wrote $top_cell.gds, [format %.1f [expr {$right_edge / double($unit)}]] by [format %.1f [expr {$top_y / double($unit)}]] um"
+select top cell
+drc style drc(full)
+drc check
+drc catchup
+report "magic drc errors: [drc listall count total]"
+select top cell
+lassign [box values] x1 y1 x2 y2
+report "wrote $top_cell.gds, [format %.2f [expr {($x2 - $x1) / double($unit)}]] by\
+    [format %.2f [expr {($y2 - $y1) / double($unit)}]] um,\
+    [format %.0f [expr {($x2 - $x1) * ($y2 - $y1) / double($unit * $unit)}]] um2"
 quit -noprompt
