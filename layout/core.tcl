@@ -27,7 +27,7 @@ set group_gap    300
 # the supply, and on metal4 beside its trunk. Magic books a wire's fringe to
 # the substrate unless a neighbour on the same layer takes it, and a fringe
 # to VSS on these nets draws supply ripple into node A through M7 and M8.
-set guarded {B D7 D8 D8S G ITRIM X TAIL KN X9S}
+set guarded {B D7 D8 D8S G ITRIM X TAIL KN}
 set guard_gap   60
 set guard_reach 200
 
@@ -607,6 +607,32 @@ set guard_list {}
 set net_track [dict create]
 set row_base {}
 set y 0
+proc join_span {a b} {
+    if {$a eq ""} {return $b}
+    return [list [expr {min([lindex $a 0], [lindex $b 0])}] [expr {max([lindex $a 1], [lindex $b 1])}]]
+}
+# A VDD track that covers a guarded track's whole span guards it
+proc covers {vdd span} {
+    foreach interval $vdd {
+        lassign $interval lo hi
+        if {$lo <= [lindex $span 0] && $hi >= [lindex $span 1]} {return 1}
+    }
+    return 0
+}
+# Stretch a track's VDD segment over a span, when no other net's segment
+# on that track is in the way, and return the track or ""
+proc stretch_vdd {members span} {
+    set at [lsearch -index 0 $members VDD]
+    if {$at < 0} {return ""}
+    lassign [lindex $members $at] net lo hi
+    set lo [expr {min($lo, [lindex $span 0] - $::guard_reach)}]
+    set hi [expr {max($hi, [lindex $span 1] + $::guard_reach)}]
+    foreach interval $members {
+        lassign $interval other other_lo other_hi
+        if {$other ne "VDD" && $other_lo < $hi + $::segment_gap && $lo < $other_hi + $::segment_gap} {return ""}
+    }
+    return [lreplace $members $at $at [list VDD $lo $hi]]
+}
 proc add_guard {span} {
     global y track_w track_gap guard_list guard_reach
     lappend guard_list [list [expr {$y + $track_w / 2}] \
@@ -615,18 +641,43 @@ proc add_guard {span} {
 }
 for {set channel 0} {$channel < $channel_count} {incr channel} {
     if {$channel > 0} {incr y $channel_edge}
-    set last_guarded 0
+    set items {}
     foreach members [lindex $channel_tracks $channel] {
         set width 0
         set span {}
+        set vdd {}
         foreach interval $members {
             lassign $interval net lo hi
             set width [expr {max($width, [wire_width $net track])}]
-            if {$net in $guarded} {
-                set span [expr {$span eq "" ? [list $lo $hi] : [list [expr {min([lindex $span 0], $lo)}] [expr {max([lindex $span 1], $hi)}]]}]
+            if {$net in $guarded} {set span [join_span $span [list $lo $hi]]}
+            if {$net eq "VDD"} {lappend vdd [list $lo $hi]}
+        }
+        lappend items [list $width $span $vdd $members]
+    }
+    for {set index 0} {$index < [llength $items]} {incr index} {
+        set span [lindex $items $index 1]
+        if {$span eq ""} continue
+        foreach side {-1 1} {
+            set other [expr {$index + $side}]
+            if {$other < 0 || $other >= [llength $items]} continue
+            set members [stretch_vdd [lindex $items $other 3] $span]
+            if {$members ne ""} {
+                lset items $other 3 $members
+                lset items $other 2 [lmap interval $members {
+                    if {[lindex $interval 0] ne "VDD"} continue
+                    lrange $interval 1 2
+                }]
             }
         }
-        if {$span ne "" && !$last_guarded} {add_guard $span}
+    }
+    set guarded_below 0
+    for {set index 0} {$index < [llength $items]} {incr index} {
+        lassign [lindex $items $index] width span vdd members
+        lassign [lindex $items [expr {$index - 1}]] - - vdd_below
+        lassign [lindex $items [expr {$index + 1}]] - span_above vdd_above
+        if {$span ne "" && !$guarded_below && !($index > 0 && [covers $vdd_below $span])} {
+            add_guard $span
+        }
         set centre [expr {$y + $width / 2}]
         incr y [expr {$width + $track_gap}]
         foreach interval $members {
@@ -634,11 +685,14 @@ for {set channel 0} {$channel < $channel_count} {incr channel} {
             lappend track_list [list $net $centre $lo $hi [wire_width $net track]]
             dict set net_track $net $channel $centre
         }
-        set last_guarded [expr {$span ne ""}]
-        if {$last_guarded} {add_guard $span}
-    }
-    if {[info exists ::env(CORE_DEBUG)]} {
-        report "channel $channel: [lmap members [lindex $channel_tracks $channel] {lmap i $members {lindex $i 0}}]"
+        set guarded_below 0
+        if {$span ne "" && !([covers $vdd_above $span])} {
+            if {$span_above ne ""} {
+                set span [join_span $span $span_above]
+                set guarded_below 1
+            }
+            add_guard $span
+        }
     }
     if {$channel < [llength $rows]} {
         incr y [expr {$channel_edge - $track_gap}]
