@@ -10,14 +10,14 @@ set supplies {VDD VSS}
 
 # Wire sizes of this block, internal units
 set metal2_space 28
-set supply_w     100
+set supply_w     68
 set track_reach  40
 set track_min    160
 set segment_gap  160
 set supply_trunk 120
 set trunk_gap    120
-set channel_edge 60
-set track_gap    64
+set channel_edge 30
+set track_gap    60
 
 # Cells of one group abut well to well, so a group holds one generator and
 # one body net. Groups keep 1.5 um apart.
