@@ -6,7 +6,7 @@ XM7_0 D7 D7 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58
 XM7_1 D7 D7 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ halves for an ABBA row with M8
 XM8_0 D8 D7 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 800 um2 a side for about 0.45% pair sigma
 XM8_1 D8 D7 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM7C_0 B G D7 VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58  $ 25% wider than M8C, so B rises and M5C stays saturated; well on VDD, so B and D7 see no well capacitance
+XM7C_0 B G D7 VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58  $ 25% wider than M8C, so B rises and M5C stays saturated; well on VDD, so its capacitance to the substrate is not on D7
 XM7C_1 B G D7 VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58  $ halves for an ABBA row with M8C
 XM8C_0 A G D8 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ wide, so G stays above A1's output floor, with 49 deg of margin at +10 mV, sf and -40 C
 XM8C_1 A G D8 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
