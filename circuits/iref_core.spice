@@ -30,33 +30,37 @@ XM5C_7 B A X5 VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.
 XM6C A A X6 VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.6 ps=128.6  $ M6 diode-connected through its cascode
 
 * R1, unit segments shared with R9
-XR1_0 R R1_1 VSS sky130_fd_pr__res_high_po_0p35 l=26.49  $ unit of about 25 kOhm
-XR1_1 R1_1 VSS VSS sky130_fd_pr__res_high_po_0p35 l=26.49
+XR1_0 R R1_1 VSS sky130_fd_pr__res_high_po_0p35 l=26  $ unit of about 24.5 kOhm, sets I6 in the middle of the trim window
+XR1_1 R1_1 VSS VSS sky130_fd_pr__res_high_po_0p35 l=26
 
 * compensator
-XR9_0 A R9_1 VSS sky130_fd_pr__res_high_po_0p35 l=26.49  $ R9 = 5.5 R1, drawn with R1, so I9 / I5 follows device ratios
-XR9_1 R9_1 R9_2 VSS sky130_fd_pr__res_high_po_0p35 l=26.49
-XR9_2 R9_2 R9_3 VSS sky130_fd_pr__res_high_po_0p35 l=26.49
-XR9_3 R9_3 R9_4 VSS sky130_fd_pr__res_high_po_0p35 l=26.49
-XR9_4 R9_4 R9_5 VSS sky130_fd_pr__res_high_po_0p35 l=26.49
-XR9_5 R9_5 R9_6 VSS sky130_fd_pr__res_high_po_0p35 l=26.49
-XR9_6 R9_6 R9_7 VSS sky130_fd_pr__res_high_po_0p35 l=26.49
-XR9_7 R9_7 R9_8 VSS sky130_fd_pr__res_high_po_0p35 l=26.49
-XR9_8 R9_8 R9_9 VSS sky130_fd_pr__res_high_po_0p35 l=26.49
-XR9_9 R9_9 R9_10 VSS sky130_fd_pr__res_high_po_0p35 l=26.49
-XR9_10 R9_10 S9 VSS sky130_fd_pr__res_high_po_0p35 l=26.49
-XM9 D9 T S9 T sky130_fd_pr__pfet_01v8_lvt w=400 l=2 nf=20 ad=58 as=58 pd=406 ps=406  $ replica of M12 at a lower density; well on its gate, as M12's; junctions as Magic extracts the fingers
+XR9_0 A R9_1 VSS sky130_fd_pr__res_high_po_0p35 l=26  $ R9 = 3.5 R1, drawn with R1, so I9 / I5 follows device ratios
+XR9_1 R9_1 R9_2 VSS sky130_fd_pr__res_high_po_0p35 l=26
+XR9_2 R9_2 R9_3 VSS sky130_fd_pr__res_high_po_0p35 l=26
+XR9_3 R9_3 R9_4 VSS sky130_fd_pr__res_high_po_0p35 l=26
+XR9_4 R9_4 R9_5 VSS sky130_fd_pr__res_high_po_0p35 l=26
+XR9_5 R9_5 R9_6 VSS sky130_fd_pr__res_high_po_0p35 l=26
+XR9_6 R9_6 S9 VSS sky130_fd_pr__res_high_po_0p35 l=26
+XM9 D9 T S9 T sky130_fd_pr__pfet_01v8_lvt w=380 l=2 nf=19 ad=55.1 as=55.1 pd=385.7 ps=385.7  $ replica of M12 at a lower density, the slope's fine setting; well on its gate, as M12's; junctions as Magic extracts the fingers
 XM10 D9 D9 E VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ shields M11
 XM11 E D9 VSS VSS sky130_fd_pr__nfet_01v8 w=18.6 l=4 ad=5.394 as=5.394 pd=37.78 ps=37.78  $ holds M9's drain one to two Vt below S9
 
 * divider for the M9 gate
 * M12 and M9 share one n-well tied to T. The forward-biased wells lower the lvt
 * threshold by about 0.1 V, which keeps T above the sink's saturation at sf and -40 C.
-XM12 T T A T sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ same flavour and length as M9, so their threshold drops out of I9 R9
+* I12 leaves node A, and its exponential rise bends I6 down at both ends of the range.
+* M12 and M13 are kept narrow, so I12 is under 3% of I6 at 27 C while T keeps its level,
+* and R9 is low enough that I9 carries most of the slope. I9 bends the other way.
+XM12_0 TM T A T sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ same flavour and length as M9, so their threshold drops out of I9 R9
+XM12_1 T T TM T sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ two in series, W/L of 4
 XM13_00 T Q T0A VSS sky130_fd_pr__nfet_01v8 w=8.64 l=2 ad=2.506 as=2.506 pd=17.86 ps=17.86  $ standard-Vt sink on an lvt gate: I12 / I5 rises with temperature
-XM13_01 T0A Q VSS VSS sky130_fd_pr__nfet_01v8 w=8.64 l=2 ad=2.506 as=2.506 pd=17.86 ps=17.86  $ 2 x 2 units at the unit's W/L, which also flattens the curve's top
+XM13_01 T0A Q T0B VSS sky130_fd_pr__nfet_01v8 w=8.64 l=2 ad=2.506 as=2.506 pd=17.86 ps=17.86  $ 2 x 4 units at the unit's W/L, for area against the slope's mismatch
+XM13_02 T0B Q T0C VSS sky130_fd_pr__nfet_01v8 w=8.64 l=2 ad=2.506 as=2.506 pd=17.86 ps=17.86
+XM13_03 T0C Q VSS VSS sky130_fd_pr__nfet_01v8 w=8.64 l=2 ad=2.506 as=2.506 pd=17.86 ps=17.86
 XM13_10 T Q T1A VSS sky130_fd_pr__nfet_01v8 w=8.64 l=2 ad=2.506 as=2.506 pd=17.86 ps=17.86
-XM13_11 T1A Q VSS VSS sky130_fd_pr__nfet_01v8 w=8.64 l=2 ad=2.506 as=2.506 pd=17.86 ps=17.86
+XM13_11 T1A Q T1B VSS sky130_fd_pr__nfet_01v8 w=8.64 l=2 ad=2.506 as=2.506 pd=17.86 ps=17.86
+XM13_12 T1B Q T1C VSS sky130_fd_pr__nfet_01v8 w=8.64 l=2 ad=2.506 as=2.506 pd=17.86 ps=17.86
+XM13_13 T1C Q VSS VSS sky130_fd_pr__nfet_01v8 w=8.64 l=2 ad=2.506 as=2.506 pd=17.86 ps=17.86
 XM14_00 Q Q Q0A VSS sky130_fd_pr__nfet_01v8_lvt w=3.1 l=4 ad=0.899 as=0.899 pd=6.78 ps=6.78  $ lvt diode, 4 x 4 units at the unit's W/L, for 0.2% in I6
 XM14_01 Q0A Q Q0B VSS sky130_fd_pr__nfet_01v8_lvt w=3.1 l=4 ad=0.899 as=0.899 pd=6.78 ps=6.78  $ both NMOS flavours move together at the corners
 XM14_02 Q0B Q Q0C VSS sky130_fd_pr__nfet_01v8_lvt w=3.1 l=4 ad=0.899 as=0.899 pd=6.78 ps=6.78
@@ -73,7 +77,8 @@ XM14_30 Q Q Q3A VSS sky130_fd_pr__nfet_01v8_lvt w=3.1 l=4 ad=0.899 as=0.899 pd=6
 XM14_31 Q3A Q Q3B VSS sky130_fd_pr__nfet_01v8_lvt w=3.1 l=4 ad=0.899 as=0.899 pd=6.78 ps=6.78
 XM14_32 Q3B Q Q3C VSS sky130_fd_pr__nfet_01v8_lvt w=3.1 l=4 ad=0.899 as=0.899 pd=6.78 ps=6.78
 XM14_33 Q3C Q VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.1 l=4 ad=0.899 as=0.899 pd=6.78 ps=6.78
-XM15 Q D7 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ I5 / 8
+XM15_0 QM D7 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ I5 / 8, two in series for area
+XM15_1 Q D7 QM VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * A1, PMOS pair at D7 level, output on the cascode gates
 XMA5 TAIL D7 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ tail, I5 / 8, slews G after start-up
