@@ -41,7 +41,7 @@ XR9_3 R9_3 R9_4 VSS sky130_fd_pr__res_high_po_0p35 l=26
 XR9_4 R9_4 R9_5 VSS sky130_fd_pr__res_high_po_0p35 l=26
 XR9_5 R9_5 R9_6 VSS sky130_fd_pr__res_high_po_0p35 l=26
 XR9_6 R9_6 S9 VSS sky130_fd_pr__res_high_po_0p35 l=26
-XM9 D9 T S9 T sky130_fd_pr__pfet_01v8_lvt w=380 l=2 nf=19 ad=55.1 as=55.1 pd=385.7 ps=385.7  $ replica of M12 at a lower density, the slope's fine setting; well on its gate, as M12's; junctions as Magic extracts the fingers
+XM9 D9 T S9 T sky130_fd_pr__pfet_01v8_lvt w=170 l=1 nf=19 ad=24.65 as=24.65 pd=172.55 ps=172.55  $ replica of M12 at a lower density, the slope's fine setting; short, so T has little to slew; well on its gate, as M12's; junctions as Magic extracts the fingers
 XM10 D9 D9 E VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ shields M11
 XM11 E D9 VSS VSS sky130_fd_pr__nfet_01v8 w=18.6 l=4 ad=5.394 as=5.394 pd=37.78 ps=37.78  $ holds M9's drain one to two Vt below S9
 
@@ -51,8 +51,8 @@ XM11 E D9 VSS VSS sky130_fd_pr__nfet_01v8 w=18.6 l=4 ad=5.394 as=5.394 pd=37.78 
 * I12 leaves node A, and its exponential rise bends I6 down at both ends of the range.
 * M12 and M13 are kept narrow, so I12 is under 3% of I6 at 27 C while T keeps its level,
 * and R9 is low enough that I9 carries most of the slope. I9 bends the other way.
-XM12_0 TM T A T sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ same flavour and length as M9, so their threshold drops out of I9 R9
-XM12_1 T T TM T sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ two in series, W/L of 4
+XM12_0 TM T A T sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ same flavour and length as M9, so their threshold drops out of I9 R9
+XM12_1 T T TM T sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ two in series, W/L of 4
 XM13_00 T Q T0A VSS sky130_fd_pr__nfet_01v8 w=8.64 l=2 ad=2.506 as=2.506 pd=17.86 ps=17.86  $ standard-Vt sink on an lvt gate: I12 / I5 rises with temperature
 XM13_01 T0A Q T0B VSS sky130_fd_pr__nfet_01v8 w=8.64 l=2 ad=2.506 as=2.506 pd=17.86 ps=17.86  $ 2 x 4 units at the unit's W/L, for area against the slope's mismatch
 XM13_02 T0B Q T0C VSS sky130_fd_pr__nfet_01v8 w=8.64 l=2 ad=2.506 as=2.506 pd=17.86 ps=17.86
