@@ -52,13 +52,13 @@ set iout_dc = "$&iout_dc"
 
 * Print each current in % peak to peak for 100 mV peak to peak, and how far
 * each gate line follows VSS (to_vss) or VDD (to_vdd) per volt of ripple
-foreach freq 20k 100k 1meg
+foreach freq 20k 100k 300k 500k 1meg
   ac lin 1 $freq $freq
   let i6_pct = mag(i(vi6)) * 0.1 / abs($i6_dc) * 100
   let iout_pct = mag(i(viout)) * 0.1 / abs($iout_dc) * 100
   echo "i6_pct_$freq = $&i6_pct"
   echo "iout_pct_$freq = $&iout_pct"
-  foreach node xcore.a xcore.b xcore.d7 sense xcore.g itrim xtrim.x xtrim.sum
+  foreach node xcore.a xcore.b xcore.d7 sense xcore.g xcore.x itrim xtrim.x xtrim.sum
     let to_vss = mag(v($node))
     let to_vdd = mag(1 - v($node))
     echo "  $freq $node to_vss $&to_vss to_vdd $&to_vdd"

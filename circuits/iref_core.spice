@@ -6,8 +6,8 @@ XM7_0 D7 D7 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58
 XM7_1 D7 D7 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ halves for an ABBA row with M8
 XM8_0 D8 D7 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 800 um2 a side for about 0.45% pair sigma
 XM8_1 D8 D7 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM7C B G D7 D7 sky130_fd_pr__pfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6  $ 25% wider than M8C, so B rises and M5C stays saturated
-XM8C A G D8 D8 sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6  $ wide, so G stays above A1's output floor, with 49 deg of margin at +10 mV, sf and -40 C
+XM7C B G D7 D7 sky130_fd_pr__pfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6  $ 25% wider than M8C, so B rises and M5C stays saturated; well on D7, because on VDD it opens a second operating point near 12 nA at ss_cold
+XM8C A G D8 D8 sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6  $ wide, so G stays above A1's output floor; well on D8, because on VDD G falls to 33 mV at ss_lowR_cold
 
 * NMOS pair, M5 is K = 8 units of M6
 XM5_0 X5 A R VSS sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ weak inversion at 0.15 uA a unit
@@ -19,15 +19,15 @@ XM5_5 X5 A R VSS sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32
 XM5_6 X5 A R VSS sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XM5_7 X5 A R VSS sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XM6 X6 A VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM5C_0 B A X5 VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.6 ps=128.6  $ lvt under a shared gate leaves M5 and M6 about 0.15 V
-XM5C_1 B A X5 VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.6 ps=128.6
-XM5C_2 B A X5 VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.6 ps=128.6
-XM5C_3 B A X5 VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.6 ps=128.6
-XM5C_4 B A X5 VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.6 ps=128.6
-XM5C_5 B A X5 VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.6 ps=128.6
-XM5C_6 B A X5 VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.6 ps=128.6
-XM5C_7 B A X5 VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.6 ps=128.6
-XM6C A A X6 VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.6 ps=128.6  $ M6 diode-connected through its cascode
+XM5C_0 B A X5 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ lvt under a shared gate leaves M5 and M6 about 0.15 V; short, so B and A carry little junction and overlap
+XM5C_1 B A X5 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM5C_2 B A X5 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM5C_3 B A X5 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM5C_4 B A X5 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM5C_5 B A X5 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM5C_6 B A X5 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM5C_7 B A X5 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM6C A A X6 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ M6 diode-connected through its cascode, drawn as one M5C unit so both arms keep one drain voltage over temperature
 
 * R1, unit segments shared with R9
 XR1_0 R R1_1 VSS sky130_fd_pr__res_high_po_0p35 l=26.49  $ unit of about 25 kOhm
@@ -81,31 +81,25 @@ XMA1 NA D7 TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.
 XMA2 G D8S TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMA3 NA NA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lvt, so G can sit near 0.2 V at ss and -40 C
 XMA4 G NA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCPM VDD G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ dominant pole of the A1 loop, inverted at every corner; grown to win back the phase that XCD8 costs
+XCPM VDD G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ dominant pole of the A1 loop, inverted at every corner
 XCNM VSS A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ holds node A against fast steps and against supply ripple above the A1 loop's bandwidth
 
-* supply ripple balance
-* Ripple on VDD drives current into the left arm's capacitance to VSS at B and D7, which M8
-* copies into node A, and into A through the start-up's gates. XCD8 draws the same current
-* out of D8. It is sized on the extracted core, so the schematic alone is overcompensated.
-XCD8 VSS D8 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=13 l=13 ad=3.77 as=3.77 pd=26.58 ps=26.58  $ about 1.3 pF, inverted at every corner
-
 * start-up
-XMS1 X D7 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ senses I5 / 8 at M7's length
-XMS2 X A VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=8 ad=1.856 as=1.856 pd=13.38 ps=13.38  $ 0.4 I6, so X stays high while I5 > 3.2 I6
-XMS9_0 X9A A X9S VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ pull-up that I6 must outrun before the start-up lets go; lvt so it acts at ss and -40 C
-XMS9_1 X9B A X9A VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ six in series keep it below a quarter of I6 at ff, high R and 2.0 V
-XMS9_2 X9C A X9B VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMS9_3 X9D A X9C VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMS9_4 X9E A X9D VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMS9_5 X A X9E VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMS3 XB X VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ two inverters square up X
-XMS4 XB X VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS7 Y XB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS8 Y XB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS5 VDD Y A VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ injects into node A
-XMS6 G Y VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ pulls the cascode gates low
-XCX VDD X VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lifts X with VDD at power-up
+* Y injects into node A and pulls the cascode gates low while X is low. X rises once
+* the PMOS side carries half of I6 (I5 / 8 against I6 / 16). The injection holds A
+* above its final level until then, so the PMOS mirror is near its final current when
+* the start-up lets go. Z pulls X low while I5 / I6 reads above 3, which happens only
+* near the zero state, where the ratio is near K and the release sense reads started.
+XMS1 X D7 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ I5 / 8
+XMS2 X A VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ I6 / 16
+XMSP Z D7 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ I5 / 8
+XMSD Z A VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 3 I6 / 8
+XMSZ X Z VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCX VSS X VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ holds X low during a 10 us ramp at ss, until Y is up
+XMS3 Y X VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ lvt, so Y rises early in the supply ramp
+XMS4 Y X VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS5 STBYB Y A VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ injects from STBYB, so it is dead in standby; long, so it cannot hold A far above the release point
+XMS6 G Y STBY VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ pulls to STBY, which is high in standby
 
 * outputs, cascoded from the M6C gate line
 XMO1 XO1 A VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -135,12 +129,11 @@ XMK ITRIM KG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 
 
 * standby
 * STBY high holds every gate line at its off rail, so the core draws only leakage.
-* X is held low rather than Y, because Y is driven by an inverter and a switch on
-* it would fight that inverter; X low gives Y low, so neither MS5 nor MS6 acts.
-XMQS X9S STBY VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ opens the MS9 chain, which A low would turn fully on
-XMQX X STBY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds X low, so Y stays low and nothing injects into A
+* Y stays high in standby, which is harmless because MS5 and MS6 then run between
+* rails at the same level, and the wake starts with the start-up armed.
+XMQX X STBY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ clears the start-up, so every wake fires it again
 XMQA A STBY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds node A low; standard Vt and long, so it leaks well under 1 nA at ff_hot
-XMQD D7 STBYB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds D7 high, which cuts M7, M8, M15, MA5 and MS1
+XMQD D7 STBYB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds D7 high, which cuts M7, M8, M15, MA5 and the start-up's sense
 XMQG G STBYB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds the cascode gates high
 XMQT ITRIM STBYB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds ITRIM high, so every trim leg is off
 XMQK KN STBYB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds KN high, so KG stays low and MK cannot sink ITRIM

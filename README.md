@@ -199,7 +199,7 @@ make test
 | wake | benches/wake.sp | whole circuit with the logic in d_cosim: the power-up calibration, 60 us of standby, and a wake with EN rising 100 ns after a clock edge, the worst phase |
 | ripple | benches/ripple.sp | word found by the DC search and held with CAL low, then 100 mV peak to peak of sine on VDD at ripple_freq through the bench supply's 1 ohm |
 | core, trimblock, comp | benches/ | block benches with bench mirrors and loads |
-| noise, psrr | benches/noise.sp, benches/psrr.sp | word held with CAL low, then a .noise analysis of IOUT, or an .ac run from VDD to I6 and IOUT at 20 kHz, 100 kHz and 1 MHz that also prints how far each gate line follows its rail (crossings/crossings.toml) |
+| noise, psrr | benches/noise.sp, benches/psrr.sp | word held with CAL low, then a .noise analysis of IOUT, or an .ac run from VDD to I6 and IOUT at 20 kHz, 100 kHz, 300 kHz, 500 kHz and 1 MHz that also prints how far each gate line follows its rail (crossings/crossings.toml) |
 | well_pnp | crossings/well_pnp.sp | core with and without the kit's PNPs at the forward-biased sources of M9 and M12 (crossings/crossings.toml) |
 | model | model/bench.tcl | command: the core, trim mirror and comparator at the corner give the model's parameters, then the model's calibration in Icarus against a DC search on the whole circuit |
 | sar_bench | scripts/sar_bench.tcl | Icarus bench of the search around the model: 200 cases of I6 and comparator offset, and 118 cases of EN (an edge at every period of a calibration and of a wake in both directions, pulses shorter than a period, EN low through reset, EN never high for a whole calibration) |
