@@ -40,10 +40,10 @@ set devices {
     XM7_1   pfet_01v8_lvt 20   20   1  {D7 D7 VDD}      VDD
     XM8_0   pfet_01v8_lvt 20   20   1  {D8 D7 VDD}      VDD
     XM8_1   pfet_01v8_lvt 20   20   1  {D8 D7 VDD}      VDD
-    XM7C_0  pfet_01v8_lvt 12.5 1    4  {B G D7}         VDD
-    XM7C_1  pfet_01v8_lvt 12.5 1    4  {B G D7}         VDD
-    XM8C_0  pfet_01v8_lvt 10   1    4  {A G D8}         VDD
-    XM8C_1  pfet_01v8_lvt 10   1    4  {A G D8}         VDD
+    XM7C_0  pfet_01v8_lvt 12.5 1    4  {B G D7}         D7
+    XM7C_1  pfet_01v8_lvt 12.5 1    4  {B G D7}         D7
+    XM8C_0  pfet_01v8_lvt 10   1    4  {A G D8}         D8
+    XM8C_1  pfet_01v8_lvt 10   1    4  {A G D8}         D8
 
     DM5_0   nfet_01v8     16   8    1  {VSS VSS VSS}    VSS
     DM5_1   nfet_01v8     16   8    1  {VSS VSS VSS}    VSS
@@ -56,20 +56,20 @@ set devices {
     XM5_6   nfet_01v8     16   8    1  {X5 A R}         VSS
     XM5_7   nfet_01v8     16   8    1  {X5 A R}         VSS
     XM6     nfet_01v8     16   8    1  {X6 A VSS}       VSS
-    XM5C_0  nfet_01v8_lvt 32   4    2  {B A X5}         VSS
-    XM5C_1  nfet_01v8_lvt 32   4    2  {B A X5}         VSS
-    XM5C_2  nfet_01v8_lvt 32   4    2  {B A X5}         VSS
-    XM5C_3  nfet_01v8_lvt 32   4    2  {B A X5}         VSS
-    XM5C_4  nfet_01v8_lvt 32   4    2  {B A X5}         VSS
-    XM5C_5  nfet_01v8_lvt 32   4    2  {B A X5}         VSS
-    XM5C_6  nfet_01v8_lvt 32   4    2  {B A X5}         VSS
-    XM5C_7  nfet_01v8_lvt 32   4    2  {B A X5}         VSS
-    XM6C    nfet_01v8_lvt 32   4    2  {A A X6}         VSS
+    XM5C_0  nfet_01v8_lvt 16   1    1  {B A X5}         VSS
+    XM5C_1  nfet_01v8_lvt 16   1    1  {B A X5}         VSS
+    XM5C_2  nfet_01v8_lvt 16   1    1  {B A X5}         VSS
+    XM5C_3  nfet_01v8_lvt 16   1    1  {B A X5}         VSS
+    XM5C_4  nfet_01v8_lvt 16   1    1  {B A X5}         VSS
+    XM5C_5  nfet_01v8_lvt 16   1    1  {B A X5}         VSS
+    XM5C_6  nfet_01v8_lvt 16   1    1  {B A X5}         VSS
+    XM5C_7  nfet_01v8_lvt 16   1    1  {B A X5}         VSS
+    XM6C    nfet_01v8_lvt 16   1    1  {A A X6}         VSS
 
-    XR      res_high_po_0p35 0.35 26.49 15 {
-        {VSS VSS} {A R9_1} {R9_2 R9_1} {R9_2 R9_3} {R9_4 R9_3} {R9_4 R9_5}
-        {R R1_1} {R9_6 R9_5} {VSS R1_1} {R9_6 R9_7} {R9_8 R9_7} {R9_8 R9_9}
-        {R9_10 R9_9} {R9_10 S9} {VSS VSS}
+    XR      res_high_po_0p35 0.35 26 15 {
+        {VSS VSS} {VSS VSS} {VSS VSS} {A R9_1} {R9_2 R9_1} {R9_2 R9_3}
+        {R R1_1} {R9_4 R9_3} {VSS R1_1} {R9_4 R9_5} {R9_6 R9_5} {R9_6 S9}
+        {VSS VSS} {VSS VSS} {VSS VSS}
     } VSS
 
     XMA1_0  pfet_01v8_lvt 10   2    2  {NA D7 TAIL}     TAIL
@@ -79,7 +79,7 @@ set devices {
     XMA3    nfet_01v8_lvt 4    8    1  {NA NA VSS}      VSS
     XMA4    nfet_01v8_lvt 4    8    1  {G NA VSS}       VSS
     XMA5    pfet_01v8_lvt 5    20   1  {TAIL D7 VDD}    VDD
-    XCPM    pfet_01v8_lvt 16   16   1  {VDD G VDD}      VDD
+    XCPM    pfet_01v8_lvt 12   12   1  {VDD G VDD}      VDD
     XCNM    nfet_01v8_lvt 20   20   1  {VSS A VSS}      VSS
 
     XMO1    nfet_01v8     16   8    1  {XO1 A VSS}      VSS
@@ -87,14 +87,19 @@ set devices {
     XMO1C   nfet_01v8_lvt 32   4    2  {ITRIM A XO1}    VSS
     XMO2C   nfet_01v8_lvt 16   1    1  {ICMP A XO2}     VSS
 
-    XM9     pfet_01v8_lvt 20   2    20 {D9 T S9}        T
-    XM12    pfet_01v8_lvt 16   2    1  {T T A}          T
+    XM9     pfet_01v8_lvt 9    1    19 {D9 T S9}        T
+    XM12_0  pfet_01v8_lvt 8    1    1  {TM T A}         T
+    XM12_1  pfet_01v8_lvt 8    1    1  {T T TM}         T
     XM10    nfet_01v8_lvt 10   1    2  {D9 D9 E}        VSS
     XM11    nfet_01v8     9.3  4    2  {E D9 VSS}       VSS
     XM13_00 nfet_01v8     8.64 2    1  {T Q T0A}        VSS
-    XM13_01 nfet_01v8     8.64 2    1  {T0A Q VSS}      VSS
+    XM13_01 nfet_01v8     8.64 2    1  {T0A Q T0B}      VSS
+    XM13_02 nfet_01v8     8.64 2    1  {T0B Q T0C}      VSS
+    XM13_03 nfet_01v8     8.64 2    1  {T0C Q VSS}      VSS
     XM13_10 nfet_01v8     8.64 2    1  {T Q T1A}        VSS
-    XM13_11 nfet_01v8     8.64 2    1  {T1A Q VSS}      VSS
+    XM13_11 nfet_01v8     8.64 2    1  {T1A Q T1B}      VSS
+    XM13_12 nfet_01v8     8.64 2    1  {T1B Q T1C}      VSS
+    XM13_13 nfet_01v8     8.64 2    1  {T1C Q VSS}      VSS
     XM14_00 nfet_01v8_lvt 3.1  4    1  {Q Q Q0A}        VSS
     XM14_01 nfet_01v8_lvt 3.1  4    1  {Q0A Q Q0B}      VSS
     XM14_02 nfet_01v8_lvt 3.1  4    1  {Q0B Q Q0C}      VSS
@@ -111,28 +116,23 @@ set devices {
     XM14_31 nfet_01v8_lvt 3.1  4    1  {Q3A Q Q3B}      VSS
     XM14_32 nfet_01v8_lvt 3.1  4    1  {Q3B Q Q3C}      VSS
     XM14_33 nfet_01v8_lvt 3.1  4    1  {Q3C Q VSS}      VSS
-    XM15    pfet_01v8_lvt 5    20   1  {Q D7 VDD}       VDD
+    XM15_0  pfet_01v8_lvt 10   20   1  {QM D7 VDD}      VDD
+    XM15_1  pfet_01v8_lvt 10   20   1  {Q D7 QM}        VDD
 
     XMS1    pfet_01v8_lvt 5    20   1  {X D7 VDD}       VDD
-    XMS2    nfet_01v8     6.4  8    1  {X A VSS}        VSS
-    XMS9_0  pfet_01v8_lvt 0.5  20   1  {X9A A X9S}      VDD
-    XMS9_1  pfet_01v8_lvt 0.5  20   1  {X9B A X9A}      VDD
-    XMS9_2  pfet_01v8_lvt 0.5  20   1  {X9C A X9B}      VDD
-    XMS9_3  pfet_01v8_lvt 0.5  20   1  {X9D A X9C}      VDD
-    XMS9_4  pfet_01v8_lvt 0.5  20   1  {X9E A X9D}      VDD
-    XMS9_5  pfet_01v8_lvt 0.5  20   1  {X A X9E}        VDD
-    XMS3    pfet_01v8_lvt 0.42 1    1  {XB X VDD}       VDD
-    XMS4    nfet_01v8     0.42 1    1  {XB X VSS}       VSS
-    XMS7    pfet_01v8_lvt 0.42 1    1  {Y XB VDD}       VDD
-    XMS8    nfet_01v8     0.42 1    1  {Y XB VSS}       VSS
-    XMS5    nfet_01v8     0.42 1    1  {VDD Y A}        VSS
-    XMS6    nfet_01v8     0.42 1    1  {G Y VSS}        VSS
-    XCX     pfet_01v8     2    2    1  {VDD X VDD}      VDD
-    XMQS    pfet_01v8     0.42 1    1  {X9S STBY VDD}   VDD
+    XMSP    pfet_01v8_lvt 5    20   1  {Z D7 VDD}       VDD
+    XMS2    nfet_01v8     2    16   1  {X A VSS}        VSS
+    XMSD    nfet_01v8     6    8    1  {Z A VSS}        VSS
+    XMSZ    nfet_01v8     0.42 1    1  {X Z VSS}        VSS
+    XCX     nfet_01v8     4    4    1  {VSS X VSS}      VSS
+    XMS3    pfet_01v8_lvt 0.42 1    1  {Y X VDD}        VDD
+    XMS4    nfet_01v8     0.42 1    1  {Y X VSS}        VSS
+    XMS5    nfet_01v8     0.42 8    1  {STBYB Y A}      VSS
+    XMS6    nfet_01v8     0.42 1    1  {G Y STBY}       VSS
     XMQX    nfet_01v8     0.42 1    1  {X STBY VSS}     VSS
     XMQA    nfet_01v8     0.42 2    1  {A STBY VSS}     VSS
+    XMQD8   nfet_01v8     0.42 2    1  {D8 STBY VSS}    VSS
     XMQD    pfet_01v8     0.42 1    1  {D7 STBYB VDD}   VDD
-    XMQD8   pfet_01v8     0.42 1    1  {D8 STBYB VDD}   VDD
     XMQG    pfet_01v8     0.42 1    1  {G STBYB VDD}    VDD
     XMQT    pfet_01v8     0.42 1    1  {ITRIM STBYB VDD} VDD
     XMQK    pfet_01v8     0.42 1    1  {KN STBYB VDD}   VDD
@@ -159,24 +159,24 @@ set devices {
 # centred as a whole. A group after @X starts X um right of the axis, so
 # the halves of A1's quad stand in the same columns in both rows.
 set rows {
+    {{XR}}
     {{XM14_00 XM14_01 XM14_02 XM14_03 XM14_10 XM14_11 XM14_12 XM14_13
       XM14_20 XM14_21 XM14_22 XM14_23 XM14_30 XM14_31 XM14_32 XM14_33}
-     {XM13_00 XM13_01 XM13_10 XM13_11 XM11} {XM10}}
-    {{XM9 XM12} {XM15} {XCNM}}
+     {XM13_00 XM13_01 XM13_02 XM13_03 XM13_10 XM13_11 XM13_12 XM13_13 XM11} {XM10}}
+    {{XM9 XM12_0 XM12_1} {XM15_0 XM15_1} {XCNM}}
     {{XMO1} * {DM5_0 XM5_0 XM5_1 XM5_2 XM5_3 XM6 XM5_4 XM5_5 XM5_6 XM5_7 DM5_1} {XMO2}}
-    {{XR} * {XM5C_0 XM5C_1 XM5C_2 XM5C_3 XM6C XM5C_4 XM5C_5 XM5C_6 XM5C_7} {XMO1C XMO2C}}
-    {{XMA3 XMA4} * {XM7C_0 XM8C_0 XM8C_1 XM7C_1} @46 {XMA1_0 XMA2_0}}
+    {{XMO1C XMO2C} * {XM5C_0 XM5C_1 XM5C_2 XM5C_3 XM6C XM5C_4 XM5C_5 XM5C_6 XM5C_7}}
+    {{XMA3 XMA4} {XM7C_0} * {XM8C_0 XM8C_1} {XM7C_1} @46 {XMA1_0 XMA2_0}}
     {{XCPM} * {XM7_0 XM8_0 XM8_1 XM7_1} @46 {XMA2_1 XMA1_1}}
-    {{XMS9_0 XMS9_1 XMS9_2 XMS9_3 XMS9_4 XMS9_5}}
-    {{XMKS_0 XMKS_1 XMKS_2 XMKS_3} {XMS1 XMA5}}
+    {{XMKS_0 XMKS_1 XMKS_2 XMKS_3} {XMS1 XMSP XMA5}}
     {{XMD_0 XMD_1 XMD_2 XMD_3 XMD_4 XMD_5 XMD_6 XMD_7}
-     {XMS2 XMS4 XMS8 XMS5 XMS6 XMQX XMQA XMKN XMK} {XMS3 XMS7}
-     {XCX XMQS XMQD XMQD8 XMQG XMQT XMQK XMKP}}
+     {XMS2 XMSD XMS4 XMSZ XCX XMS5 XMS6 XMQX XMQA XMQD8 XMKN XMK} {XMS3}
+     {XMQD XMQG XMQT XMQK XMKP}}
 }
 
 # Turn the lower half of the quad upside down, so that both halves bring
 # their gates into the channel between them
-set flipped {XMA1_0 XMA2_0}
+set flipped {XMA1_0 XMA2_0 XM12_1}
 
 # Trunks on metal4 of the nets that reach more than one channel, each over
 # a device or at an edge of the block
@@ -192,7 +192,8 @@ set trunks_wanted {
     X6    XM6C
     R     XR
     S9    XR
-    T     XM12
+    T     XM12_1
+    TM    XM12_0
     D9    XM10
     Q     XM13_10
     TAIL  XMA2_1
@@ -201,12 +202,11 @@ set trunks_wanted {
     XO1   XMO1
     XO2   XMO2
     X     XMS2
-    X9S   XMQS
     KN    XMKS_0
     STBY  XMQX
     STBYB XMQD
     Y     XMS6
-    XB    XMS4
+    Z     XMSD
     KG    XMKN
 }
 
