@@ -294,3 +294,40 @@ The core's supply-ripple change adds XCD8, a MOS capacitor of about 1.3 pF from 
      - loop_offset_positive at the five corners, and the loop case at sf_cold in the crossings record
 
 What held: XCD8 is inverted at every corner and supply (1.25 to 1.30 pF), the mismatch between the two capacitances is negligible at these areas, the supply step at ss_cold improved from +19.0% and 9.7 us to -2.6% and +1.6% with 2.9 us to recover without retriggering the start-up, the mean of IOUT shifts by at most 0.04% under ripple, and the DC rows are unchanged.
+
+Review of the plan of the second core
+-------------------------------------
+
+The plan gained its sections on the core's second design, the stored word and the analog macro. One reader with no part in them read them against the specification, the landed netlists and the measured figures. The findings on the core, and the test or run that covers each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SC1
+     - The ripple rule paired node A with B and D7, but node A follows VSS while B and D7 follow VDD. Read as a balance at D8 it is the XCD8 cancellation, 1.71% at 500 kHz at tt and 1.96% at ss_cold.
+     - high
+     - XCD8 is removed and nothing cancels the left arm at D8. The MS9 chain's gates are off node A, M5C and M6C are 16/1, D8 is held at a rail in standby, and the drawn core has VDD guards beside B, D7, D8, D8S, G, ITRIM, X, TAIL and KN. The cascodes' wells stay on their sources, because on VDD the headroom at ss_lowR_cold fails (note on the cascodes' wells).
+     - ripple_rejection at five frequencies at the five corners; it misses at 100 kHz and 1 MHz and is out of reach after three new recorded attempts, open in signoff/pending
+   * - SC4
+     - A 120 ppm/C drift target left no room for the 37 ppm/C that mismatch added, so a core at 120 reached about 157 ppm/C on its worst sample.
+     - high
+     - Drift at most 100 ppm/C at ss_lowR_cold and ff_highR_hot and 120 ppm/C at the other corners, and 150 ppm/C for every one of 20 samples at the pairings. The compensator's I12 was halved and R9 cut to 3.5 R1 (note on the curvature of the core's drift).
+     - drift_pairings, drift_process, drift_mismatch (150 ppm/C) and drift_stretch at the five corners
+   * - SC5
+     - The window row ran only at each pairing's own temperature while I6 peaks between 20 and 40 C, so a good die at ss with low R near 35 C could end at code 0 and raise RAILED.
+     - medium
+     - untrimmed_window runs at -40, 27 and 105 C at both pairings, with its upper limit at 129 / 104 = 1.2404 uA.
+     - untrimmed_window, 30 samples at three temperatures at ss_lowR_cold and ff_highR_hot
+   * - SC6
+     - The ripple row ran at tt and ss_cold only, and ss with low R read more (2.37% at 500 kHz).
+     - medium
+     - The ripple row runs at the five corners, centred at 1.65 V where the supply is 1.6 V.
+     - ripple_rejection at the five corners
+
+The lesser points on the core: the crossed pairings that a mix of resistor bodies would bring do not arise, because the second design keeps R1 and R9 in res_high_po alone. The start-up bench simulated its 10 ms ramp with all five cases, which made it about 40% of the CPU time of iref.toml's rows; its fast cases now run over a 200 us window of their own and the slow ramp alone, in the same deck. The points on the stored word and the analog macro (SC2, SC3) belong to the work that follows and are not covered yet.

@@ -55,7 +55,7 @@ The search reaches code 0 only if all six decisions cleared their bit, and code 
 
 The logic samples EN with two flip-flops, and its registered standby line STBY changes only when EN was the same at two rising edges in a row. A pulse on EN shorter than one clock period therefore changes nothing. STBY drives every standby switch of the analog blocks through hd cells and changes on the same edge as the search, so a search never decides on a comparator that has lost its bias: EN falling during a calibration stops it before its next decision, and the next rise of EN starts it again from code 32. A word counts as held once a calibration has raised DONE since the last reset.
 
-In standby the core holds node A low and D7, G and ITRIM high, so the core and the trim mirror carry no current. It also holds the start-up's X low, with the start-up's pull-up chain opened, so Y stays low and nothing injects into node A, and the slew assist's KN high, so KG stays low and MK cannot sink ITRIM. The comparator is enabled only while CAL is high and STBY low. The logic holds CAL high in standby, so S_run is open and IOUT carries no current.
+In standby the core holds node A and D8 low and D7, G and ITRIM high, so the core and the trim mirror carry no current. It also holds the start-up's X low, so Y is high, but the start-up's injector then draws from STBYB and its pull-down on G pulls to STBY, so nothing injects into node A. It holds the slew assist's KN high, so KG stays low and MK cannot sink ITRIM. The comparator is enabled only while CAL is high and STBY low. The logic holds CAL high in standby, so S_run is open and IOUT carries no current.
 
 A wake takes eight to nine clock periods from the rise of EN: two or three to synchronise it and change STBY, five while the core starts with its output in RCAL, and one more before DONE rises. If EN is never high for a whole calibration (13 clock periods from its rise), every rise starts the search again and DONE stays low. A word found at one temperature and woken at another is off by the core's drift between the two, as it would be had the IP stayed on.
 
@@ -65,7 +65,9 @@ The plot is drawn from the wake bench at tt in the sign-off run of the Results s
 
 ## Core
 
-The core's output I6 is set by I5 R1 = n Vt ln(K I6 / I5) with K = 8, where I5 is the PTAT current of the left arm and I6 = I5 - I9 - I12 is what M6 keeps after the compensator. M9 takes I9 out of node A through R9, which is 5.5 times R1 and drawn from the same res_high_po unit. M12 is a diode of M9's flavour and length from node A to M9's gate, so the lvt PMOS threshold, which the kit moves by 90 mV at ss and ff and by 150 mV at sf and fs, cancels in I9 R9 = Vsg12 - Vsg9. The divider's current I12 comes from a standard-Vt sink (M13) on the gate of an lvt diode (M14) that carries I5 / 8, so I12 / I5 follows exp(-(Vth,std - Vth,lvt) / n Vt). That ratio rises with temperature, which gives the subtraction its slope, and the two NMOS flavours move together at the corners. M9 and M12 sit in one n-well tied to their gates, whose forward bias lowers the lvt threshold by about 0.1 V and keeps the sink saturated at sf and -40 C. The core keeps the MOS corners within +/-2% of tt at 27 C with typical resistors (ss +1.7%, ff -1.9%, sf +1.1%, fs -1.2%, core bench on the schematic, crossings record), and the resistor corners (-15% and +14%) move I6 by 1.40 to 1.
+The core's output I6 is set by I5 R1 = n Vt ln(K I6 / I5) with K = 8, where I5 is the PTAT current of the left arm and I6 = I5 - I9 - I12 is what M6 keeps after the compensator. M9 takes I9 out of node A through R9, which is 3.5 times R1 and drawn from the same res_high_po unit. M12 is a diode of M9's flavour and length from node A to M9's gate, so the lvt PMOS threshold, which the kit moves by 90 mV at ss and ff and by 150 mV at sf and fs, cancels in I9 R9 = Vsg12 - Vsg9. The divider's current I12 comes from a standard-Vt sink (M13) on the gate of an lvt diode (M14) that carries I5 / 8, so I12 / I5 follows exp(-(Vth,std - Vth,lvt) / n Vt). That ratio rises exponentially with temperature and bends I6 down at both ends of the range, so I12 is held to about 2.7% of I6 at 27 C (M12 and M13 at half their earlier W/L) and I9, whose own curvature offsets what is left of I5's, carries most of the slope. The two NMOS flavours move together at the corners. M9 and M12 sit in one n-well tied to their gates, whose forward bias lowers the lvt threshold by about 0.1 V and keeps the sink saturated at sf and -40 C. With typical resistors at 27 C, ss moves I6 by +1.5% and ff by -1.8% against tt (core bench on the schematic), and the resistor corners (-15% and +14%) move I6 by about 1.40 to 1.
+
+The start-up injects into node A through MS5 and pulls the cascode gate line G low through MS6 while its output Y is high. It lets go when the PMOS side carries half of I6 (MS1's I5 / 8 against MS2's I6 / 16), and the injection holds node A above its final level until then, so the PMOS mirror is near its final current when the start-up lets go, and it lets go once. Near the zero state the ratio I5 / I6 is near K and that sense alone would read started, so a guard (MSP against MSD at node Z) holds the start-up on while I5 / I6 reads above 3. MS5 draws from STBYB and MS6 pulls to STBY, so neither acts in standby, and the start-up is cleared in standby so that every wake fires it again. No start-up gate sits on node A over a channel that follows VDD. In standby D8 is held at VSS: held at VDD, M8C would leak from it into node A, which the standby holds low, about 170 nA at ff_hot.
 
 ## Layout
 
@@ -194,7 +196,7 @@ make test
 | mismatch | benches/mismatch.sp | DC search with mismatch, one sample a run, and the 31 to 32 carry step |
 | trim | benches/trim.sp | all 64 codes into RCAL at DC |
 | loop | benches/loop.sp | A1 loop gain with the loop broken at the core's ports D8 and D8S by a large inductor, so the DC point is kept, also with +10 and -10 mV at A1's input |
-| startup | benches/startup.sp | core from zero, from 20% of final current and with A1's output at VDD, on the 10 us ramp and a 10 ms ramp, and its wake from standby at a steady supply, the standby line released through the hd cells of iref_top |
+| startup | benches/startup.sp | core from zero on the 10 us ramp, from 20% of final current, with A1's output at VDD, and its wake from standby at a steady supply (the standby line released through the hd cells of iref_top), over a 200 us window, then the 10 ms ramp alone in the same deck. It prints the settling time, the lowest share of the final current at which the start-up let go, and the most times it let go in one case. |
 | standby | benches/standby.sp | supply current of iref_top at DC with STBY and CAL high and the word held, then the leakage of a copy of each standby switch at the operating point's voltages |
 | wake | benches/wake.sp | whole circuit with the logic in d_cosim: the power-up calibration, 60 us of standby, and a wake with EN rising 100 ns after a clock edge, the worst phase |
 | ripple | benches/ripple.sp | word found by the DC search and held with CAL low, then 100 mV peak to peak of sine on VDD at ripple_freq through the bench supply's 1 ohm |

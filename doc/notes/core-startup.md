@@ -14,3 +14,5 @@ With the default trapezoidal method the ammeter current of the 10 ms case rang b
 
 ## Release point
 The bench reports I5 at the last release of the injector as a share of final I5 (release_i5_fraction). In the sign-off run it is 0.09 at tt, 0.07 at ss_cold and 0.38 at ff_hot, below the 60% that the architecture asks for in its section Core. During injection node A, and with it I6, rises at once, while the PMOS copy waits for the large D7 line to charge, so I5 / I6 drops below the trip ratio early. The core still completes start-up from that point at every corner and in every case of the bench, and no low-current operating point appeared in the DC sweeps. Raising the trip ratio (0.25 I6 instead of 0.4 I6) moved tt to 0.63 but left ss_cold at 0.11 and stalled the ff_hot transient, so it was not kept.
+
+This start-up was replaced in the core's second design by one that senses the PMOS side's current (see the note on the start-up's release on the PMOS side).

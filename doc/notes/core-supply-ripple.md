@@ -21,3 +21,7 @@ The figure at 1 MHz was then set by the trim mirror's wiring, whose own note cov
 ## What is left
 
 XCD8 draws its current out of D8 at every frequency, while the left arm's current that it cancels reaches D8 through M7 and M8, whose gate node D7 rolls the copy off from a few hundred kHz. Above about 200 kHz the cancellation therefore overshoots, and IOUT moves 1.71% at 500 kHz at tt and 1.96% at ss_cold (ripple bench, same revision). benches/psrr.sp repeats the .ac run at 20 kHz, 100 kHz and 1 MHz with the node transfers, from crossings/crossings.toml. The review of the change found no value of XCD8 and no resistor in series with it that holds 1% over the band. The imbalance has to be removed where it starts: the cascodes' wells, the wiring at B and D7 and XMS9's gate. XCD8 also keeps D8 high at a wake, which slows the core's wake from standby to 38.3 us at ff_highR_hot against the 40 us limit.
+
+## Second design
+
+XCD8 was removed in the core's second design, together with the MS9 chain, and the core was redrawn with VDD guards beside the nets that follow VDD. The band between 200 kHz and 800 kHz now holds, but 100 kHz and 1 MHz miss again (1.65 to 2.32% at 100 kHz). The attempts to remove the imbalance where it starts are recorded with the ripple row.
