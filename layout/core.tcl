@@ -159,24 +159,21 @@ set devices {
 # centred as a whole. A group after @X starts X um right of the axis, so
 # the halves of A1's quad stand in the same columns in both rows.
 set rows {
-    {{XR}}
+    {{XCNM} {XR} {XMO1C} {XMD_0 XMD_1 XMD_2 XMD_3 XMD_4 XMD_5 XMD_6 XMD_7 XMQD XMQG XMQT XMQK XMKP}}
+    {{XM9 XM12_0 XM12_1} {XM15_0 XM15_1} {XM13_00 XM13_01 XM13_02 XM13_03 XM13_10 XM13_11 XM13_12 XM13_13 XM11} {XM10}}
     {{XM14_00 XM14_01 XM14_02 XM14_03 XM14_10 XM14_11 XM14_12 XM14_13
-      XM14_20 XM14_21 XM14_22 XM14_23 XM14_30 XM14_31 XM14_32 XM14_33}
-     {XM13_00 XM13_01 XM13_02 XM13_03 XM13_10 XM13_11 XM13_12 XM13_13 XM11} {XM10}}
-    {{XM9 XM12_0 XM12_1} {XM15_0 XM15_1} {XCNM}}
+      XM14_20 XM14_21 XM14_22 XM14_23 XM14_30 XM14_31 XM14_32 XM14_33}}
     {{XMO1} * {DM5_0 XM5_0 XM5_1 XM5_2 XM5_3 XM6 XM5_4 XM5_5 XM5_6 XM5_7 DM5_1} {XMO2}}
-    {{XMO1C XMO2C} * {XM5C_0 XM5C_1 XM5C_2 XM5C_3 XM6C XM5C_4 XM5C_5 XM5C_6 XM5C_7}}
-    {{XMA3 XMA4} {XM7C_0} * {XM8C_0 XM8C_1} {XM7C_1} @46 {XMA1_0 XMA2_0}}
+    {{XMKS_0 XMKS_1} {XMO2C} * {XM5C_0 XM5C_1 XM5C_2 XM5C_3 XM6C XM5C_4 XM5C_5 XM5C_6 XM5C_7}
+     {XMKS_2 XMKS_3}}
+    {{XMA5} {XMA3 XMA4} {XM7C_0} * {XM8C_0 XM8C_1} {XM7C_1} @46 {XMA1_0 XMA2_0}}
     {{XCPM} * {XM7_0 XM8_0 XM8_1 XM7_1} @46 {XMA2_1 XMA1_1}}
-    {{XMKS_0 XMKS_1 XMKS_2 XMKS_3} {XMS1 XMSP XMA5}}
-    {{XMD_0 XMD_1 XMD_2 XMD_3 XMD_4 XMD_5 XMD_6 XMD_7}
-     {XMS2 XMSD XMS4 XMSZ XCX XMS5 XMS6 XMQX XMQA XMQD8 XMKN XMK} {XMS3}
-     {XMQD XMQG XMQT XMQK XMKP}}
+    {{XMS1 XMSP XMS3} {XMS2 XMSD XMS4 XMSZ XCX XMS5 XMS6 XMQX XMQA XMQD8 XMKN XMK}}
 }
 
 # Turn the lower half of the quad upside down, so that both halves bring
 # their gates into the channel between them
-set flipped {XMA1_0 XMA2_0 XM12_1}
+set flipped {XMA1_0 XMA2_0}
 
 # Trunks on metal4 of the nets that reach more than one channel, each over
 # a device or at an edge of the block
@@ -498,7 +495,7 @@ for {set index 0} {$index < [llength $pins]} {incr index} {
     set start [dict get $pin x]
     set found 0
     for {set step 0} {$step < 2000} {incr step} {
-        set x [expr {$start + ($step + 1) / 2 * 20 * ($step % 2 ? 1 : -1)}]
+        set x [expr {$start + ($step + 1) / 2 * 2 * ($step % 2 ? 1 : -1)}]
         if {$x - $half_via1 - 12 < $x1 || $x + $half_via1 + 12 > $x2} continue
         set found 1
         foreach other_x $opposing {
