@@ -31,6 +31,11 @@ set guarded {B D7 D8 D8S G ITRIM X TAIL KN}
 set guard_gap   60
 set guard_reach 200
 
+# VSS guards in the same way beside node A's tracks and trunk, so that the
+# gate line's wiring sees ground on every side and not the supply or the
+# nets that follow it
+set shielded {A}
+
 # Devices: generator, finger width, length, fingers, nets as drain, gate and
 # source, and body net. Fingers alternate source and drain from the left.
 # The resistor array lists the top and bottom net of each segment from the
@@ -299,9 +304,15 @@ proc wire_width {net kind} {
     return [expr {$supply ? $::supply_trunk : $::trunk_w}]
 }
 
+proc guard_supply {net} {
+    if {$net in $::guarded} {return VDD}
+    if {$net in $::shielded} {return VSS}
+    return ""
+}
+
 proc trunk_width {net} {
     set width [wire_width $net trunk]
-    if {$net in $::guarded} {set width [expr {3 * $width + 2 * $::guard_gap}]}
+    if {[guard_supply $net] ne ""} {set width [expr {3 * $width + 2 * $::guard_gap}]}
     return $width
 }
 
@@ -597,8 +608,8 @@ for {set channel 0} {$channel < $channel_count} {incr channel} {
     lappend channel_tracks $tracks
 }
 
-# Stack channels and rows from the bottom up, with a VDD guard track below
-# and above every track that carries a guarded net
+# Stack channels and rows from the bottom up, with a guard track of the
+# net's supply below and above every track that carries a guarded net
 set track_list {}
 set guard_list {}
 set net_track [dict create]
@@ -608,72 +619,82 @@ proc join_span {a b} {
     if {$a eq ""} {return $b}
     return [list [expr {min([lindex $a 0], [lindex $b 0])}] [expr {max([lindex $a 1], [lindex $b 1])}]]
 }
-# A VDD track that covers a guarded track's whole span guards it
-proc covers {vdd span} {
-    foreach interval $vdd {
-        lassign $interval lo hi
-        if {$lo <= [lindex $span 0] && $hi >= [lindex $span 1]} {return 1}
+
+# Find the guard supply and the span of a track's guarded segments
+proc track_need {members} {
+    set supply ""
+    set span {}
+    foreach interval $members {
+        lassign $interval net lo hi
+        set wanted [guard_supply $net]
+        if {$wanted eq ""} continue
+        if {$supply ne "" && $wanted ne $supply} {fail "one track holds nets guarded by VDD and by VSS"}
+        set supply $wanted
+        set span [join_span $span [list $lo $hi]]
+    }
+    return [list $supply $span]
+}
+
+# A supply segment that spans a guarded track's whole span guards it
+proc covers {members supply span} {
+    foreach interval $members {
+        lassign $interval net lo hi
+        if {$net eq $supply && $lo <= [lindex $span 0] && $hi >= [lindex $span 1]} {return 1}
     }
     return 0
 }
-# Stretch a track's VDD segment over a span, when no other net's segment
+
+# Stretch a track's supply segment over a span, when no other net's segment
 # on that track is in the way, and return the track or ""
-proc stretch_vdd {members span} {
-    set at [lsearch -index 0 $members VDD]
+proc stretch_supply {members supply span} {
+    set at [lsearch -index 0 $members $supply]
     if {$at < 0} {return ""}
     lassign [lindex $members $at] net lo hi
     set lo [expr {min($lo, [lindex $span 0] - $::guard_reach)}]
     set hi [expr {max($hi, [lindex $span 1] + $::guard_reach)}]
     foreach interval $members {
         lassign $interval other other_lo other_hi
-        if {$other ne "VDD" && $other_lo < $hi + $::segment_gap && $lo < $other_hi + $::segment_gap} {return ""}
+        if {$other ne $supply && $other_lo < $hi + $::segment_gap && $lo < $other_hi + $::segment_gap} {return ""}
     }
-    return [lreplace $members $at $at [list VDD $lo $hi]]
+    return [lreplace $members $at $at [list $supply $lo $hi]]
 }
-proc add_guard {span} {
+
+proc add_guard {supply span} {
     global y track_w track_gap guard_list guard_reach
-    lappend guard_list [list [expr {$y + $track_w / 2}] \
+    lappend guard_list [list $supply [expr {$y + $track_w / 2}] \
         [expr {[lindex $span 0] - $guard_reach}] [expr {[lindex $span 1] + $guard_reach}]]
     incr y [expr {$track_w + $track_gap}]
 }
+
 for {set channel 0} {$channel < $channel_count} {incr channel} {
     if {$channel > 0} {incr y $channel_edge}
-    set items {}
-    foreach members [lindex $channel_tracks $channel] {
-        set width 0
-        set span {}
-        set vdd {}
-        foreach interval $members {
-            lassign $interval net lo hi
-            set width [expr {max($width, [wire_width $net track])}]
-            if {$net in $guarded} {set span [join_span $span [list $lo $hi]]}
-            if {$net eq "VDD"} {lappend vdd [list $lo $hi]}
-        }
-        lappend items [list $width $span $vdd $members]
-    }
+    set items [lindex $channel_tracks $channel]
+
+    # Stretch the supply tracks next to guarded tracks over them
     for {set index 0} {$index < [llength $items]} {incr index} {
-        set span [lindex $items $index 1]
-        if {$span eq ""} continue
+        lassign [track_need [lindex $items $index]] supply span
+        if {$supply eq ""} continue
         foreach side {-1 1} {
             set other [expr {$index + $side}]
             if {$other < 0 || $other >= [llength $items]} continue
-            set members [stretch_vdd [lindex $items $other 3] $span]
-            if {$members ne ""} {
-                lset items $other 3 $members
-                lset items $other 2 [lmap interval $members {
-                    if {[lindex $interval 0] ne "VDD"} continue
-                    lrange $interval 1 2
-                }]
-            }
+            set members [stretch_supply [lindex $items $other] $supply $span]
+            if {$members ne ""} {lset items $other $members}
         }
     }
-    set guarded_below 0
+
+    # Lay the tracks, adding the guards that a neighbour does not provide
+    set guarded_below ""
     for {set index 0} {$index < [llength $items]} {incr index} {
-        lassign [lindex $items $index] width span vdd members
-        lassign [lindex $items [expr {$index - 1}]] - - vdd_below
-        lassign [lindex $items [expr {$index + 1}]] - span_above vdd_above
-        if {$span ne "" && !$guarded_below && !($index > 0 && [covers $vdd_below $span])} {
-            add_guard $span
+        set members [lindex $items $index]
+        set below [expr {$index > 0 ? [lindex $items $index-1] : {}}]
+        set above [lindex $items $index+1]
+        lassign [track_need $members] supply span
+        if {$supply ne "" && $guarded_below ne $supply && ![covers $below $supply $span]} {
+            add_guard $supply $span
+        }
+        set width 0
+        foreach interval $members {
+            set width [expr {max($width, [wire_width [lindex $interval 0] track])}]
         }
         set centre [expr {$y + $width / 2}]
         incr y [expr {$width + $track_gap}]
@@ -682,13 +703,14 @@ for {set channel 0} {$channel < $channel_count} {incr channel} {
             lappend track_list [list $net $centre $lo $hi [wire_width $net track]]
             dict set net_track $net $channel $centre
         }
-        set guarded_below 0
-        if {$span ne "" && !([covers $vdd_above $span])} {
-            if {$span_above ne ""} {
+        set guarded_below ""
+        if {$supply ne "" && ![covers $above $supply $span]} {
+            lassign [track_need $above] supply_above span_above
+            if {$supply_above eq $supply} {
                 set span [join_span $span $span_above]
-                set guarded_below 1
+                set guarded_below $supply
             }
-            add_guard $span
+            add_guard $supply $span
         }
     }
     if {$channel < [llength $rows]} {
@@ -785,39 +807,79 @@ dict for {net x} $trunks {
 }
 report "drew the trunks of [join [lsort [dict keys $trunks]] { }]"
 
-# Draw the guard tracks on to the VDD trunk, and a guard wire on each side
-# of every guarded trunk, tied to each VDD track that it crosses
-set vdd_x [dict get $trunks VDD]
-set vdd_half [expr {$supply_trunk / 2}]
-set vdd_ys [dict values [dict get $net_track VDD]]
-foreach guard $guard_list {
-    lassign $guard centre lo hi
-    rect metal3 [expr {min($lo, $vdd_x - $vdd_half)}] [expr {$centre - $track_w / 2}] \
-        [expr {max($hi, $vdd_x + $vdd_half)}] [expr {$centre + $track_w / 2}]
-    via 3 $vdd_x $centre
-    lappend vdd_ys $centre
-}
-rect metal4 [expr {$vdd_x - $vdd_half}] [expr {[tcl::mathfunc::min {*}$vdd_ys] - $vdd_half}] \
-    [expr {$vdd_x + $vdd_half}] [expr {[tcl::mathfunc::max {*}$vdd_ys] + $vdd_half}]
-set vdd_tracks [concat $guard_list [lmap track $track_list {
-    if {[lindex $track 0] ne "VDD"} continue
-    lrange $track 1 3
-}]]
+# Draw the guard tracks on to their supply's trunk, and a guard wire on
+# each side of every guarded trunk, tied to each track of that supply that
+# it crosses
 set guard_wires 0
-dict for {net x} $trunks {
-    if {$net ni $guarded} continue
-    set ys [dict values [dict get $net_track $net]]
-    set lo [expr {[tcl::mathfunc::min {*}$ys] - $guard_reach}]
-    set hi [expr {[tcl::mathfunc::max {*}$ys] + $guard_reach}]
-    foreach side {-1 1} {
-        set guard_x [expr {$x + $side * ($trunk_w + $guard_gap)}]
-        rect metal4 [expr {$guard_x - $trunk_w / 2}] $lo [expr {$guard_x + $trunk_w / 2}] $hi
-        incr guard_wires
-        foreach track $vdd_tracks {
-            lassign $track centre track_lo track_hi
-            if {$centre - 40 > $lo && $centre + 40 < $hi && \
-                $guard_x - 40 > $track_lo && $guard_x + 40 < $track_hi} {
-                via 3 $guard_x $centre
+foreach supply $supplies {
+    set supply_x [dict get $trunks $supply]
+    set supply_half [expr {$supply_trunk / 2}]
+    set supply_ys [dict values [dict get $net_track $supply]]
+    set supply_tracks {}
+    foreach guard $guard_list {
+        lassign $guard net centre lo hi
+        if {$net ne $supply} continue
+        rect metal3 [expr {min($lo, $supply_x - $supply_half)}] [expr {$centre - $track_w / 2}] \
+            [expr {max($hi, $supply_x + $supply_half)}] [expr {$centre + $track_w / 2}]
+        via 3 $supply_x $centre
+        lappend supply_ys $centre
+        lappend supply_tracks [list $centre $lo $hi]
+    }
+    rect metal4 [expr {$supply_x - $supply_half}] [expr {[tcl::mathfunc::min {*}$supply_ys] - $supply_half}] \
+        [expr {$supply_x + $supply_half}] [expr {[tcl::mathfunc::max {*}$supply_ys] + $supply_half}]
+    foreach track $track_list {
+        if {[lindex $track 0] eq $supply} {lappend supply_tracks [lrange $track 1 3]}
+    }
+    dict for {net x} $trunks {
+        if {[guard_supply $net] ne $supply} continue
+        set ys [dict values [dict get $net_track $net]]
+        set lo [expr {[tcl::mathfunc::min {*}$ys] - $guard_reach}]
+        set hi [expr {[tcl::mathfunc::max {*}$ys] + $guard_reach}]
+        foreach side {-1 1} {
+            set guard_x [expr {$x + $side * ($trunk_w + $guard_gap)}]
+
+            # Break a VDD guard wire where it crosses a shielded track, so
+            # that node A does not couple to the supply through the crossing
+            set pieces [list [list $lo $hi]]
+            if {$supply eq "VDD"} {
+                foreach track $track_list {
+                    lassign $track other centre track_lo track_hi
+                    if {$other ni $shielded || $guard_x + $trunk_w < $track_lo || \
+                        $guard_x - $trunk_w > $track_hi} continue
+                    set cut_lo [expr {$centre - $track_w - $track_gap / 2}]
+                    set cut_hi [expr {$centre + $track_w + $track_gap / 2}]
+                    set kept {}
+                    foreach piece $pieces {
+                        lassign $piece piece_lo piece_hi
+                        if {$cut_hi <= $piece_lo || $cut_lo >= $piece_hi} {
+                            lappend kept $piece
+                            continue
+                        }
+                        if {$cut_lo > $piece_lo} {lappend kept [list $piece_lo $cut_lo]}
+                        if {$cut_hi < $piece_hi} {lappend kept [list $cut_hi $piece_hi]}
+                    }
+                    set pieces $kept
+                }
+            }
+
+            # Draw each piece that reaches a track of its supply
+            foreach piece $pieces {
+                lassign $piece piece_lo piece_hi
+                set ties {}
+                foreach track $supply_tracks {
+                    lassign $track centre track_lo track_hi
+                    if {$centre - 40 > $piece_lo && $centre + 40 < $piece_hi && \
+                        $guard_x - 40 > $track_lo && $guard_x + 40 < $track_hi} {
+                        lappend ties $centre
+                    }
+                }
+                if {$ties eq ""} {
+                    if {$supply ne "VDD"} {fail "guard wire of $net crosses no $supply track"}
+                    continue
+                }
+                rect metal4 [expr {$guard_x - $trunk_w / 2}] $piece_lo [expr {$guard_x + $trunk_w / 2}] $piece_hi
+                foreach centre $ties {via 3 $guard_x $centre}
+                incr guard_wires
             }
         }
     }
