@@ -164,7 +164,7 @@ set devices {
 # centred as a whole. A group after @X starts X um right of the axis, so
 # the halves of A1's quad stand in the same columns in both rows.
 set rows {
-    {{XCNM} {XR} {XMO1C} {XMD_0 XMD_1 XMD_2 XMD_3 XMD_4 XMD_5 XMD_6 XMD_7 XMQD XMQG XMQT XMQK XMKP}}
+    {{XCNM} {XR} {XMO1C}}
     {{XM9 XM12_0 XM12_1} {XM15_0 XM15_1} {XM13_00 XM13_01 XM13_02 XM13_03 XM13_10 XM13_11 XM13_12 XM13_13 XM11} {XM10}}
     {{XM14_00 XM14_01 XM14_02 XM14_03 XM14_10 XM14_11 XM14_12 XM14_13
       XM14_20 XM14_21 XM14_22 XM14_23 XM14_30 XM14_31 XM14_32 XM14_33}}
@@ -173,12 +173,13 @@ set rows {
      {XMKS_2 XMKS_3}}
     {{XMA5} {XMA3 XMA4} {XM7C_0} * {XM8C_0 XM8C_1} {XM7C_1} @46 {XMA1_0 XMA2_0}}
     {{XCPM} * {XM7_0 XM8_0 XM8_1 XM7_1} @46 {XMA2_1 XMA1_1}}
-    {{XMS1 XMSP XMS3} {XMS2 XMSD XMS4 XMSZ XCX XMS5 XMS6 XMQX XMQA XMQD8 XMKN XMK}}
+    {{XMD_0 XMD_1 XMD_2 XMD_3 XMD_4 XMD_5 XMD_6 XMD_7 XMQD XMQG XMQT XMQK XMKP} {XMS1 XMSP XMS3}}
+    {{XMS2 XMSD XMS4 XMSZ XCX XMS5 XMS6 XMQX XMQA XMQD8 XMKN XMK}}
 }
 
 # Turn the lower half of the quad upside down, so that both halves bring
 # their gates into the channel between them
-set flipped {XMA1_0 XMA2_0}
+set flipped {XMA1_0 XMA2_0 XMS4}
 
 # Trunks on metal4 of the nets that reach more than one channel, each over
 # a device or at an edge of the block
