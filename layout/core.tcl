@@ -159,6 +159,15 @@ set devices {
     XMK     nfet_01v8     0.42 4    1  {ITRIM KG VSS}   VSS
 }
 
+# Short first-metal columns on the cascodes that node A drives or feeds.
+# A full column beside the gate couples A to B, D8, G and ITRIM, and the
+# drains carry too little current to need it.
+set contact_options {
+    XM5C_* {viadrn 20 viasrc 20}
+    XM8C_* {viadrn 20 viasrc 20}
+    XMO1C  {viadrn 20 viasrc 20}
+}
+
 # Rows from the bottom up, each a list of groups from the left. The group
 # after * is centred on x = 0, the axis of both arms; a row without * is
 # centred as a whole. A group after @X starts X um right of the axis, so
@@ -328,6 +337,9 @@ foreach {name generator w l nf nets body} $devices {
         set params [list l $l nx $nf viagl 100]
     } else {
         set params [list w $w l $l nf $nf topc 0 viagl 100]
+        foreach {pattern extra} $contact_options {
+            if {[string match $pattern $name]} {lappend params {*}$extra}
+        }
     }
     dict set placed $name [dict create cell [generate $generator $params] generator $generator \
         nf $nf nets $nets body $body flip [expr {$name in $flipped}]]
