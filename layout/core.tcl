@@ -171,7 +171,9 @@ set contact_options {
 # Rows from the bottom up, each a list of groups from the left. The group
 # after * is centred on x = 0, the axis of both arms; a row without * is
 # centred as a whole. A group after @X starts X um right of the axis, so
-# the halves of A1's quad stand in the same columns in both rows.
+# the halves of A1's quad stand in the same columns in both rows. The
+# resistor array shares the bottom row only with the other tall cells,
+# CNM and MO1C, because no strap comes down onto its upper heads there.
 set rows {
     {{XCNM} {XR} {XMO1C}}
     {{XM9 XM12_0 XM12_1} {XM15_0 XM15_1} {XM13_00 XM13_01 XM13_02 XM13_03 XM13_10 XM13_11 XM13_12 XM13_13 XM11} {XM10}}
@@ -187,7 +189,8 @@ set rows {
 }
 
 # Turn the lower half of the quad upside down, so that both halves bring
-# their gates into the channel between them
+# their gates into the channel between them. XMS4 is turned too, because
+# its gate bar has no clear place above XMS1's straps.
 set flipped {XMA1_0 XMA2_0 XMS4}
 
 # Trunks on metal4 of the nets that reach more than one channel, each over
@@ -518,7 +521,7 @@ for {set index 0} {$index < [llength $pins]} {incr index} {
     lassign [dict get $pin bar] x1 y1 x2 y2
     set start [dict get $pin x]
     set found 0
-    for {set step 0} {$step < 2000} {incr step} {
+    for {set step 0} {$step < 10000} {incr step} {
         set x [expr {$start + ($step + 1) / 2 * 2 * ($step % 2 ? 1 : -1)}]
         if {$x - $half_via1 - 12 < $x1 || $x + $half_via1 + 12 > $x2} continue
         set found 1
