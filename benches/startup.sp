@@ -106,10 +106,10 @@ let released = vector(5) * 0
 let lowest = vector(5) * 0
 let before = n - 1
 let started = 1
-let line1 = v(x1.y)
-let line2 = v(x2.y)
-let line3 = v(x3.y)
-let line5 = v(x5.y)
+let line1 = v(x1.y) - v(vdd1) / 2
+let line2 = v(x2.y) - v(vdd2) / 2
+let line3 = v(x3.y) - v(vdd3) / 2
+let line5 = v(x5.y) - v(vdd5) / 2
 foreach case 1 2 3 5
   let current = i(vm$case)
   let final = current[n]
@@ -123,10 +123,10 @@ foreach case 1 2 3 5
     let started = 0
   end
 
-  * Count the falls of the start-up's output Y and keep the lowest share of
-  * the final current at which one of them let go
+  * Count the falls of the start-up's output Y through half the supply and keep
+  * the lowest share of the final current at which one of them let go
   let line = line$case
-  let high = line gt 0.8
+  let high = line gt 0
   let falls = high[0,before] gt high[1,n]
   let released[index] = mean(falls) * n
   let lowest[index] = vecmin(falls * current[1,n] / final + 10 * (1 - falls))
@@ -160,7 +160,7 @@ if s4 < 0
 end
 echo "settle_slow_us = $&s4"
 let before = n - 1
-let high = v(x4.y) gt 0.8
+let high = v(x4.y) gt (v(vdd4) / 2)
 let falls = high[0,before] gt high[1,n]
 let count4 = mean(falls) * n
 let share4 = vecmin(falls * current[1,n] / final + 10 * (1 - falls))
@@ -194,8 +194,9 @@ if ($fast_started = 0) or (final < 0.5e-6)
 end
 echo "  releases by case: $&released"
 echo "  lowest release share by case: $&lowest"
+let fired = mean(released gt 0) * 5
+echo "  cases in which the start-up acted: $&fired"
 let most = vecmax(released)
-let fewest = vecmin(released)
 let share = vecmin(lowest)
 if most = 0
   let share = 0
