@@ -32,17 +32,17 @@ XM5C_7 B A X5 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 
 XM6C A A X6 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ M6 diode-connected through its cascode, drawn as one M5C unit so both arms keep one drain voltage over temperature
 
 * R1, unit segments shared with R9
-XR1_0 R R1_1 VSS sky130_fd_pr__res_high_po_0p35 l=27  $ unit of about 25 kOhm, sets I6 in the middle of the trim window
-XR1_1 R1_1 VSS VSS sky130_fd_pr__res_high_po_0p35 l=27
+XR1_0 R R1_1 VSS sky130_fd_pr__res_high_po_0p35 l=26.8  $ unit of about 25 kOhm, sets I6 in the middle of the trim window
+XR1_1 R1_1 VSS VSS sky130_fd_pr__res_high_po_0p35 l=26.8
 
 * compensator
-XR9_0 A R9_1 VSS sky130_fd_pr__res_high_po_0p35 l=27  $ R9 = 3.5 R1, drawn with R1, so I9 / I5 follows device ratios
-XR9_1 R9_1 R9_2 VSS sky130_fd_pr__res_high_po_0p35 l=27
-XR9_2 R9_2 R9_3 VSS sky130_fd_pr__res_high_po_0p35 l=27
-XR9_3 R9_3 R9_4 VSS sky130_fd_pr__res_high_po_0p35 l=27
-XR9_4 R9_4 R9_5 VSS sky130_fd_pr__res_high_po_0p35 l=27
-XR9_5 R9_5 R9_6 VSS sky130_fd_pr__res_high_po_0p35 l=27
-XR9_6 R9_6 S9 VSS sky130_fd_pr__res_high_po_0p35 l=27
+XR9_0 A R9_1 VSS sky130_fd_pr__res_high_po_0p35 l=26.8  $ R9 = 3.5 R1, drawn with R1, so I9 / I5 follows device ratios
+XR9_1 R9_1 R9_2 VSS sky130_fd_pr__res_high_po_0p35 l=26.8
+XR9_2 R9_2 R9_3 VSS sky130_fd_pr__res_high_po_0p35 l=26.8
+XR9_3 R9_3 R9_4 VSS sky130_fd_pr__res_high_po_0p35 l=26.8
+XR9_4 R9_4 R9_5 VSS sky130_fd_pr__res_high_po_0p35 l=26.8
+XR9_5 R9_5 R9_6 VSS sky130_fd_pr__res_high_po_0p35 l=26.8
+XR9_6 R9_6 S9 VSS sky130_fd_pr__res_high_po_0p35 l=26.8
 XM9 D9 T S9 T sky130_fd_pr__pfet_01v8_lvt w=171 l=1 nf=19 ad=24.8 as=24.8 pd=173.6 ps=173.6  $ replica of M12 at a lower density, the slope's fine setting; short, so T has little to slew; well on its gate, as M12's; junctions as Magic extracts the fingers
 XM10 D9 D9 E VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ shields M11
 XM11 E D9 VSS VSS sky130_fd_pr__nfet_01v8 w=18.6 l=4 ad=5.394 as=5.394 pd=37.78 ps=37.78  $ holds M9's drain one to two Vt below S9

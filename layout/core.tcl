@@ -71,7 +71,7 @@ set devices {
     XM5C_7  nfet_01v8_lvt 16   1    1  {B A X5}         VSS
     XM6C    nfet_01v8_lvt 16   1    1  {A A X6}         VSS
 
-    XR      res_high_po_0p35 0.35 27 15 {
+    XR      res_high_po_0p35 0.35 26.8 15 {
         {VSS VSS} {VSS VSS} {VSS VSS} {A R9_1} {R9_2 R9_1} {R9_2 R9_3}
         {R R1_1} {R9_4 R9_3} {VSS R1_1} {R9_4 R9_5} {R9_6 R9_5} {R9_6 S9}
         {VSS VSS} {VSS VSS} {VSS VSS}
