@@ -112,7 +112,7 @@ XCX VSS X VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.5
 XMS3 Y X VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ lvt, so Y rises early in the supply ramp
 XMS4 Y X YS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long, so the stack needs about 1.4 V at ss_cold against MSY
 XMSS YS YS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ diode under MS4, a second threshold before Y can fall
-XMSY Y D7 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ I5 / 40 holds Y up once X is high; D7 is high in standby, so it is off there
+XMSY Y D7 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ about I5 / 40 holds Y up once X is high; D7 is high in standby, so it is off there
 XMS5 STBYB Y A VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ injects from STBYB, so it is dead in standby; long, so it cannot hold A far above the release point
 XMS6 G Y STBY VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ pulls to STBY, which is high in standby
 

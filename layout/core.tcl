@@ -131,7 +131,7 @@ set devices {
     XMSZ    nfet_01v8     0.42 1    1  {X Z VSS}        VSS
     XCX     nfet_01v8     4    4    1  {VSS X VSS}      VSS
     XMS3    pfet_01v8_lvt 0.42 1    1  {Y X VDD}        VDD
-    XMSY    pfet_01v8_lvt 1    20   1  {Y D7 VDD}       VDD
+    XMSY    pfet_01v8_lvt 0.42 8    1  {Y D7 VDD}       VDD
     XMS4    nfet_01v8     0.42 4    1  {Y X YS}         VSS
     XMSS    nfet_01v8     0.42 4    1  {YS YS VSS}      VSS
     XMS5    nfet_01v8     0.42 8    1  {STBYB Y A}      VSS
