@@ -102,7 +102,8 @@ XCNM VSS A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 
 * On a slow supply ramp the PMOS side lacks headroom below about 1.3 V at ss, so the
 * ratio reads started at a few percent of the final current. Y therefore falls only
 * through two stacked NMOS gates (MS4 on X, MSS as a diode), against a small copy of
-* I5 (MSY), which puts the release near 1.3 to 1.45 V at tt and ss.
+* I5 (MSY), which puts the release near 1.3 to 1.45 V at tt and ss. Once Y is low,
+* MSB shorts the diode, so Y goes to VSS and cannot come back half on.
 XMS1 X D7 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ I5 / 8
 XMS2 X A VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ I6 / 16
 XMSP Z D7 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ I5 / 8
@@ -112,7 +113,10 @@ XCX VSS X VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.5
 XMS3 Y X VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ lvt, so Y rises early in the supply ramp
 XMS4 Y X YS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long, so the stack needs about 1.4 V at ss_cold against MSY
 XMSS YS YS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ diode under MS4, a second threshold before Y can fall
-XMSY Y D7 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ about I5 / 40 holds Y up once X is high; D7 is high in standby, so it is off there
+XMSY Y D7 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ about I5 / 30 holds Y up once X is high; D7 is high in standby, so it is off there
+XMSB YS YN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ left open by the diode alone, Y would rest at 0.58 V and half open MS5 and MS6
+XMSWP YN Y VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSWN YN Y VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMS5 STBYB Y A VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ injects from STBYB, so it is dead in standby; long, so it cannot hold A far above the release point
 XMS6 G Y STBY VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ pulls to STBY, which is high in standby
 

@@ -131,9 +131,12 @@ set devices {
     XMSZ    nfet_01v8     0.42 1    1  {X Z VSS}        VSS
     XCX     nfet_01v8     4    4    1  {VSS X VSS}      VSS
     XMS3    pfet_01v8_lvt 0.42 1    1  {Y X VDD}        VDD
-    XMSY    pfet_01v8_lvt 0.42 8    1  {Y D7 VDD}       VDD
+    XMSY    pfet_01v8_lvt 0.42 6    1  {Y D7 VDD}       VDD
+    XMSWP   pfet_01v8_lvt 0.42 1    1  {YN Y VDD}       VDD
     XMS4    nfet_01v8     0.42 4    1  {Y X YS}         VSS
     XMSS    nfet_01v8     0.42 4    1  {YS YS VSS}      VSS
+    XMSB    nfet_01v8     0.42 1    1  {YS YN VSS}      VSS
+    XMSWN   nfet_01v8     0.42 1    1  {YN Y VSS}       VSS
     XMS5    nfet_01v8     0.42 8    1  {STBYB Y A}      VSS
     XMS6    nfet_01v8     0.42 1    1  {G Y STBY}       VSS
     XMQX    nfet_01v8     0.42 1    1  {X STBY VSS}     VSS
@@ -186,13 +189,13 @@ set rows {
      {XMKS_2 XMKS_3}}
     {{XMA5} {XMA3 XMA4} {XM7C_0} * {XM8C_0 XM8C_1} {XM7C_1} @46 {XMA1_0 XMA2_0}}
     {{XCPM} * {XM7_0 XM8_0 XM8_1 XM7_1} @46 {XMA2_1 XMA1_1}}
-    {{XMD_0 XMD_1 XMD_2 XMD_3 XMD_4 XMD_5 XMD_6 XMD_7 XMQD XMQG XMQT XMQK XMKP} {XMS1 XMSP XMS3 XMSY}}
-    {{XMS2 XMSD XMS4 XMSS XMSZ XCX XMS5 XMS6 XMQX XMQA XMQD8 XMKN XMK}}
+    {{XMD_0 XMD_1 XMD_2 XMD_3 XMD_4 XMD_5 XMD_6 XMD_7 XMQD XMQG XMQT XMQK XMKP} {XMS1 XMSP XMS3 XMSY XMSWP}}
+    {{XMS2 XMSD XMSZ XMS4 XMSS XMSB XCX XMSWN XMS5 XMS6 XMQX XMQA XMQD8 XMKN XMK}}
 }
 
 # Turn the lower half of the quad upside down, so that both halves bring
 # their gates into the channel between them
-set flipped {XMA1_0 XMA2_0}
+set flipped {XMA1_0 XMA2_0 XMSB}
 
 # Trunks on metal4 of the nets that reach more than one channel, each over
 # a device or at an edge of the block
@@ -224,6 +227,7 @@ set trunks_wanted {
     Y     XMS6
     Z     XMSD
     YS    XMSS
+    YN    XMSB
     KG    XMKN
 }
 
