@@ -102,8 +102,9 @@ XCNM VSS A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 
 * On a slow supply ramp the PMOS side lacks headroom below about 1.3 V at ss, so the
 * ratio reads started at a few percent of the final current. Y therefore falls only
 * through two stacked NMOS gates (MS4 on X, MSS as a diode), against a small copy of
-* I5 (MSY), which puts the release near 1.3 to 1.45 V at tt and ss. Once Y is low,
-* MSB shorts the diode, so Y goes to VSS and cannot come back half on.
+* I5 (MSY), which puts the release near 1.35 to 1.5 V at tt and ss. Once Y is low,
+* MSB shorts the diode, so Y goes to VSS and cannot come back half on. At sf_cold the
+* starved core leaves MSY almost nothing, so the slow ramp there still lets go near 1 V.
 XMS1 X D7 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ I5 / 8
 XMS2 X A VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ I6 / 16
 XMSP Z D7 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ I5 / 8
