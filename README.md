@@ -75,11 +75,11 @@ Every analog block is drawn in Magic by a Tcl script of its own in layout/, whic
 
 | Block | Script | Size (um) | Area (um2) | Arrangement |
 |---|---|---|---|---|
-| iref_core | layout/core.tcl | 199.2 by 209.1 | 41,666 | reads the schematic and places devices in rows, with M5 and M6 in one common-centroid row with dummies, M7 and M8 as ABBA halves, and R1 and R9 in one resistor array. A1's sense wire leaves the cell as the ports D8 and D8S, which iref_top joins and the loop bench breaks. |
+| iref_core | layout/core.tcl | 132.9 by 211.6 | 28,123 | a device table, rows of groups and a list of trunks, with the two arms mirrored about one vertical axis: M5 and M6 in one common-centroid row with dummies (D, four M5, M6, four M5, D), M5C and M6C above them with M6C over M6, M7C and M8C ABBA with each cascode half on its own well, M7 and M8 ABBA, A1's input pair a common-centroid quad (A B over B A), and R1 and R9 in one resistor array with R1 at its centre and dummies at its ends. VDD guard tracks and wires run beside B, D7, D8, D8S, G, ITRIM, X, TAIL and KN, and VSS guards beside node A. A1's sense wire leaves the cell as the ports D8 and D8S, which iref_top joins and the loop bench breaks. |
 | iref_trim | layout/trim.tcl | 134.0 by 242.9 | 32,553 | fourteen rows of reference and base units interleaved and mirrored about each row's middle, the 8 x 8 common-centroid leg array with one dummy, a ring of dummies holding the half leg at two mirrored places, then the cascodes, steering switches and inverters. VDD guard tracks and wires run beside the wires of SUM, X and the legs, which follow the supply, so that their fringe goes to VDD and not to the substrate. |
 | iref_comp | layout/comp.tcl | 108.2 by 57.9 | 6,263 | the input pair as a common-centroid quad (A B over B A) with dummies, the load mirror interdigitated A B B A with end dummies, the bias on one side and the second stage and inverter on the other, so that no output wire runs beside the inputs or the bias |
 
-The sizes are those the scripts print, and the areas are the area figures of the runs of signoff/core.toml, signoff/trim.toml and signoff/comp.toml of 25 December 2026 on revision e3b3518. The trim mirror and comparator scripts share the small file of drawing procedures layout/draw.tcl (a rectangle, a via stack, a generator placed, a port label, track packing and trunk search), and the trim mirror takes its unit placement from layout/trim_placement.tcl, which the netlist generator reads too. Neither script reads the netlist to route it. `make pictures` renders doc/core_layout.png, doc/trim_layout.png and doc/comp_layout.png with layout/png.py.
+The sizes are those the scripts print, and the areas are the area figures of the runs of signoff/core.toml, signoff/trim.toml and signoff/comp.toml of 25 December 2026 on revision e3b3518. The three scripts share the small file of drawing procedures layout/draw.tcl (a rectangle, a via stack, a generator placed, a port label, track packing and trunk search), and the trim mirror takes its unit placement from layout/trim_placement.tcl, which the netlist generator reads too. No script reads the netlist to place or route it, so a change of a device in a block's netlist needs the same change in its script's device table, and LVS in the block's configuration checks that the two agree. `make pictures` renders doc/core_layout.png, doc/trim_layout.png and doc/comp_layout.png with layout/png.py.
 
 ![iref_core layout](doc/core_layout.png) ![iref_trim layout](doc/trim_layout.png) ![iref_comp layout](doc/comp_layout.png)
 
