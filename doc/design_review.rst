@@ -331,3 +331,45 @@ The plan gained its sections on the core's second design, the stored word and th
      - ripple_rejection at the five corners
 
 The lesser points on the core: the crossed pairings that a mix of resistor bodies would bring do not arise, because the second design keeps R1 and R9 in res_high_po alone. The start-up bench simulated its 10 ms ramp with all five cases, which made it about 40% of the CPU time of iref.toml's rows; its fast cases now run over a 200 us window of their own and the slow ramp alone, in the same deck. The points on the stored word and the analog macro (SC2, SC3) belong to the work that follows and are not covered yet.
+
+Review of the core's second design
+----------------------------------
+
+The core's second design re-balances the compensator for drift (I12 halved, R9 at 3.5 R1, M9 and M12 at 1 um), replaces the start-up by one that senses the PMOS side's current, removes XCD8 and the start-up's gates on node A, shortens M5C and M6C, holds D8 at VSS in standby and redraws the core by an explicit script. One reader with no part in it worked cases through it on the extracted core of the merged design, with the project's benches at the locked corners and at the crossings, and with decks of its own for the slow supply ramp, node A forced at DC, the operating points at the crossings and the ripple's paths. Its findings and what became of them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SD1
+     - On the 10 ms supply ramp the PMOS side has no headroom at low VDD, so the ratio sense read "started" and the start-up let go at 3.3% of the final current at ss_cold, 2.4% at ss_lowR_cold and 0.3% at sf_cold. With A1's output held at VDD at ff_highR_hot the start-up sat half on and let go twice.
+     - high
+     - Y can fall only through a two-device stack (MS4 over the diode MSS) against a copy of about I5 / 30 (MSY), so the start-up holds until the PMOS side conducts. Once Y falls, an inverter turns on MSB, which shorts the diode and pulls Y to VSS, which also gives the hysteresis. The five locked corners and fs now let go once at 100 to 101% of the final current. sf_cold still lets go at 0.65%.
+     - startup_release and startup_once at the five corners; sf_cold in the crossings record and open in signoff/pending
+   * - SD2
+     - With XCD8 removed the ripple came back at 100 kHz and 1 MHz (1.65% and 1.19% at tt, 2.32% at ss_cold at 100 kHz). Even with node A's coupling to VDD-following nets and the wiring of B and D7 to VSS moved away in the reader's .ac decks, 100 kHz read 0.82% and 1 MHz stayed at 1.20 to 1.25% at tt.
+     - high
+     - Node A's wiring was shielded with VSS guards (its coupling to VDD and the nets that follow it fell from 50 to 27 fF), which brought 100 kHz at tt from 1.65% to 1.36%. The rest sits in the devices of the arms.
+     - ripple_rejection at the five corners, out of reach after three new recorded attempts and open in signoff/pending
+   * - SD3
+     - One mismatch sample at ss_lowR_cold and 27 C read 1.252 uA against the window's 1.2404, because the shortened M5C and M6C had raised I6 by 1.3%.
+     - high
+     - The resistor unit was lengthened to 26.8 um, which puts the window's margins near 0.8% at both ends over temperature with the drawn core's draws (worst 1.2268 uA at ss_lowR_cold and 0.7837 uA at ff_highR_hot and -40 C over 30 samples).
+     - untrimmed_window at -40, 27 and 105 C at both pairings
+   * - SD4
+     - The start-up bench counted a release where Y fell through a fixed 0.8 V, so a release below a supply of 0.8 V went uncounted, and a case with no release read as a share of 10.
+     - low
+     - A release is Y falling through half its own supply. The bench prints how many cases the start-up acted in, and the share is zero when it acted in none.
+     - startup_release and startup_once
+   * - SD5
+     - Drift at the crossings sf and fs read 112 and 113 ppm/C on I6 alone, against 66 at tt, so mismatch could take them near 150 ppm/C (hand extrapolation).
+     - low
+     - Recorded in the crossings.
+     - the core bench at sf and fs in the crossings record
+
+What held, from the reader's runs: the operating points at ss_lowR_cold (M5 at 0.115 V, M8C at 0.151 V, G at 0.184 V), at sf_cold (G at 0.105 V, A1's output device still saturated), at ss, 2.0 V and -40 C, and at ff, 1.6 V, 105 C with low R; the drift at ss_lowR_cold (93.3 ppm/C) and ff_highR_hot (65.2 ppm/C) with at most 124 ppm/C over 10 samples; the A1 loop at sf_cold and ss_lowR_cold (at least 66.7 deg with +/-10 mV); every start-up case within 32 us; the standby current at ff_hot (81.0 nA) with D8 held low; and a supply step that does not fire the start-up again.

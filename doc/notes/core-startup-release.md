@@ -14,3 +14,7 @@ X now rises only when MS1's I5 / 8 beats MS2's I6 / 16 from node A, that is when
 - A first guard load, a PMOS with its gate on VSS, drew 1.4 uA and the start-up oscillated at tt. The load is a copy of I5 (MSP).
 - With MS5 at a length of 1 um, I6 reached 9 to 17 uA during injection and I5 / I6 never reached the release ratio. At 4 um the release came at five times the final current at ff_hot. MS5 is 8 um long.
 - Hysteresis from a second I5 / 8 copy gated by Y was metastable with A1's output held at VDD, where the operating point left X mid-rail at picoampere currents, and that case took 108 us at ss_cold. It was removed.
+
+## Slow supply ramp
+
+On the 10 ms ramp the PMOS side has no headroom at low VDD, so the ratio sense read "started" near 1 V and the start-up let go at 3% of the final current at ss_cold. Y can now fall only through a stack of MS4 (gate X) over the NMOS diode MSS, against MSY, a copy of about I5 / 30 from D7, so the start-up holds until the PMOS side conducts (release near 1.35 V at tt and 1.46 V at ss_cold on the schematic). Once Y falls, the inverter MSWP and MSWN drives YN high and MSB shorts the diode, so Y reaches VSS in operation; without MSB it rested at 0.58 V, half opened MS5 and MS6 and slowed settling to 47 us at fs. Three stacked gates under Y put the trip above 1.6 V at ss_cold, and a version where Y held itself up could not cover both ss_cold and sf_cold below 1.6 V. At sf_cold the core is starved to about 0.4% of its current during the slow ramp, MSY's copy is too small against the stack, and the start-up still lets go at 0.65% of the final current.
