@@ -110,6 +110,10 @@ let line1 = v(x1.y) - v(vdd1) / 2
 let line2 = v(x2.y) - v(vdd2) / 2
 let line3 = v(x3.y) - v(vdd3) / 2
 let line5 = v(x5.y) - v(vdd5) / 2
+let supply1 = v(vdd1)
+let supply2 = v(vdd2)
+let supply3 = v(vdd3)
+let supply5 = v(vdd5)
 foreach case 1 2 3 5
   let current = i(vm$case)
   let final = current[n]
@@ -123,11 +127,14 @@ foreach case 1 2 3 5
     let started = 0
   end
 
-  * Count the falls of the start-up's output Y through half the supply and keep
-  * the lowest share of the final current at which one of them let go
+  * Count the falls of the start-up's output Y through half the supply, once the
+  * supply has reached 0.5 V, and keep the lowest share of the final current at
+  * which one of them let go. Below 0.5 V no device of the start-up conducts, and
+  * Y's level there is only what the first operating point left.
   let line = line$case
+  let supply = supply$case
   let high = line gt 0
-  let falls = high[0,before] gt high[1,n]
+  let falls = (high[0,before] gt high[1,n]) * (supply[1,n] ge 0.5)
   let released[index] = mean(falls) * n
   let lowest[index] = vecmin(falls * current[1,n] / final + 10 * (1 - falls))
 end
@@ -160,8 +167,9 @@ if s4 < 0
 end
 echo "settle_slow_us = $&s4"
 let before = n - 1
-let high = v(x4.y) gt (v(vdd4) / 2)
-let falls = high[0,before] gt high[1,n]
+let supply = v(vdd4)
+let high = v(x4.y) gt (supply / 2)
+let falls = (high[0,before] gt high[1,n]) * (supply[1,n] ge 0.5)
 let count4 = mean(falls) * n
 let share4 = vecmin(falls * current[1,n] / final + 10 * (1 - falls))
 
