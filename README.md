@@ -67,7 +67,7 @@ The plot is drawn from the wake bench at tt in the sign-off run of the Results s
 
 The core's output I6 is set by I5 R1 = n Vt ln(K I6 / I5) with K = 8, where I5 is the PTAT current of the left arm and I6 = I5 - I9 - I12 is what M6 keeps after the compensator. M9 takes I9 out of node A through R9, which is 3.5 times R1 and drawn from the same res_high_po unit. M12 is a diode of M9's flavour and length from node A to M9's gate, so the lvt PMOS threshold, which the kit moves by 90 mV at ss and ff and by 150 mV at sf and fs, cancels in I9 R9 = Vsg12 - Vsg9. The divider's current I12 comes from a standard-Vt sink (M13) on the gate of an lvt diode (M14) that carries I5 / 8, so I12 / I5 follows exp(-(Vth,std - Vth,lvt) / n Vt). That ratio rises exponentially with temperature and bends I6 down at both ends of the range, so I12 is held to about 2.7% of I6 at 27 C (M12 and M13 at half their earlier W/L) and I9, whose own curvature offsets what is left of I5's, carries most of the slope. The two NMOS flavours move together at the corners. M9 and M12 sit in one n-well tied to their gates, whose forward bias lowers the lvt threshold by about 0.1 V and keeps the sink saturated at sf and -40 C. With typical resistors at 27 C, ss moves I6 by +1.5% and ff by -1.8% against tt (core bench on the schematic), and the resistor corners (-15% and +14%) move I6 by about 1.40 to 1.
 
-The start-up injects into node A through MS5 and pulls the cascode gate line G low through MS6 while its output Y is high. It lets go when the PMOS side carries half of I6 (MS1's I5 / 8 against MS2's I6 / 16), and the injection holds node A above its final level until then, so the PMOS mirror is near its final current when the start-up lets go, and it lets go once. Near the zero state the ratio I5 / I6 is near K and that sense alone would read started, so a guard (MSP against MSD at node Z) holds the start-up on while I5 / I6 reads above 3. MS5 draws from STBYB and MS6 pulls to STBY, so neither acts in standby, and the start-up is cleared in standby so that every wake fires it again. No start-up gate sits on node A over a channel that follows VDD. In standby D8 is held at VSS: held at VDD, M8C would leak from it into node A, which the standby holds low, about 170 nA at ff_hot.
+The start-up injects into node A through MS5 and pulls the cascode gate line G low through MS6 while its output Y is high. It lets go when the PMOS side carries half of I6 (MS1's I5 / 8 against MS2's I6 / 16), and the injection holds node A above its final level until then, so the PMOS mirror is near its final current when the start-up lets go, and it lets go once. Near the zero state the ratio I5 / I6 is near K and that sense alone would read started, so a guard (MSP against MSD at node Z) holds the start-up on while I5 / I6 reads above 3. On a slow supply ramp the PMOS side has no headroom at low VDD and that sense would read started at a few percent of the final current, so Y can fall only through a stack of MS4 over the diode MSS against MSY, a copy of about I5 / 30, which holds the start-up until the PMOS side conducts. Once Y falls, MSB shorts the diode so that Y reaches VSS in operation. MS5 draws from STBYB and MS6 pulls to STBY, so neither acts in standby, and the start-up is cleared in standby so that every wake fires it again. No start-up gate sits on node A over a channel that follows VDD. In standby D8 is held at VSS: held at VDD, M8C would leak from it into node A, which the standby holds low, about 170 nA at ff_hot.
 
 ## Layout
 
@@ -79,29 +79,29 @@ Every analog block is drawn in Magic by a Tcl script of its own in layout/, whic
 | iref_trim | layout/trim.tcl | 134.0 by 242.9 | 32,553 | fourteen rows of reference and base units interleaved and mirrored about each row's middle, the 8 x 8 common-centroid leg array with one dummy, a ring of dummies holding the half leg at two mirrored places, then the cascodes, steering switches and inverters. VDD guard tracks and wires run beside the wires of SUM, X and the legs, which follow the supply, so that their fringe goes to VDD and not to the substrate. |
 | iref_comp | layout/comp.tcl | 108.2 by 57.9 | 6,263 | the input pair as a common-centroid quad (A B over B A) with dummies, the load mirror interdigitated A B B A with end dummies, the bias on one side and the second stage and inverter on the other, so that no output wire runs beside the inputs or the bias |
 
-The sizes are those the scripts print, and the areas are the area figures of the runs of signoff/core.toml, signoff/trim.toml and signoff/comp.toml of 25 December 2026 on revision e3b3518. The three scripts share the small file of drawing procedures layout/draw.tcl (a rectangle, a via stack, a generator placed, a port label, track packing and trunk search), and the trim mirror takes its unit placement from layout/trim_placement.tcl, which the netlist generator reads too. No script reads the netlist to place or route it, so a change of a device in a block's netlist needs the same change in its script's device table, and LVS in the block's configuration checks that the two agree. `make pictures` renders doc/core_layout.png, doc/trim_layout.png and doc/comp_layout.png with layout/png.py.
+The sizes are those the scripts print, and the areas are the area figures of the runs of signoff/core.toml, signoff/trim.toml and signoff/comp.toml in the CI run of run A (Results section) on revision a8e4deb. The three scripts share the small file of drawing procedures layout/draw.tcl (a rectangle, a via stack, a generator placed, a port label, track packing and trunk search), and the trim mirror takes its unit placement from layout/trim_placement.tcl, which the netlist generator reads too. No script reads the netlist to place or route it, so a change of a device in a block's netlist needs the same change in its script's device table, and LVS in the block's configuration checks that the two agree. `make pictures` renders doc/core_layout.png, doc/trim_layout.png and doc/comp_layout.png with layout/png.py.
 
 ![iref_core layout](doc/core_layout.png) ![iref_trim layout](doc/trim_layout.png) ![iref_comp layout](doc/comp_layout.png)
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/iref.toml` of 25 December 2026 on revision e3b3518, which ended SIGNOFF OPEN with only the two rows that are out of reach. It took 37 min 30 s with 6 parallel runs. iref_core, iref_trim and iref_comp are extracted from their layouts (capacitance only), and the hd cells of iref_top from the kit's own layout, so every row on transistors runs on extracted netlists: the whole-circuit rows (function_typical, after_trim_error, untrimmed_error, settle_time, supply_current, drift, line_regulation, trimmed_sigma, trimmed_mean, trim_step, trim_range, step_mismatch, drift_mismatch, the cal rows, and the standby, wake and ripple rows), the core rows (loop, core_startup and their mismatch rows, untrimmed_window, core_sigma), the comparator rows and the model's agreement. The five corners are tt (1.8 V, 27 C), ss_cold (ss, high R and C, 1.6 V, -40 C), ff_hot (ff, low R and C, 2.0 V, 105 C), ss_lowR_cold (ss, low R and C, 1.6 V, -40 C) and ff_highR_hot (ff, high R and C, 1.6 V, 105 C). Drift and line regulation start from 1.8 V and 27 C at each corner. Only the agreement row compares the model with the transistors, and the logic rows come from RTL simulation and the OpenROAD flow.
+Every figure below comes from the `signoff run signoff/iref.toml` of the clean-clone CI run of 25 December 2026 on revision a8e4deb (run A), which ended SIGNOFF OPEN with only rows listed in signoff/pending. iref_core, iref_trim and iref_comp are extracted from their layouts (capacitance only), and the hd cells of iref_top from the kit's own layout, so every row on transistors runs on extracted netlists: the whole-circuit rows (function_typical, after_trim_error, untrimmed_error, settle_time, supply_current, drift, line_regulation, trimmed_sigma, trimmed_mean, trim_step, trim_range, step_mismatch, drift_mismatch, the cal rows, and the standby, wake and ripple rows), the core rows (loop, core_startup and their mismatch rows, the start-up's release rows, untrimmed_window, core_sigma), the comparator rows and the model's agreement. The five corners are tt (1.8 V, 27 C), ss_cold (ss, high R and C, 1.6 V, -40 C), ff_hot (ff, low R and C, 2.0 V, 105 C), ss_lowR_cold (ss, low R and C, 1.6 V, -40 C) and ff_highR_hot (ff, high R and C, 1.6 V, 105 C). Drift and line regulation start from 1.8 V and 27 C at each corner. Only the agreement row compares the model with the transistors, and the logic rows come from RTL simulation and the OpenROAD flow.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_lowR_cold | ff_highR_hot | Status |
 |---|---|---|---|---|---|---|---|
-| Trimmed output, whole circuit (uA) | 0.97 to 1.03 | 0.9974 | | | | | met |
-| After-trim error (%) | -3 to 3 | -0.26 | +0.10 | +0.16 | -0.01 | -0.17 | met |
-| Before-trim error, code 32 (%) | reported | +3.1 | -10.2 | +17.9 | +23.0 | -13.9 | reported |
+| Trimmed output, whole circuit (uA) | 0.97 to 1.03 | 1.0032 | | | | | met |
+| After-trim error (%) | -3 to 3 | +0.32 | -0.01 | +0.35 | +0.04 | +0.13 | met |
+| Before-trim error, code 32 (%) | reported | +1.4 | -10.9 | +17.1 | +22.0 | -14.7 | reported |
 | 1.6 V crossing to DONE, output within 2% (us) | at most 150 | 110.0 | 110.0 | 110.0 | 110.0 | 110.0 | met |
-| Supply current after calibration, output excluded (uA) | at most 12 | 4.30 | | | | | met |
-| Drift, box method, -40 to 105 C (ppm/C) | at most 250 (stretch 150) | 164 | 207 | 149 | 205 | 153 | met, stretch missed at four corners |
-| Line regulation, 1.6 to 2.0 V (%/V) | at most 1 (stretch 0.3) | 0.046 | 0.067 | 0.022 | 0.065 | 0.021 | met, stretch met |
-| After-trim sigma/mean, 50 mismatch samples | at most 0.01 | 0.0029 | | | | | met |
-| Largest trim step (% of 1 uA) | at most 1 | 0.761 | 0.663 | 0.871 | 0.908 | 0.636 | met |
-| Trim range margin around 1 uA (%) | at least 0 | 21.2 | 10.3 | 9.9 | 6.0 | 5.8 | met |
-| A1 loop phase margin (deg) | at least 45 | 71.6 | 66.8 | 75.7 | 68.7 | 76.4 | met |
-| Core start-up to 1%, the wake from standby included (us) | at most 40 | 29.2 | 30.1 | 34.0 | 23.8 | 38.3 | met |
-| Model against transistors (%) | at most 1 | 0.010 | 0.020 | 0.002 | 0.001 | 0.026 | met, codes equal at every corner |
+| Supply current after calibration, output excluded (uA) | at most 12 | 4.25 | | | | | met |
+| Drift, box method, -40 to 105 C (ppm/C) | at most 250 (stretch 150) | 65.8 | 75.2 | 60.6 | 92.6 | 65.8 | met, stretch met |
+| Line regulation, 1.6 to 2.0 V (%/V) | at most 1 (stretch 0.3) | 0.157 | 0.180 | 0.150 | 0.185 | 0.148 | met, stretch met |
+| After-trim sigma/mean, 50 mismatch samples | at most 0.01 | 0.0027 | | | | | met |
+| Largest trim step (% of 1 uA) | at most 1 | 0.748 | 0.658 | 0.865 | 0.900 | 0.630 | met |
+| Trim range margin around 1 uA (%) | at least 0 | 22.5 | 9.4 | 10.5 | 6.8 | 4.8 | met |
+| A1 loop phase margin (deg) | at least 45 | 79.5 | 78.2 | 80.7 | 79.2 | 81.3 | met |
+| Core start-up to 1%, the wake from standby included (us) | at most 40 | 21.1 | 24.1 | 26.3 | 19.4 | 28.3 | met |
+| Model against transistors (%) | at most 1 | 0.013 | 0.019 | 0.002 | 0.001 | 0.029 | met |
 | Logic bench failures, 318 cases | 0 | 0 (Icarus) | | | | | met |
 | Logic reset test, unknown outputs | 0 | 0 (Icarus) | | | | | met |
 | Logic routing violations, setup and hold slack (ns) | 0, at least 0 | 0, 3997.2, 0.15 | | | | | met |
@@ -110,57 +110,54 @@ The project's own rows from the same run:
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_lowR_cold | ff_highR_hot | Status |
 |---|---|---|---|---|---|---|---|
-| Mean of the trimmed output, 50 mismatch samples (uA) | 0.9985 to 1.0015 | 1.0003 | | | | | met |
-| Output error at the rising edge of DONE (%) | -2 to 2 | -0.52 | -0.54 | -0.53 | -0.20 | -0.87 | met |
+| Drift at the pairings / at the process corners (ppm/C) | at most 100 / 120 | 65.8 | 75.2 | 60.6 | 92.6 | 65.8 | met |
+| Drift, 20 mismatch samples (ppm/C) | at most 150 | | | | 153.2 worst (1 of 20 outside) | 111.9 worst | missed at ss_lowR_cold, out of reach after three recorded attempts, listed in signoff/pending |
+| Mean of the trimmed output, 50 mismatch samples (uA) | 0.9985 to 1.0015 | 1.0012 | | | | | met |
+| Output error at the rising edge of DONE (%) | -2 to 2 | -0.42 | -0.36 | -0.44 | -0.13 | -0.76 | met |
 | RAILED at DONE with the 600 kOhm resistor | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | RAILED at DONE with RCAL open (1 GOhm) / shorted (1 ohm) | 1 | 1 / 1 | | | | | met |
 | RAILED errors in the reset test | 0 | 0 (Icarus) | | | | | met |
-| A1 phase margin with +10 mV / -10 mV at A1's input (deg) | at least 45 | 52.3 / 77.3 | 47.8 / 77.6 | 66.9 / 77.9 | 47.7 / 78.3 | 69.0 / 78.4 | met |
-| A1 phase margin, 30 mismatch samples (deg) | at least 45 | 61.2 worst | | | 54.6 worst | | met |
-| Core start-up, 30 mismatch samples (us) | at most 40 | 38.7 worst | | | | | met |
-| Untrimmed I6 inside the window, 30 samples (uA) | 0.777 to 1.252 | | | | up to 1.215 | down to 0.798 | met |
-| I6 sigma/mean, 30 samples | at most 0.01 | 0.0157 | | | | | missed, out of reach after three recorded attempts, listed in signoff/pending |
-| Largest trim step, 20 mismatch samples (% of 1 uA) | at most 1 | | | | 1.160 worst, 11 of 20 outside | | missed, out of reach after three recorded attempts, listed in signoff/pending |
-| Drift, 20 mismatch samples (ppm/C) | at most 250 | | | | 242.2 worst | 177.6 worst | met |
+| A1 phase margin with +10 mV / -10 mV at A1's input (deg) | at least 45 | 70.0 / 81.6 | 67.2 / 82.4 | 77.5 / 81.5 | 67.8 / 82.8 | 78.6 / 81.9 | met |
+| A1 phase margin, 30 mismatch samples (deg) | at least 45 | 74.4 worst | | | 71.4 worst | | met |
+| Core start-up with a fifth of the limit in hand (us) | at most 32 | 21.1 | 24.1 | 26.3 | 19.4 | 28.3 | met |
+| Core start-up, 30 mismatch samples (us) | at most 32 | 21.9 worst | | | | | met |
+| Lowest share of the final output at which the start-up lets go | at least 0.6 | 1.008 | 1.002 | 1.003 | 1.001 | 1.015 | met |
+| Times the start-up lets go in one case, the most over the five cases | at most 1 | 1 | 1 | 1 | 1 | 1 | met |
+| Untrimmed I6 inside the window at -40, 27 and 105 C, 30 samples (uA) | 0.7771 to 1.2404 | | | | up to 1.2268 | down to 0.7837 | met |
+| I6 sigma/mean, 30 samples | at most 0.01 | 0.0196 | | | | | missed, out of reach after three recorded attempts, listed in signoff/pending |
+| Largest trim step, 20 mismatch samples (% of 1 uA) | at most 1 | | | | 1.191 worst, 10 of 20 outside | | missed, out of reach after three recorded attempts, listed in signoff/pending |
 | Comparator decision at 2.1 mV, rising / falling (us) | at most 2 | 1.18 / 1.08 | 1.07 / 1.16 | 0.95 / 0.69 | 1.07 / 1.16 | 0.93 / 0.67 | met |
 | Comparator offset, sigma of 30 samples (mV) | at most 1.5 | 1.16 | | | | | met |
 | Comparator capacitance on RCAL (fF) | at most 500 | 85 | 85 | 63 | 85 | 66 | met |
-| Standby supply current of the analog blocks and the hd cells (nA) | at most 20 at tt, 200 at every corner | 0.33 | 0.13 | 84.7 | 0.13 | 76.2 | met |
-| Largest leakage of an open standby switch into its node (nA) | at most 1 | 0.001 | 0.001 | 0.008 | 0.001 | 0.008 | met |
+| Standby supply current of the analog blocks and the hd cells (nA) | at most 20 at tt, 200 at every corner | 0.26 | 0.11 | 85.9 | 0.11 | 77.2 | met |
+| Largest leakage of an open standby switch into its node (nA) | at most 1 | 0.002 | 0.002 | 0.012 | 0.002 | 0.011 | met |
 | Wake time, rise of EN to DONE, EN 100 ns after a clock edge (us) | at most 80 | 71.9 | 71.9 | 71.9 | 71.9 | 71.9 | met |
-| Output error at DONE after a wake (%) | -2 to 2 | -0.52 | -0.49 | -0.54 | -0.20 | -1.14 | met |
+| Output error at DONE after a wake (%) | -2 to 2 | -0.42 | -0.36 | -0.44 | -0.13 | -0.77 | met |
 | Output after a wake against before the standby (%) | -0.1 to 0.1 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | met |
 | Word kept through the standby, and DONE low in it | 1, 0 | 1, 0 | 1, 0 | 1, 0 | 1, 0 | 1, 0 | met |
-| IOUT for 100 mV peak to peak on VDD at 20 kHz / 100 kHz / 1 MHz (% peak to peak) | at most 1 | 0.23 / 0.46 / 0.72 | 0.24 / 0.29 / 0.92 | | | | met at these three; 1.71 and 1.96 at 500 kHz (see below), missed, out of reach after three recorded attempts |
+| IOUT for 100 mV peak to peak on VDD, worst of 20 kHz to 1 MHz (% peak to peak) | at most 1 | 1.37 | 1.96 | 1.47 | 1.82 | 1.52 | missed at 100 kHz and 1 MHz, out of reach after three recorded attempts (see below), listed in signoff/pending |
 
-Each drawn block also has a configuration of kind analog of its own, which checks DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction, and one row on the extracted block at the five corners. The runs of 25 December 2026 on revision e3b3518 all ended SIGNOFF PASS:
+Each drawn block also has a configuration of kind analog of its own, which checks DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction, and one row on the extracted block at the five corners. In the same CI run all three ended SIGNOFF PASS:
 
 | Configuration | Row | Limit | Extracted, worst of five corners |
 |---|---|---|---|
-| signoff/core.toml | core drift, box method (ppm/C) | at most 250 | 206.7 (ss_lowR_cold), 148.8 to 206.7 |
-| signoff/trim.toml | largest step of the trimblock bench at ITRIM = 1 uA (% of 1 uA) | at most 1 | 0.773 (ff_hot), 0.772 at the other four |
+| signoff/core.toml | core drift, box method (ppm/C) | at most 250 | 89.7 (ss_lowR_cold), 60.2 to 89.7 |
+| signoff/trim.toml | largest step of the trimblock bench at ITRIM = 1 uA (% of 1 uA) | at most 1 | 0.773 (ff_hot) |
 | signoff/comp.toml | comparator decision at 2.1 mV, the slower edge (us) | at most 2 | 1.18 (tt) |
-
-signoff/core.toml and signoff/trim.toml each plant a layout fault that LVS must catch. signoff/trim.limits.toml and signoff/comp.limits.toml are the project's own limits files, with the five locked corners.
-
-The planted faults of signoff/iref.toml are each caught in the run: the start-up's injection polarity reversed (core_startup), CAL left out of reset (logic_reset), the T3 and T4 wires crossed at the trim mirror's inverters in its layout script (trim_step) the trim word wired to the mirror in reverse bit order in iref_top (model_agreement, since the block benches drive the mirror's own pins), and the start-up's two standby devices with their gates on VSS instead of STBY (standby_current, which reads about 31 uA at tt with it). In signoff/core.toml a missing strap via in the core's layout script, and in signoff/trim.toml one unit's drain strapped to the neighbouring leg's track, are caught by LVS.
-
-With RCAL open the cal bench at tt ends at code 0 with IOUT at 0.792 uA, and with RCAL shorted at code 63 with IOUT at 1.270 uA, RAILED high in both (`signoff sim signoff/iref.toml cal --corner tt --at rcal_resistance=1e9`, and `=1`).
-
-The two rows that miss, the core's sigma and the trim step over mismatch, each name three recorded attempts in doc/attempts/, and the sign-off reports them as out of reach. The drawn array did not move the second: the kit's mismatch model has no gradient, so drawing changes only which random draw each unit takes (1.208% worst with 6 of 20 samples above 1% on the schematic, 1.243% with 10 of 20 drawn on revision bec0ca4, 1.160% with 11 of 20 now). The design note on the trim step with mismatch gives the analysis behind it.
-
-The untrimmed current is highest at ss with low R near 35 C (1.192 uA) and lowest at ff with high R at -40 C (0.822 uA), and the window of 0.777 to 1.252 uA holds both with 5.0% and 5.8% to spare (core bench on the schematic, recorded in doc/crossings.md). The crossings that the five corners leave out (ss at 2.0 V, ff at 1.6 V with low R, sf and fs, sf at 1.6 V and -40 C, the extreme pairings at the temperatures where I6 peaks and dips, RST_N released 30 us late, a 10 ms supply ramp, a supply step and the output's compliance) are recorded in doc/crossings.md by `make crossings`, on the schematic, outside CI. Open items are in signoff/pending.
 
 ### Supply ripple, noise and the steering transient
 
-benches/ripple.sp finds the word by the DC search, holds it with CAL low through hd buffers on VDD, and puts 100 mV peak to peak of sine on VDD through the bench supply's 1 ohm (`--at ripple_freq=20k`, `100k` or `1Meg`). The ripple is centred at the corner's supply, but no lower than 1.65 V and no higher than 1.95 V, so VDD stays inside its range. The row ripple_rejection holds IOUT to 1% peak to peak at tt and ss_cold. From the sign-off run of the Results section, every block extracted:
+benches/ripple.sp finds the word by the DC search, holds it with CAL low through hd buffers on VDD, and puts 100 mV peak to peak of sine on VDD through the bench supply's 1 ohm (`--at ripple_freq=20k`, `100k`, `300k`, `500k` or `1Meg`). The ripple is centred at the corner's supply, but no lower than 1.65 V and no higher than 1.95 V, so VDD stays inside its range. The row ripple_rejection holds IOUT to 1% peak to peak at the five frequencies and the five corners. From run A, every block extracted:
 
-| Corner, centre | IOUT peak to peak at 20 kHz / 100 kHz / 1 MHz (%) | Mean shift (%) |
-|---|---|---|
-| tt, 1.80 V | 0.23 / 0.46 / 0.72 | 0.000 / -0.000 / -0.013 |
-| ss_cold, 1.65 V | 0.24 / 0.29 / 0.92 | 0.000 / -0.000 / -0.017 |
+| Corner, centre | IOUT peak to peak at 20 kHz / 100 kHz / 300 kHz / 500 kHz / 1 MHz (%) |
+|---|---|
+| tt, 1.80 V | 0.65 / 1.37 / 0.39 / 0.20 / 1.20 |
+| ss_cold, 1.65 V | 0.79 / 1.96 / 0.46 / 0.34 / 1.21 |
+| ff_hot, 1.95 V | 0.55 / 1.08 / 0.34 / 0.48 / 1.47 |
+| ss_lowR_cold, 1.65 V | 0.59 / 1.82 / 0.78 / 0.09 / 1.16 |
+| ff_highR_hot, 1.65 V | 0.72 / 1.11 / 0.25 / 0.26 / 1.52 |
 
-Between those frequencies the rejection is poorer: 1.42 / 1.71 / 1.49% at 300 / 500 / 700 kHz at tt and 1.64 / 1.96 / 1.74% at ss_cold (same bench and revision, every block extracted, `signoff sim signoff/iref.toml ripple --at ripple_freq=300k,500k,700k`). The row also runs at 300 and 500 kHz, misses there, and is listed as out of reach after three recorded attempts in doc/attempts/ and open in signoff/pending. Before this revision the same bench read 2.34 / 5.03 / 5.07% at tt and 2.60 / 6.58 / 5.99% at ss_cold at 20 kHz, 100 kHz and 1 MHz (revision bec0ca4). Ripple on VDD drove current into the capacitance of the core's left arm at B and D7, which M8 copied into node A, and into nets of the trim mirror that follow VDD but had capacitance to the substrate (SUM, X and the legs' drains). The core now balances its arms with the MOS capacitor XCD8 at D8, with CPM and CNM grown, and the trim mirror runs VDD guards beside those nets and ties its cascodes' wells to VDD. XCD8 cancels the left arm's current at D8, while the copy through M7 and M8 rolls off from a few hundred kHz, which leaves the peak near 500 kHz. XCD8 is sized for the drawn core's wiring, so the ripple is judged on the extracted blocks; the core from its schematic over-compensates (2.04% at 100 kHz at tt in the reader's ripple deck of the review, every block from its schematic, revision e3b3518). The review of the change is in doc/design_review.rst. The notes on the supply ripple through the core's arms and through the drawn trim mirror's wiring give the analysis. benches/psrr.sp repeats it as an .ac run from VDD to I6 and IOUT with the A1 loop closed (crossings/crossings.toml, `--at code=27` at tt).
+The core's second design removed the cancellation capacitor XCD8 at D8 and the start-up's PMOS gates on node A, and the redrawn core runs VDD guards beside the nets that follow VDD and VSS guards beside node A. The band from 300 to 500 kHz, where XCD8 overshot (1.71% at tt and 1.96% at ss_cold at 500 kHz on revision e3b3518), now holds, but 100 kHz and 1 MHz miss at every corner. Node A still moves about 1.2 to 1.4 mV per 100 mV of ripple from 100 kHz up, and decks with every wiring capacitance from node A to the nets that follow VDD, and from B and D7 to VSS, deleted still read 1.25% at 100 kHz and 1.10% at 1 MHz at ss_cold, so what is left sits in the junctions, wells and gate overlaps of the mirror's arms. The row is out of reach after three new recorded attempts in doc/attempts/ and open in signoff/pending; the notes on the supply ripple through the core's arms and on the cascodes' wells give the analysis. benches/psrr.sp repeats the ripple as an .ac run from VDD to I6 and IOUT at the five frequencies, with how far each gate line follows its rail (crossings/crossings.toml, `--at code=27`).
 
 benches/noise.sp runs a .noise analysis of IOUT with the word held, solved by Sparse 1.3 (KLU off). On revision e3b3518 with every block extracted (`signoff sim crossings/crossings.toml noise --at resistor_check=0`), the output current noise is 3.82 pA/sqrt(Hz) at 1 kHz and 0.97 pA/sqrt(Hz) at 100 kHz at tt (4.16 and 1.02 pA/sqrt(Hz) at ss_cold), and the integrated noise from 10 Hz to 100 kHz is 0.059% of 1 uA rms at tt and 0.063% at ss_cold. The poly resistors R1 and R9 make 2.7% of the output's noise power at 1 kHz at tt and 2.2% at ss_cold (every block from its schematic, where their instance names are known, same revision). Most of the noise is the flicker noise of M6 and of the ITRIM mirror device XMO1.
 
@@ -247,7 +244,7 @@ The output delays and the loads are set on all_outputs, and each input has a lin
 | hold_slack_ns | worst hold or removal slack over both corners |
 | leakage_typical_na, leakage_hot_na | the logic's leakage current from report_power at the two leakage corners (nA) |
 
-In the sign-off run of the Results section (revision e3b3518) it printed `violations = 0`, `setup_slack_ns = 3997.228`, `hold_slack_ns = 0.153`, `leakage_typical_na = 0.3246` and `leakage_hot_na = 831.59`, with the hold limited by the fast corner. Synthesis gave 106 cells. The KLayout DRC deck and LVS are not run on this layout.
+In run A of the Results section (revision a8e4deb) it printed `violations = 0`, `setup_slack_ns = 3997.228`, `hold_slack_ns = 0.153`, `leakage_typical_na = 0.3246` and `leakage_hot_na = 831.59`, with the hold limited by the fast corner. Synthesis gave 106 cells. The KLayout DRC deck and LVS are not run on this layout.
 
 ## Documents
 

@@ -51,37 +51,37 @@ From run A (see Sources), with every block extracted. Typical is tt, and worst i
 
 | Parameter | Limit | tt | ss_cold | ff_hot | ss_lowR_cold | ff_highR_hot | Worst |
 |---|---|---|---|---|---|---|---|
-| After-trim error (%) | -3 to 3 | -0.26 | +0.10 | +0.16 | -0.01 | -0.17 | -0.26 |
-| Before-trim error at code 32 (%) | reported | +3.1 | -10.2 | +17.9 | +23.0 | -13.9 | +23.0 |
-| Output error at the rising edge of DONE (%) | -2 to 2 | -0.52 | -0.54 | -0.53 | -0.20 | -0.87 | -0.87 |
+| After-trim error (%) | -3 to 3 | +0.32 | -0.01 | +0.35 | +0.04 | +0.13 | +0.35 |
+| Before-trim error at code 32 (%) | reported | +1.4 | -10.9 | +17.1 | +22.0 | -14.7 | +22.0 |
+| Output error at the rising edge of DONE (%) | -2 to 2 | -0.42 | -0.36 | -0.44 | -0.13 | -0.76 | -0.76 |
 | 1.6 V crossing to DONE, output within 2% (us) | at most 150 | 110.0 | 110.0 | 110.0 | 110.0 | 110.0 | 110.0 |
-| Core start-up to 1%, the wake from standby included (us) | at most 40 | 29.2 | 30.1 | 34.0 | 23.8 | 38.3 | 38.3 |
-| Drift, word from 27 C, box method (ppm/C) | at most 250 | 164 | 207 | 149 | 205 | 153 | 207 |
-| Line regulation, 1.6 to 2.0 V at 27 C (%/V) | at most 1 | 0.046 | 0.067 | 0.022 | 0.065 | 0.021 | 0.067 |
-| Largest trim step (% of 1 uA) | at most 1 | 0.761 | 0.663 | 0.871 | 0.908 | 0.636 | 0.908 |
-| Trim range margin around 1 uA (%) | at least 0 | 21.2 | 10.3 | 9.9 | 6.0 | 5.8 | 5.8 |
-| A1 loop phase margin (deg) | at least 45 | 71.6 | 66.8 | 75.7 | 68.7 | 76.4 | 66.8 |
+| Core start-up to 1%, the wake from standby included (us) | at most 40 (32 the project's own) | 21.1 | 24.1 | 26.3 | 19.4 | 28.3 | 28.3 |
+| Drift, word from 27 C, box method (ppm/C) | at most 250 (100 at the pairings and 120 elsewhere, the project's own) | 65.8 | 75.2 | 60.6 | 92.6 | 65.8 | 92.6 |
+| Line regulation, 1.6 to 2.0 V at 27 C (%/V) | at most 1 | 0.157 | 0.180 | 0.150 | 0.185 | 0.148 | 0.185 |
+| Largest trim step (% of 1 uA) | at most 1 | 0.748 | 0.658 | 0.865 | 0.900 | 0.630 | 0.900 |
+| Trim range margin around 1 uA (%) | at least 0 | 22.5 | 9.4 | 10.5 | 6.8 | 4.8 | 4.8 |
+| A1 loop phase margin (deg) | at least 45 | 79.5 | 78.2 | 80.7 | 79.2 | 81.3 | 78.2 |
 | Comparator decision at 2.1 mV, rising / falling (us) | at most 2 | 1.18 / 1.08 | 1.07 / 1.16 | 0.95 / 0.69 | 1.07 / 1.16 | 0.93 / 0.67 | 1.18 |
-| Model against transistors, after-trim current (%) | at most 1 | 0.010 | 0.020 | 0.002 | 0.001 | 0.026 | 0.026 |
-| Standby supply current, analog blocks and hd cells (nA) | at most 20 at tt, 200 at every corner (the project's own) | 0.33 | 0.13 | 84.7 | 0.13 | 76.2 | 84.7 |
+| Model against transistors, after-trim current (%) | at most 1 | 0.013 | 0.019 | 0.002 | 0.001 | 0.029 | 0.029 |
+| Standby supply current, analog blocks and hd cells (nA) | at most 20 at tt, 200 at every corner (the project's own) | 0.26 | 0.11 | 85.9 | 0.11 | 77.2 | 85.9 |
 | Wake time, rise of EN to DONE (us) | at most 80 (the project's own) | 71.9 | 71.9 | 71.9 | 71.9 | 71.9 | 71.9 |
-| Output error at DONE after a wake (%) | -2 to 2 (the project's own) | -0.52 | -0.49 | -0.54 | -0.20 | -1.14 | -1.14 |
-| Reverse spike into IOUT when S_run closes, about 0.2 ns (uA) | reported | 3.49 | 2.34 | 4.58 | 2.35 | 2.95 | 4.58 |
+| Output error at DONE after a wake (%) | -2 to 2 (the project's own) | -0.42 | -0.36 | -0.44 | -0.13 | -0.77 | -0.77 |
+| Reverse spike into IOUT when S_run closes, about 0.2 ns (uA) | reported | 3.50 | 2.34 | 4.60 | 2.34 | 2.95 | 4.60 |
 
 At tt alone:
 
 | Parameter | Limit | Value |
 |---|---|---|
-| Trimmed output, whole circuit (uA) | 0.97 to 1.03 | 0.9974 |
-| Mean of the trimmed output, 50 mismatch samples (uA) | 0.9985 to 1.0015 (the project's own) | 1.0003 |
-| Supply current after calibration, output excluded (uA) | at most 12 | 4.30 |
-| After-trim sigma/mean, 50 mismatch samples | at most 0.01 | 0.0029 |
+| Trimmed output, whole circuit (uA) | 0.97 to 1.03 | 1.0032 |
+| Mean of the trimmed output, 50 mismatch samples (uA) | 0.9985 to 1.0015 (the project's own) | 1.0012 |
+| Supply current after calibration, output excluded (uA) | at most 12 | 4.25 |
+| After-trim sigma/mean, 50 mismatch samples | at most 0.01 | 0.0027 |
 | Comparator offset, sigma of 30 samples (mV) | at most 1.5 | 1.16 |
-| Untrimmed I6 sigma/mean, 30 samples | at most 0.01 (the architecture's budget) | 0.0157, unmet |
+| Untrimmed I6 sigma/mean, 30 samples | at most 0.01 (the architecture's budget) | 0.0196, unmet |
 
-The drift stretch goal of 150 ppm/C is met at ff_hot alone, and the line regulation stretch goal of 0.3%/V is met at every corner.
+The drift stretch goal of 150 ppm/C and the line regulation stretch goal of 0.3%/V are met at every corner. Over 20 mismatch samples the drift reaches 153.2 ppm/C at ss_lowR_cold (one sample above the project's 150) and 111.9 ppm/C at ff_highR_hot.
 
-The end of the search steers the output from RCAL to IOUT. As S_run closes on OC, IOUT carries a reverse current spike of about 0.2 ns, whose peak the table gives (figure reverse_spike_ua of the power-up bench). Its charge is about 0.5 fC (0.50 fC at tt and 0.64 fC at ff_hot, from the power-up bench's table in run A). With RCAL open at tt the peak reaches 8.83 uA. A load that must not see reverse current should hold its input through that edge, for example until DONE rises one clock period later.
+The end of the search steers the output from RCAL to IOUT. As S_run closes on OC, IOUT carries a reverse current spike of about 0.2 ns, whose peak the table gives (figure reverse_spike_ua of the power-up bench). Its charge is about 0.5 fC (revision e3b3518, from the power-up bench's table). With RCAL open at tt the peak reached 8.83 uA on that revision. A load that must not see reverse current should hold its input through that edge, for example until DONE rises one clock period later.
 
 ## Standby and wake
 
@@ -98,29 +98,30 @@ A word is held once a calibration has raised DONE since the last reset. EN falli
 
 | Parameter | Limit (the project's own) | tt | ss_cold | ff_hot | ss_lowR_cold | ff_highR_hot |
 |---|---|---|---|---|---|---|
-| Standby supply current, analog blocks and hd cells of iref_top (nA) | at most 20 at tt, 200 at every corner | 0.33 | 0.13 | 84.7 | 0.13 | 76.2 |
-| Largest leakage of an open standby switch into its node (nA) | at most 1 | 0.001 | 0.001 | 0.008 | 0.001 | 0.008 |
+| Standby supply current, analog blocks and hd cells of iref_top (nA) | at most 20 at tt, 200 at every corner | 0.26 | 0.11 | 85.9 | 0.11 | 77.2 |
+| Largest leakage of an open standby switch into its node (nA) | at most 1 | 0.002 | 0.002 | 0.012 | 0.002 | 0.011 |
 | Wake time, rise of EN 100 ns after a clock edge to DONE (us) | at most 80 | 71.9 | 71.9 | 71.9 | 71.9 | 71.9 |
-| Output error at DONE after a wake (%) | -2 to 2 | -0.52 | -0.49 | -0.54 | -0.20 | -1.14 |
+| Output error at DONE after a wake (%) | -2 to 2 | -0.42 | -0.36 | -0.44 | -0.13 | -0.77 |
 | Output after the wake against before the standby (%) | -0.1 to 0.1 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | 0.0000 |
-| Core wake from standby to 1% (us) | at most 40, in the start-up row | 29.2 | 30.1 | 34.0 | 23.8 | 38.3 |
+| Core wake from standby to 1% (us) | at most 32, in the start-up rows | 21.1 | 24.1 | 26.3 | 19.4 | 28.3 |
 
-These come from run A: the standby bench at DC with STBY and CAL high, the wake bench on the whole circuit with the logic, and the wake case of the startup bench. The standby current leaves out the search logic. Its leakage is 0.32 nA at tt, 25 C and 1.80 V, and 832 nA at ff, 100 C and 1.95 V, the kit's nearest view to ff_hot, from the power report of the logic's flow in run A (106 cells). At hot corners the logic's leakage is thus about ten times that of the analog blocks. The wake takes 64 to 72 us, depending on where EN rises against CLK. With mismatch the core's wake took up to 38.7 us over 30 samples at tt (run A), close to the 40 us of the start-up row. The edge of CAL that opens S_run at the start of a standby drives a spike into IOUT like the one at the end of the search, 14 uA at its peak and under 1 ns wide (wake bench at tt, run A).
+These come from run A: the standby bench at DC with STBY and CAL high, the wake bench on the whole circuit with the logic, and the wake case of the startup bench. The standby current leaves out the search logic. Its leakage is 0.32 nA at tt, 25 C and 1.80 V, and 832 nA at ff, 100 C and 1.95 V, the kit's nearest view to ff_hot, from the power report of the logic's flow in run A (106 cells). At hot corners the logic's leakage is thus about ten times that of the analog blocks. The wake takes 64 to 72 us, depending on where EN rises against CLK. Over 30 mismatch samples at tt the slowest start-up case took 21.9 us (run A). The edge of CAL that opens S_run at the start of a standby drives a spike into IOUT like the one at the end of the search, 14 uA at its peak and under 1 ns wide (wake bench at tt, run A).
 
 ![Calibration, standby and wake at tt](standby_wake.png)
 
 ## Supply ripple and noise
 
-The word is found by the DC search and held with CAL low, as after DONE, and 100 mV peak to peak of sine is put on VDD through a 1 ohm supply. The ripple is centred at the corner's supply, but no lower than 1.65 V, so at ss_cold VDD swings from 1.60 to 1.70 V. From run A:
+The word is found by the DC search and held with CAL low, as after DONE, and 100 mV peak to peak of sine is put on VDD through a 1 ohm supply. The ripple is centred at the corner's supply, but no lower than 1.65 V and no higher than 1.95 V, so at 1.6 V corners VDD swings from 1.60 to 1.70 V. From run A:
 
-| Corner, centre | Limit (the project's own) | IOUT peak to peak, 20 kHz (%) | 100 kHz (%) | 1 MHz (%) | Shift of the mean (%) |
-|---|---|---|---|---|---|
-| tt, 1.80 V | at most 1 | 0.23 | 0.46 | 0.72 | 0.000 to -0.013 |
-| ss_cold, 1.65 V | at most 1 | 0.24 | 0.29 | 0.92 | 0.000 to -0.017 |
+| Corner, centre | Limit (the project's own) | 20 kHz (%) | 100 kHz (%) | 300 kHz (%) | 500 kHz (%) | 1 MHz (%) |
+|---|---|---|---|---|---|---|
+| tt, 1.80 V | at most 1 | 0.65 | 1.37 | 0.39 | 0.20 | 1.20 |
+| ss_cold, 1.65 V | at most 1 | 0.79 | 1.96 | 0.46 | 0.34 | 1.21 |
+| ff_hot, 1.95 V | at most 1 | 0.55 | 1.08 | 0.34 | 0.48 | 1.47 |
+| ss_lowR_cold, 1.65 V | at most 1 | 0.59 | 1.82 | 0.78 | 0.09 | 1.16 |
+| ff_highR_hot, 1.65 V | at most 1 | 0.72 | 1.11 | 0.25 | 0.26 | 1.52 |
 
-Between those frequencies the rejection is poorer. The same bench reads 1.42%, 1.71% and 1.49% at 300, 500 and 700 kHz at tt, and 1.64%, 1.96% and 1.74% at ss_cold (revision e3b3518), so the 1% target is missed from about 200 to 800 kHz. The row ripple_rejection runs at 300 and 500 kHz too and is listed among the open items. The ripple figures hold for the drawn and extracted blocks only. The core's balance capacitor is sized for the drawn core's wiring, so the core from its schematic over-compensates (2.04% at 100 kHz at tt in the reader's ripple deck of the review of the change, every block from its schematic, revision e3b3518).
-
-The core balances the capacitance of its two mirror arms, so the ripple current that the left arm draws is not copied into the core's gate line, and the trim mirror keeps the nets that follow VDD away from the substrate with VDD guards. An .ac run from VDD with the A1 loop closed (psrr bench, tt, code 27, every block extracted, on the revision of run A) gives 0.23%, 0.46% and 0.73% at IOUT at the three frequencies, while the core's own output I6 into the mirror moves 0.32%, 1.05% and 15.4%. Above the A1 loop's bandwidth of about 100 kHz the mirror's gate line, which follows VDD through the units' gate capacitance, keeps most of I6's ripple out of IOUT.
+The figures are IOUT peak to peak. The 1% target is met from 300 to 500 kHz and at 20 kHz, and missed at 100 kHz and 1 MHz at every corner, so the row is among the open items. The core no longer cancels the imbalance of its mirror's arms with a capacitor at D8, which overshot from 200 to 800 kHz (1.71% at 500 kHz at tt on revision e3b3518). The redrawn core keeps node A's wiring beside VSS and the nets that follow VDD beside VDD guards, and what still moves node A sits mostly in the junctions, wells and gate overlaps of the arms' devices. The ripple figures hold for the drawn and extracted blocks.
 
 | Output current noise (runs E, every block extracted) | tt | ss_cold |
 |---|---|---|
@@ -132,29 +133,29 @@ The noise comes mostly from the flicker noise of the core's M6 and of the ITRIM 
 
 ## Calibration
 
-While CAL is high the output into RCAL is I6 x (103 + code) / 129, so a core current I6 from 0.777 to 1.252 uA can be trimmed to 1.00 uA. The search keeps the largest code whose current does not pass 1.00 uA. When CAL falls, a half leg of two units in series joins the output, so Iout = I6 x (103 + code + h) / 129, with h from 0.57 to 0.59 over the five corners (model bench). The trimmed output therefore lies within about half a step of 1.00 uA, and the after-trim error takes either sign. Over 50 mismatch samples at tt its mean is 1.0003 uA (run A). The step is largest at code 0 and the highest I6, 0.91% of 1 uA at ss_lowR_cold.
+While CAL is high the output into RCAL is I6 x (103 + code) / 129, so a core current I6 from 0.777 to 1.252 uA can be trimmed to 1.00 uA. The search keeps the largest code whose current does not pass 1.00 uA. When CAL falls, a half leg of two units in series joins the output, so Iout = I6 x (103 + code + h) / 129, with h from 0.57 to 0.59 over the five corners (model bench). The trimmed output therefore lies within about half a step of 1.00 uA, and the after-trim error takes either sign. Over 50 mismatch samples at tt its mean is 1.0012 uA (run A). The step is largest at code 0 and the highest I6, 0.90% of 1 uA at ss_lowR_cold.
 
 ![Trim transfer](trim_transfer.png)
 
-The untrimmed current spans 0.822 uA (ff with high R at -40 C) to 1.192 uA (ss with low R at 35 C) on the schematic (crossings record), so the window holds both with 5.0% and 5.8% to spare. Over 30 mismatch samples at each of ss_lowR_cold and ff_highR_hot, the untrimmed I6 ran from 1.136 to 1.215 uA and from 0.798 to 0.846 uA, inside the window (run A).
+Over 30 mismatch samples at each of ss_lowR_cold and ff_highR_hot, at -40, 27 and 105 C, the untrimmed I6 ran from 1.118 to 1.227 uA and from 0.784 to 0.858 uA (run A), inside the window of 0.7771 to 1.2404 uA. The window's upper end is the highest current that still trims to code 1, so no die of that spread ends at code 0 and raises RAILED with RCAL in place.
 
-With unit mismatch the largest carry reaches 1.16% of 1 uA in the worst of 20 samples at ss_lowR_cold on the drawn mirror (11 of 20 above 1%, run A), which misses the project's 1% goal for the step over mismatch. Three larger units were tried, and the best reached 1.02% at 27,800 um2 more gate. The goal is recorded as out of reach at this window, because the core's own sigma scales every step.
+With unit mismatch the largest carry reaches 1.19% of 1 uA in the worst of 20 samples at ss_lowR_cold on the drawn mirror (10 of 20 above 1%, run A), which misses the project's 1% goal for the step over mismatch. Three larger units were tried, and the best reached 1.02% at 27,800 um2 more gate. The goal is recorded as out of reach at this window, because the core's own sigma scales every step.
 
-The real-number model gives the calibration yield. `make yield` draws 1000 dies at each corner, moving I6 by the core's sigma (1.697%), the comparator offset by its sigma (1.158 mV) and every trim leg by the unit's sigma (1.505%), all taken from 30 mismatch samples at tt on the extracted blocks. No draw fell outside +/-3% at any corner. With the half leg the mean after-trim error sits between -0.01% and +0.09%, the sigma was 0.27 to 0.33%, and the worst draw read -1.67% at ff_highR_hot, where 3 of the 1000 draws ended at code 63 with I6 near the bottom of the window. These records were made on revision 61ea09e, before standby and the ripple work, whose core sigma of 1.697% is higher than the 1.57% of run A. On transistors, 50 mismatch samples at tt gave an after-trim sigma/mean of 0.29% (run A).
+The real-number model gives the calibration yield. `make yield` draws 1000 dies at each corner, moving I6 by the core's sigma (1.697%), the comparator offset by its sigma (1.158 mV) and every trim leg by the unit's sigma (1.505%), all taken from 30 mismatch samples at tt on the extracted blocks. No draw fell outside +/-3% at any corner. With the half leg the mean after-trim error sits between -0.01% and +0.09%, the sigma was 0.27 to 0.33%, and the worst draw read -1.67% at ff_highR_hot, where 3 of the 1000 draws ended at code 63 with I6 near the bottom of the window. These records were made on revision 61ea09e, before standby, the ripple work and the core's second design, and were not made again; their core sigma of 1.697% is below the 1.96% of run A. On transistors, 50 mismatch samples at tt gave an after-trim sigma/mean of 0.27% (run A).
 
 ![After-trim error over model draws](../model/yield.png)
 
 ## Temperature and supply
 
-The trim word is found at 27 C and 1.8 V and then held while the temperature is swept. The core's compensation leaves a bow with its top near 30 C.
+The trim word is found at 27 C and 1.8 V and then held while the temperature is swept. The core's compensation leaves a shallow bow with its top between 30 and 60 C at tt and ff_highR_hot, and a rise of about 1.4% from -40 to 105 C at ss_lowR_cold, where the core droops at the cold end.
 
 ![Output against temperature](iout_temperature.png)
 
 ![Core current against temperature](i6_temperature.png)
 
-The second plot shows the untrimmed core current I6 on the extracted core (run B), whose drift by the box method is 163.5, 204.5, 148.8, 206.7 and 153.5 ppm/C at tt, ss_cold, ff_hot, ss_lowR_cold and ff_highR_hot. Over 20 mismatch samples the trimmed output's drift reached 242.2 ppm/C at ss_lowR_cold (mean 209.5 ppm/C) and 177.6 ppm/C at ff_highR_hot (run A), against the 250 ppm/C limit.
+The second plot shows the untrimmed core current I6 on the extracted core (run B), whose drift by the box method is 65.9, 78.8, 60.2, 89.7 and 65.2 ppm/C at tt, ss_cold, ff_hot, ss_lowR_cold and ff_highR_hot. Over 20 mismatch samples the trimmed output's drift reached 153.2 ppm/C at ss_lowR_cold and 111.9 ppm/C at ff_highR_hot (run A), against the 250 ppm/C limit and the project's 150 ppm/C.
 
-A calibration at any temperature in the range trims the output to within -0.40% to +0.44% of 1.00 uA at that temperature (`make caltemp`, model, nominal die at each pairing). The word then drifts with the core, so a die calibrated at 105 C and read at 27 C is up to 3.17% high (ss_lowR_cold).
+A calibration at any temperature in the range trims the output to within -0.40% to +0.44% of 1.00 uA at that temperature (`make caltemp`, model, nominal die at each pairing, revision 61ea09e, before the core's second design). The word then drifts with the core, which moves the trimmed output by at most 1.34% over the range on the second design (ss_lowR_cold, run A).
 
 ![After-trim error against calibration temperature](../model/caltemp.png)
 
@@ -188,12 +189,12 @@ These come from the power-up bench in run A, and RAILED stayed low with the 600 
 
 | Block | Area (um2) | Source |
 |---|---|---|
-| iref_core | 41,666 | drawn and extracted, area figure of run B |
+| iref_core | 29,847 | drawn and extracted, area figure of run B |
 | iref_trim | 32,553 | drawn and extracted, area figure of run C |
 | iref_comp | 6,263 | drawn and extracted, area figure of run D |
 | iref_sar | 3,600 | the die of the routed block, from the flow of the sar_flow bench in run A (60 by 60 um, 106 cells after synthesis) |
 | hd cells of iref_top | 49 | thirteen sky130_fd_sc_hd buffers, inverters and a NOR gate of 1.38 by 2.72 um, from the kit's cell sizes |
-| Sum of the blocks | 84,131 | the top level is not yet drawn as one macro, so placement and wiring between the blocks come on top |
+| Sum of the blocks | 72,312 | the top level is not yet drawn as one macro, so placement and wiring between the blocks come on top |
 
 ![Core layout](core_layout.png) ![Trim mirror layout](trim_layout.png) ![Comparator layout](comp_layout.png)
 
@@ -203,21 +204,20 @@ These figures are unmet, or met with little margin, each listed in the project's
 
 | Item | Goal | Best figure | Status |
 |---|---|---|---|
-| IOUT for 100 mV peak to peak on VDD, 20 kHz to 1 MHz | at most 1% (project goal) | 1.71% at tt and 1.96% at ss_cold at 500 kHz, 0.23 to 0.92% at 20 kHz, 100 kHz and 1 MHz | out of reach after three recorded attempts at this core |
-| Core wake from standby | within the 40 us of the start-up row with margin | 38.3 us at ff_highR_hot, 38.7 us over 30 mismatch samples at tt | met with little margin; D8 floats in standby, which the review showed can take it past 40 us |
-| Untrimmed I6 sigma/mean at tt | at most 1% (architecture budget) | 1.57% | out of reach after three recorded attempts, and removed by trim |
-| Largest trim step over 20 mismatch samples at ss_lowR_cold | at most 1% (project goal) | 1.16% on the drawn mirror (11 of 20 samples above 1%), 1.21% on its schematic (1.02% with 3 by 3 units, not kept) | out of reach after three recorded attempts |
-| Core drift at ss_lowR_cold and ff_highR_hot | at most 100 ppm/C (architecture budget) | 205 and 153 ppm/C | three recorded attempts, the 250 ppm/C limit met |
-| Start-up release | above 60% of the final ITRIM (architecture budget) | 29% to 113% over the five corners | three recorded attempts, every start-up within the 40 us limit |
+| IOUT for 100 mV peak to peak on VDD, 20 kHz to 1 MHz | at most 1% at the five corners (project goal) | 1.08 to 1.96% at 100 kHz and 1.16 to 1.52% at 1 MHz, 0.09 to 0.79% at 20, 300 and 500 kHz | out of reach after three new recorded attempts on the second core |
+| Drift over 20 mismatch samples at ss_lowR_cold and ff_highR_hot | at most 150 ppm/C (project goal) | 153.2 ppm/C at ss_lowR_cold (one of 20 samples), 111.9 at ff_highR_hot | out of reach after three recorded attempts |
+| Untrimmed I6 sigma/mean at tt | at most 1% (architecture budget) | 1.96% | out of reach after three recorded attempts, and removed by trim |
+| Largest trim step over 20 mismatch samples at ss_lowR_cold | at most 1% (project goal) | 1.19% on the drawn mirror (10 of 20 samples above 1%), 1.21% on its schematic (1.02% with 3 by 3 units, not kept) | out of reach after three recorded attempts |
+| Start-up release on the 10 ms ramp at sf, 1.6 V and -40 C | above 60% of the final current at every corner (architecture) | 0.65% (a crossing; 100 to 101% at the five corners and fs) | open; the core still settles in 22.1 us there |
 
 ## Sources
 
 | Source | What it is |
 |---|---|
-| run A | `signoff run signoff/iref.toml` of 25 December 2026 on revision e3b3518, ending SIGNOFF OPEN with the two rows of the open items that are out of reach. The core, trim mirror and comparator are extracted from their layouts and the hd cells from the kit's layout. The model's agreement row, the standby, wake and ripple rows, and the logic's rows and faults are part of it. |
-| run B | `signoff run signoff/core.toml` of 25 December 2026 on revision e3b3518, the drawn core alone, extracted, ending SIGNOFF PASS |
-| run C | `signoff run signoff/trim.toml` of 25 December 2026 on revision e3b3518, the drawn trim mirror alone, extracted, ending SIGNOFF PASS |
-| run D | `signoff run signoff/comp.toml` of 25 December 2026 on revision e3b3518, the drawn comparator alone, extracted, ending SIGNOFF PASS |
+| run A | `signoff run signoff/iref.toml` in the clean-clone CI run of 25 December 2026 on revision a8e4deb, ending SIGNOFF OPEN with only rows of the open items. The core, trim mirror and comparator are extracted from their layouts and the hd cells from the kit's layout. The model's agreement row, the standby, wake and ripple rows, and the logic's rows and faults are part of it. |
+| run B | `signoff run signoff/core.toml` in the same CI run, the drawn core alone, extracted, ending SIGNOFF PASS |
+| run C | `signoff run signoff/trim.toml` in the same CI run, the drawn trim mirror alone, extracted, ending SIGNOFF PASS |
+| run D | `signoff run signoff/comp.toml` in the same CI run, the drawn comparator alone, extracted, ending SIGNOFF PASS |
 | runs E | `signoff sim crossings/crossings.toml noise` at tt and ss_cold on revision e3b3518, with every block extracted (`--at resistor_check=0`) and, for the resistors' share of the noise, with every block from its schematic (`--schematic`); `signoff sim crossings/crossings.toml psrr` at tt (`--at code=27`) on the same revision, every block extracted |
 | crossings record | `make crossings` on revision 7fe90f6, on the schematic, at the crossings that the five corners leave out |
 | model records | `make yield` and `make caltemp`, the real-number model with its parameters from the model bench at each corner |
