@@ -234,19 +234,6 @@ set trunks_wanted {
 set ports  {VDD VSS ITRIM ICMP D8 D8S STBY STBYB}
 set probed {A B G D7 T S9 D9 X Y TAIL R NA KN}
 
-# Union of the contacts that touch an area
-proc contact_span {contacts area} {
-    lassign $area ax1 ay1 ax2 ay2
-    set span {}
-    foreach rect $contacts {
-        lassign $rect x1 y1 x2 y2
-        if {$x1 < $ax2 && $ax1 < $x2 && $y1 < $ay2 && $ay1 < $y2} {
-            set span [union_box $span $rect]
-        }
-    }
-    return $span
-}
-
 # Find a generated cell's bounding box and terminals in its own
 # coordinates: the guard ring's left column 12 units below its top, and
 # either the top of each source and drain contact column and the gate bar
@@ -258,15 +245,9 @@ proc cell_shapes {cell} {
     foreach rect [concat {*}[dict values $rects]] {set bbox [union_box $bbox $rect]}
     set shape [dict create bbox $bbox]
 
-    set left {}
-    foreach rect [layer_rects $rects {subdiffcont$}] {
-        lassign $rect x1 y1 x2 y2
-        if {$y2 - $y1 <= $x2 - $x1} continue
-        if {$left eq "" || $x1 < [lindex $left 0]} {set left $rect}
-    }
-    if {$left eq ""} {fail "cell $cell: no guard ring"}
-    lassign [contact_span $contacts [list [lindex $left 0] -1000000 [lindex $left 2] 1000000]] x1 y1 x2 y2
-    dict set shape ring [list [expr {($x1 + $x2) / 2}] [expr {$y2 - 12}]]
+    set ring [ring_top $rects $contacts]
+    if {$ring eq ""} {fail "cell $cell: no guard ring"}
+    dict set shape ring $ring
 
     if {[string match *res_* $cell]} {
         set tops {}
@@ -282,45 +263,12 @@ proc cell_shapes {cell} {
         return $shape
     }
 
-    set stripes {}
-    foreach rect [lsort -integer -index 0 [layer_rects $rects {^[np]diffc$}]] {
-        lassign [contact_span $contacts $rect] x1 y1 x2 y2
-        lappend stripes [list [expr {($x1 + $x2) / 2}] $y2]
-    }
-    set bar {}
-    foreach rect [layer_rects $rects {^polycont$}] {
-        lassign $rect x1 y1 x2 y2
-        if {$y1 + $y2 >= 0} continue
-        lassign [contact_span $contacts $rect] u1 v1 u2 v2
-        set bar [union_box $bar [list [expr {$x1 - 12}] [expr {$v1 - 6}] \
-            [expr {$x2 + 12}] [expr {$v2 + 6}]]]
-    }
+    set stripes [stripe_tops $rects $contacts]
+    set bar [gate_bar $rects $contacts]
     if {$stripes eq "" || $bar eq ""} {fail "cell $cell: terminals not found"}
     dict set shape stripes $stripes
     dict set shape bar $bar
     return $shape
-}
-
-proc cell_box {name} {
-    global shapes placed
-    return [dict get $shapes [dict get $placed $name cell] bbox]
-}
-
-proc group_width {group} {
-    set width 0
-    foreach name $group {
-        lassign [cell_box $name] x1 y1 x2 y2
-        incr width [expr {$x2 - $x1}]
-    }
-    return $width
-}
-
-proc wire_width {net kind} {
-    set supply [expr {$net in $::supplies}]
-    if {$kind eq "track"} {
-        return [expr {$supply ? $::supply_w : $::track_w}]
-    }
-    return [expr {$supply ? $::supply_trunk : $::trunk_w}]
 }
 
 proc guard_supply {net} {
@@ -336,11 +284,7 @@ proc trunk_width {net} {
 }
 
 # Generate one cell a size
-load scratch
-units internal
-snap internal
-set generated [dict create]
-set placed [dict create]
+open_scratch
 foreach {name generator w l nf nets body} $devices {
     if {[string match res_* $generator]} {
         set params [list l $l nx $nf viagl 100]
@@ -353,12 +297,7 @@ foreach {name generator w l nf nets body} $devices {
     dict set placed $name [dict create cell [generate $generator $params] generator $generator \
         nf $nf nets $nets body $body flip [expr {$name in $flipped}]]
 }
-writeall force {*}[lsort -unique [dict values $generated]]
-set shapes [dict create]
-foreach cell [lsort -unique [dict values $generated]] {
-    dict set shapes $cell [cell_shapes $cell]
-}
-report "generated [dict size $shapes] device cells for [dict size $placed] devices"
+measure_cells cell_shapes
 
 # Check that each device sits in one row and that a group shares one well
 set seen [dict create]
@@ -418,15 +357,8 @@ foreach row $rows {
             if {$start < $x} {fail "group of [lindex $group 0] cannot start at $start"}
             set x $start
         }
-        foreach name $group {
-            lassign [cell_box $name] x1 y1 x2 y2
-            set flip [dict get $placed $name flip]
-            dict set placed $name row [llength $row_heights]
-            dict set placed $name dx [expr {$x - $x1}]
-            dict set placed $name rise [expr {$flip ? $y2 : -$y1}]
-            incr x [expr {$x2 - $x1}]
-            set height [expr {max($height, $y2 - $y1)}]
-        }
+        lassign [place_group $group $x [llength $row_heights]] x group_height
+        set height [expr {max($height, $group_height)}]
         incr x $group_gap
         incr index
     }
@@ -480,68 +412,16 @@ dict for {name info} $placed {
         }
     }
     lappend terminals [list ring [dict get $info body] {*}[dict get $shape ring]]
-    foreach terminal $terminals {
-        lassign $terminal kind net xc top
-        set edge [expr {$flip ? $rise - $top : $rise + $top - $via1_size}]
-        lappend pins [dict create name $name net $net kind $kind x [expr {$xc + $dx}] \
-            via $edge up [expr {!$flip}] channel [expr {$flip ? $row : $row + 1}]]
-    }
+    lappend pins {*}[terminal_pins $name $terminals]
     if {[dict exists $shape bar]} {
-        lassign [dict get $shape bar] x1 y1 x2 y2
-        set bar_low [expr {$flip ? $rise - $y2 : $rise + $y1}]
-        set bar_high [expr {$flip ? $rise - $y1 : $rise + $y2}]
-        lappend pins [dict create name $name net $gate kind gate \
-            x [expr {($x1 + $x2) / 4 * 2 + $dx}] via [expr {($bar_low + $bar_high) / 2 - $via1_size / 2}] \
-            up $flip channel [expr {$flip ? $row + 1 : $row}] \
-            bar [list [expr {$x1 + $dx}] $bar_low [expr {$x2 + $dx}] $bar_high]]
+        lappend pins [gate_pin $name $gate [dict get $shape bar]]
     }
 }
 
-# Find the nets that enter each channel from below. Their tracks go under
-# the others, so only their straps can cross ones that come down.
-set from_below [dict create]
-foreach pin $pins {
-    if {[dict get $pin up]} {
-        dict set from_below [dict get $pin channel] [dict get $pin net] 1
-    }
-}
-proc low_track {pin} {
-    return [dict exists $::from_below [dict get $pin channel] [dict get $pin net]]
-}
-
-# Slide each gate via on such a net along its bar until its strap clears
-# the straps of other such nets that come the other way
-set half_via1 [expr {$via1_size / 2}]
-set clearance [expr {$strap_w + $metal2_space}]
-for {set index 0} {$index < [llength $pins]} {incr index} {
-    set pin [lindex $pins $index]
-    if {[dict get $pin kind] ne "gate" || ![low_track $pin]} continue
-    set opposing {}
-    foreach other $pins {
-        if {[dict get $other channel] == [dict get $pin channel] && [low_track $other] && \
-            [dict get $other up] != [dict get $pin up] && \
-            [dict get $other net] ne [dict get $pin net]} {
-            lappend opposing [dict get $other x]
-        }
-    }
-    lassign [dict get $pin bar] x1 y1 x2 y2
-    set start [dict get $pin x]
-    set found 0
-    for {set step 0} {$step < 10000} {incr step} {
-        set x [expr {$start + ($step + 1) / 2 * 2 * ($step % 2 ? 1 : -1)}]
-        if {$x - $half_via1 - 12 < $x1 || $x + $half_via1 + 12 > $x2} continue
-        set found 1
-        foreach other_x $opposing {
-            if {abs($other_x - $x) < $clearance} {
-                set found 0
-                break
-            }
-        }
-        if {$found} break
-    }
-    if {!$found} {fail "no clear place on the gate bar of [dict get $pin name]"}
-    lset pins $index [dict replace $pin x $x]
-}
+# Find the nets that enter each channel from below, and slide each gate
+# via on such a net clear of the straps that come the other way
+set from_below [nets_from_below $pins]
+set pins [slide_gate_vias $pins 2 10000]
 
 # Place the trunks of the wire list, the edge ones first, then the longest
 set net_channels [dict create]
@@ -571,19 +451,7 @@ dict for {net channel_set} $net_channels {
     lappend wanted [list $net [lindex $channels 0] [lindex $channels end] \
         [expr {$middle / $trunk_step * $trunk_step}] $rank]
 }
-set trunks [dict create]
-set trunk_spans {}
-foreach entry [lsort -decreasing -command {apply {{a b} {
-        expr {[lindex $a 4] != [lindex $b 4] ? [lindex $a 4] - [lindex $b 4] :
-              ([lindex $a 2] - [lindex $a 1]) - ([lindex $b 2] - [lindex $b 1])}}}} $wanted] {
-    lassign $entry net lo hi middle
-    set width [trunk_width $net]
-    set x [clear_trunk $middle $width $lo $hi $trunk_spans $trunk_step $trunk_gap]
-    if {$x eq ""} {fail "no room for the trunk of $net"}
-    dict set trunks $net $x
-    lappend trunk_spans [list $x $width $lo $hi]
-}
-report "placed [dict size $trunks] trunks"
+set trunks [place_trunks $wanted trunk_width]
 
 # Pack each channel's nets onto third-metal tracks, left edge first, the
 # nets that enter from below on the lower tracks. Within each half the
@@ -597,29 +465,14 @@ proc away_from_supply {low a b} {
 set channel_count [expr {[llength $rows] + 1}]
 set channel_tracks {}
 for {set channel 0} {$channel < $channel_count} {incr channel} {
-    set spans [dict create]
-    foreach pin $pins {
-        if {[dict get $pin channel] != $channel} continue
-        set net [dict get $pin net]
-        set x [dict get $pin x]
-        if {![dict exists $spans $net]} {
-            set start [expr {[dict exists $trunks $net] ? [dict get $trunks $net] : $x}]
-            dict set spans $net [list $start $start]
-        }
-        lassign [dict get $spans $net] lo hi
-        dict set spans $net [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
-    }
+    set spans [channel_spans $pins $channel $trunks]
     set tracks {}
     foreach {low side} {1 quiet 1 supply 0 supply 0 quiet} {
         set intervals {}
         dict for {net span} $spans {
             if {[dict exists $from_below $channel $net] != $low} continue
             if {($net in $guarded || $net eq "VDD") != ($side eq "supply")} continue
-            lassign $span lo hi
-            set half [expr {[wire_width $net trunk] / 2}]
-            set lo [expr {$lo - $track_reach - $half}]
-            set hi [expr {max($hi + $track_reach + $half, $lo + $track_min)}]
-            lappend intervals [list $net $lo $hi]
+            lappend intervals [track_interval $net $span]
         }
         set packed [left_edge_tracks $intervals $segment_gap]
         if {$side eq "quiet"} {
@@ -714,17 +567,7 @@ for {set channel 0} {$channel < $channel_count} {incr channel} {
         if {$supply ne "" && $guarded_below ne $supply && ![covers $below $supply $span]} {
             add_guard $supply $span
         }
-        set width 0
-        foreach interval $members {
-            set width [expr {max($width, [wire_width [lindex $interval 0] track])}]
-        }
-        set centre [expr {$y + $width / 2}]
-        incr y [expr {$width + $track_gap}]
-        foreach interval $members {
-            lassign $interval net lo hi
-            lappend track_list [list $net $centre $lo $hi [wire_width $net track]]
-            dict set net_track $net $channel $centre
-        }
+        lay_track $channel $members
         set guarded_below ""
         if {$supply ne "" && ![covers $above $supply $span]} {
             lassign [track_need $above] supply_above span_above
@@ -735,11 +578,7 @@ for {set channel 0} {$channel < $channel_count} {incr channel} {
             add_guard $supply $span
         }
     }
-    if {$channel < [llength $rows]} {
-        incr y [expr {$channel_edge - $track_gap}]
-        lappend row_base $y
-        incr y [lindex $row_heights $channel]
-    }
+    lay_row $channel
 }
 
 set previous 0
@@ -748,86 +587,8 @@ foreach base $row_base height $row_heights {
     set previous [expr {$base + $height}]
 }
 
-# Work out every strap, then check that no two nets' second metal meet
-set half_strap [expr {$strap_w / 2}]
-set half_via2 [expr {$via2_size / 2}]
-set straps {}
-foreach pin $pins {
-    set base [lindex $row_base [dict get [dict get $placed [dict get $pin name]] row]]
-    set vy1 [expr {$base + [dict get $pin via]}]
-    set vy2 [expr {$vy1 + $via1_size}]
-    set yt [dict get $net_track [dict get $pin net] [dict get $pin channel]]
-    set x [dict get $pin x]
-    if {[dict get $pin up]} {
-        set strap [list [expr {$x - $half_strap}] [expr {$vy1 - 10}] \
-            [expr {$x + $half_strap}] [expr {$yt + $half_via2 + 20}]]
-    } else {
-        set strap [list [expr {$x - $half_strap}] [expr {$yt - $half_via2 - 20}] \
-            [expr {$x + $half_strap}] [expr {$vy2 + 10}]]
-    }
-    lappend straps [dict create pin $pin vy1 $vy1 vy2 $vy2 yt $yt box $strap]
-}
-foreach a $straps {
-    lassign [dict get $a box] ax1 ay1 ax2 ay2
-    foreach b $straps {
-        if {[dict get $a pin net] eq [dict get $b pin net]} continue
-        lassign [dict get $b box] bx1 by1 bx2 by2
-        if {max($bx1 - $ax2, $ax1 - $bx2, $by1 - $ay2, $ay1 - $by2) < $metal2_space} {
-            fail "straps of [dict get $a pin name] and [dict get $b pin name] meet"
-        }
-    }
-}
-
-# Place the cells
-load $top_cell
-units internal
-snap internal
-dict for {name info} $placed {
-    set base [lindex $row_base [dict get $info row]]
-    place $name [dict get $info cell] [dict get $info dx] \
-        [expr {$base + [dict get $info rise]}] [dict get $info flip]
-}
-cellname delete scratch
-file delete scratch.mag
-report "placed the device cells"
-
-# Draw each pin's via, second-metal strap and landing on its track. First
-# metal runs 30 nm past a via along a stripe and across a gate bar.
-foreach strap $straps {
-    set pin [dict get $strap pin]
-    set x [dict get $pin x]
-    set vy1 [dict get $strap vy1]
-    set vy2 [dict get $strap vy2]
-    if {[dict get $pin kind] eq "gate"} {
-        lassign [dict get $pin bar] bx1 by1 bx2 by2
-        set base [expr {$vy1 - [dict get $pin via]}]
-        rect metal1 $bx1 [expr {$base + $by1}] $bx2 [expr {$base + $by2}]
-        rect metal1 [expr {$x - $half_via1 - 12}] $vy1 [expr {$x + $half_via1 + 12}] $vy2
-    } else {
-        rect metal1 [expr {$x - $half_via1}] [expr {$vy1 - 6}] [expr {$x + $half_via1}] [expr {$vy2 + 6}]
-    }
-    rect metal2 {*}[dict get $strap box]
-    via 1 $x [expr {($vy1 + $vy2) / 2}]
-    via 2 $x [dict get $strap yt]
-}
-report "drew [llength $straps] pins"
-
-# Draw the tracks
-foreach track $track_list {
-    lassign $track net centre lo hi width
-    rect metal3 $lo [expr {$centre - $width / 2}] $hi [expr {$centre + $width / 2}]
-}
-report "drew [llength $track_list] tracks"
-
-# Draw the trunks and their vias to the tracks
-dict for {net x} $trunks {
-    set half [expr {[wire_width $net trunk] / 2}]
-    set ys [dict values [dict get $net_track $net]]
-    rect metal4 [expr {$x - $half}] [expr {[tcl::mathfunc::min {*}$ys] - $half}] \
-        [expr {$x + $half}] [expr {[tcl::mathfunc::max {*}$ys] + $half}]
-    foreach yt $ys {via 3 $x $yt}
-}
-report "drew the trunks of [join [lsort [dict keys $trunks]] { }]"
+# Place the cells and draw the wiring
+draw_wiring $top_cell $pins $row_base $net_track $track_list $trunks
 
 # Draw the guard tracks on to their supply's trunk, and a guard wire on
 # each side of every guarded trunk, tied to each track of that supply that
@@ -909,17 +670,7 @@ foreach supply $supplies {
 report "drew [llength $guard_list] guard tracks and $guard_wires guard wires"
 
 # Label ports and probed nets at the left end of their lowest track
-set index 0
-foreach net [concat $ports $probed] {
-    incr index
-    set lowest [lowest_track $track_list $net]
-    if {$lowest eq ""} {fail "net $net has no track"}
-    lassign $lowest net centre lo hi width
-    set half [expr {$width / 2}]
-    set box [list $lo [expr {$centre - $half}] [expr {$lo + 2 * $half}] [expr {$centre + $half}]]
-    port_label $net metal3 $box [expr {$index <= [llength $ports] ? $index : 0}]
-}
-report "labelled [llength $ports] ports and [llength $probed] inner nets"
+label_nets $track_list $ports $probed
 
 # Write, then check. The full DRC style leaves Magic's GDS output style at
 # one that drops the resistors' RPM implant, so the GDS is written first.
