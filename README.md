@@ -159,11 +159,11 @@ benches/ripple.sp finds the word by the DC search, holds it with CAL low through
 
 The core's second design removed the cancellation capacitor XCD8 at D8 and the start-up's PMOS gates on node A, and the redrawn core runs VDD guards beside the nets that follow VDD and VSS guards beside node A. The band from 300 to 500 kHz, where XCD8 overshot (1.71% at tt and 1.96% at ss_cold at 500 kHz on revision e3b3518), now holds, but 100 kHz and 1 MHz miss at every corner. Node A still moves about 1.2 to 1.4 mV per 100 mV of ripple from 100 kHz up, and decks with every wiring capacitance from node A to the nets that follow VDD, and from B and D7 to VSS, deleted still read 1.25% at 100 kHz and 1.10% at 1 MHz at ss_cold, so what is left sits in the junctions, wells and gate overlaps of the mirror's arms. The row is out of reach after three new recorded attempts in doc/attempts/ and open in signoff/pending; the notes on the supply ripple through the core's arms and on the cascodes' wells give the analysis. benches/psrr.sp repeats the ripple as an .ac run from VDD to I6 and IOUT at the five frequencies, with how far each gate line follows its rail (crossings/crossings.toml, `--at code=27`).
 
-benches/noise.sp runs a .noise analysis of IOUT with the word held, solved by Sparse 1.3 (KLU off). On revision e3b3518 with every block extracted (`signoff sim crossings/crossings.toml noise --at resistor_check=0`), the output current noise is 3.82 pA/sqrt(Hz) at 1 kHz and 0.97 pA/sqrt(Hz) at 100 kHz at tt (4.16 and 1.02 pA/sqrt(Hz) at ss_cold), and the integrated noise from 10 Hz to 100 kHz is 0.059% of 1 uA rms at tt and 0.063% at ss_cold. The poly resistors R1 and R9 make 2.7% of the output's noise power at 1 kHz at tt and 2.2% at ss_cold (every block from its schematic, where their instance names are known, same revision). Most of the noise is the flicker noise of M6 and of the ITRIM mirror device XMO1.
+benches/noise.sp runs a .noise analysis of IOUT with the word held, solved by Sparse 1.3 (KLU off). On revision a8e4deb with every block extracted (`signoff sim crossings/crossings.toml noise --at resistor_check=0`), the output current noise is 3.81 pA/sqrt(Hz) at 1 kHz and 1.00 pA/sqrt(Hz) at 100 kHz at tt (4.12 and 1.04 pA/sqrt(Hz) at ss_cold), and the integrated noise from 10 Hz to 100 kHz is 0.060% of 1 uA rms at tt and 0.062% at ss_cold. On revision e3b3518 the poly resistors R1 and R9 made 2.7% of the output's noise power at 1 kHz at tt and 2.2% at ss_cold (every block from its schematic, where their instance names are known); that split was not run again on the second core. Most of the noise is the flicker noise of M6 and of the ITRIM mirror device XMO1.
 
-When S_run closes on OC at the end of the search, IOUT carries a reverse spike of a few hundred picoseconds: 3.49 uA at tt, 2.34 uA at ss_cold, 4.58 uA at ff_hot, 2.35 uA at ss_lowR_cold and 2.95 uA at ff_highR_hot (figure reverse_spike_ua of the cal bench in the sign-off run of the Results section, every block extracted), and 8.83 uA with RCAL open at tt. Its charge is about 0.5 fC (0.50 fC at tt, 0.64 fC at ff_hot, 218 ps wide, from the cal bench's table). It was 1.1 to 2.3 uA on revision bec0ca4. With the comparator's enable taken from CAL directly, as there, the cal bench read 1.76 uA at tt on this design (a trial with every block extracted, not kept), so most of the rise comes with the NOR gate that now enables the comparator.
+When S_run closes on OC at the end of the search, IOUT carries a reverse spike of a few hundred picoseconds: 3.50 uA at tt, 2.34 uA at ss_cold, 4.60 uA at ff_hot, 2.34 uA at ss_lowR_cold and 2.95 uA at ff_highR_hot (figure reverse_spike_ua of the cal bench in run A, every block extracted). On revision e3b3518 its charge was about 0.5 fC (0.50 fC at tt, 0.64 fC at ff_hot, 218 ps wide) and the peak reached 8.83 uA with RCAL open at tt. Most of the spike comes with the NOR gate that enables the comparator.
 
-crossings/well_pnp.sp places the kit's pnp_05v5 at the forward-biased sources of M9 and M12. It moves I6 by at most -0.042% at 105 C and the drift by at most +2.9 ppm/C, as the design note on the PTAT subtraction records.
+crossings/well_pnp.sp places the kit's pnp_05v5 at the forward-biased sources of M9 and M12. On revision a8e4deb it moves I6 by at most -0.043% at 105 C and the drift by at most +0.02 ppm/C at tt and ff_hot, as the design note on the PTAT subtraction describes. benches/psrr.sp at tt (code 27, same revision) gives IOUT 0.65 / 1.37 / 0.39 / 0.18 / 1.22% and I6 0.58 / 2.09 / 2.58 / 2.25 / 2.84% at 20 kHz, 100 kHz, 300 kHz, 500 kHz and 1 MHz, so the trim mirror's gate line keeps most of I6's ripple out of IOUT above the A1 loop's bandwidth.
 
 ## Setting up and running
 

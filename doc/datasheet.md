@@ -125,11 +125,11 @@ The figures are IOUT peak to peak. The 1% target is met from 300 to 500 kHz and 
 
 | Output current noise (runs E, every block extracted) | tt | ss_cold |
 |---|---|---|
-| Density at 1 kHz (pA/sqrt(Hz)) | 3.82 | 4.16 |
-| Density at 100 kHz (pA/sqrt(Hz)) | 0.97 | 1.02 |
-| Integrated from 10 Hz to 100 kHz, rms (% of 1 uA) | 0.059 | 0.063 |
+| Density at 1 kHz (pA/sqrt(Hz)) | 3.81 | 4.12 |
+| Density at 100 kHz (pA/sqrt(Hz)) | 1.00 | 1.04 |
+| Integrated from 10 Hz to 100 kHz, rms (% of 1 uA) | 0.060 | 0.062 |
 
-The noise comes mostly from the flicker noise of the core's M6 and of the ITRIM mirror device. The res_high_po resistors R1 and R9 make 2.7% of the noise power at 1 kHz at tt and 2.2% at ss_cold (core from its schematic, where their names are known).
+The noise comes mostly from the flicker noise of the core's M6 and of the ITRIM mirror device. The res_high_po resistors R1 and R9 made 2.7% of the noise power at 1 kHz at tt and 2.2% at ss_cold on revision e3b3518 (core from its schematic, where their names are known); that split was not run again on the second core.
 
 ## Calibration
 
@@ -159,7 +159,7 @@ A calibration at any temperature in the range trims the output to within -0.40% 
 
 ![After-trim error against calibration temperature](../model/caltemp.png)
 
-A supply step from 1.6 to 2.0 V in 1 us at ss_cold, with the word held at code 47, moves IOUT by -2.70% at its peak, and IOUT is back within 1% 2.95 us after the step begins (supply step bench, every block extracted, `signoff sim crossings/crossings.toml supply_step --corner ss_cold` on revision 7fe90f6). The crossings record runs the same bench on the schematic, where the core's balance capacitor XCD8 over-compensates, and reads -8.29% and 7.75 us at code 37. Before the ripple work the step moved IOUT by +13.0% (schematic).
+A supply step from 1.6 to 2.0 V in 1 us at ss_cold, with the word held at code 48, moves IOUT by +5.45% at its peak, and IOUT is back within 1% 7.25 us after the step begins (supply step bench, every block extracted, `signoff sim crossings/crossings.toml supply_step --corner ss_cold` on revision a8e4deb). On revision e3b3518, with the core's balance capacitor XCD8 at D8, the same bench read -2.70% and 2.95 us, and before the ripple work +13.0% (schematic).
 
 ## Power-up
 
@@ -218,8 +218,8 @@ These figures are unmet, or met with little margin, each listed in the project's
 | run B | `signoff run signoff/core.toml` in the same CI run, the drawn core alone, extracted, ending SIGNOFF PASS |
 | run C | `signoff run signoff/trim.toml` in the same CI run, the drawn trim mirror alone, extracted, ending SIGNOFF PASS |
 | run D | `signoff run signoff/comp.toml` in the same CI run, the drawn comparator alone, extracted, ending SIGNOFF PASS |
-| runs E | `signoff sim crossings/crossings.toml noise` at tt and ss_cold on revision e3b3518, with every block extracted (`--at resistor_check=0`) and, for the resistors' share of the noise, with every block from its schematic (`--schematic`); `signoff sim crossings/crossings.toml psrr` at tt (`--at code=27`) on the same revision, every block extracted |
-| crossings record | `make crossings` on revision 7fe90f6, on the schematic, at the crossings that the five corners leave out |
+| runs E | `signoff sim crossings/crossings.toml noise` at tt and ss_cold (`--at resistor_check=0`), `signoff sim crossings/crossings.toml psrr` at tt (`--at code=27`), `supply_step` at ss_cold and `well_pnp` at tt and ff_hot, on revision a8e4deb with every block extracted; the resistors' share of the noise is from revision e3b3518 with every block from its schematic (`--schematic`) |
+| crossings record | `make crossings` on revision 7fe90f6, on the schematic, at the crossings that the five corners leave out; not made again for the second core, whose start-up at sf_cold and drift at sf and fs are given from single runs in the open items and the design review |
 | model records | `make yield` and `make caltemp`, the real-number model with its parameters from the model bench at each corner |
 
 The search logic's bench around the model (200 cases of I6 from 0.600 to 1.497 uA and comparator offset within +/-3.45 mV, and 118 cases of EN) found no failure, and its stock OpenROAD flow on sky130_fd_sc_hd routed with no violation, with 3997.23 ns of setup slack and 0.15 ns of hold slack over the slow and fast corners with a 5% derate (run A).
