@@ -167,7 +167,7 @@ crossings/well_pnp.sp places the kit's pnp_05v5 at the forward-biased sources of
 
 ## Setting up and running
 
-The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with d_cosim, Verilator, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys and OpenROAD, Tcl and `signoff`, the sign-off command installed on the design machines. `signoff` is the project's sign-off, and only a run whose last line reads SIGNOFF PASS is signed off. `.ci/run` installs the Debian packages it needs, builds everything and runs the whole check: the unit tests and `signoff run` on signoff/comp.toml, signoff/core.toml, signoff/iref.toml and signoff/trim.toml. On a clean clone of revision cf4f1e8 with an empty HOME it took 27 min 19 s on 8 cores, and ended with comp, core and trim at SIGNOFF PASS and iref at SIGNOFF OPEN with only the two rows that are out of reach.
+The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with d_cosim, Verilator, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys and OpenROAD, Tcl and `signoff`, the sign-off command installed on the design machines. `signoff` is the project's sign-off, and only a run whose last line reads SIGNOFF PASS is signed off. `.ci/run` installs the Debian packages it needs, builds everything and runs the whole check: the unit tests and `signoff run` on signoff/comp.toml, signoff/core.toml, signoff/iref.toml and signoff/trim.toml. On a clean clone of revision a8e4deb with an empty HOME it took 30 min 18 s on 8 cores, and ended with comp, core and trim at SIGNOFF PASS and iref at SIGNOFF OPEN with four rows open (ripple_rejection, drift_mismatch, core_sigma and step_mismatch), each out of reach after three recorded attempts and listed in signoff/pending. Its iref run spent 21 min on the rows and 7 min on the five planted faults.
 
 Run the power-up calibration at tt and print the trimmed current:
 
@@ -181,7 +181,7 @@ Run the tests:
 make test
 ```
 
-`make` builds the netlists that scripts type out, the d_cosim library of the search logic and the layouts of the three analog blocks (`make layout`, in build/layout/). `make signoff` runs `signoff run signoff/iref.toml`, which took 37 minutes with 6 parallel runs on revision e3b3518, and `signoff run` on signoff/core.toml, signoff/trim.toml and signoff/comp.toml checks each drawn block in one to two minutes. `make crossings` records the crossings in doc/crossings.md in about 10 minutes. While you work, `signoff sim signoff/iref.toml BENCH --corner ss_cold` runs one bench at one corner.
+`make` builds the netlists that scripts type out, the d_cosim library of the search logic and the layouts of the three analog blocks (`make layout`, in build/layout/). `make signoff` runs `signoff run signoff/iref.toml`, which took about 28 minutes on 8 cores in that run, and `signoff run` on signoff/core.toml, signoff/trim.toml and signoff/comp.toml checks each drawn block in one to two minutes. `make crossings` records the crossings in doc/crossings.md in about 10 minutes. While you work, `signoff sim signoff/iref.toml BENCH --corner ss_cold` runs one bench at one corner.
 
 ## Benches
 
