@@ -2,13 +2,11 @@
 
 The five locked corners of the sign-off leave some crossings of process, resistors, supply and temperature out, as well as a late reset and a slow supply. These runs take the shortest bench of each block and of the whole circuit once at each of those crossings, outside CI, and record what they gave, misses and failures included. Every figure comes from the schematic netlists (signoff sim with --schematic and no mismatch samples). Each figure is judged against the row of signoff/iref.toml that names it, where one exists. A row that the specification binds at tt alone is still judged at a crossing, and the status says so. The late reset and the slow supply are tt corners whose parameters reach the power-up bench: reset_delay releases RST_N that long after the 1.6 V crossing, and ramp_time is the time of the supply ramp from 0 to 1.6 V.
 
-This file was written by crossings/run.tcl (run by `make crossings`) from the runs under build/crossings/, one folder a case, on revision 7fe90f63b90a with uncommitted changes in signoff. The configuration is crossings/crossings.toml, and the 41 runs took 21 min 46 s at two at a time.
-
-Note that circuits, benches, rows or the figure scripts changed while the cases ran, so the runs do not all come from one netlist. Run `make crossings` again on a quiet tree for a consistent record.
+This file was written by crossings/run.tcl (run by `make crossings`) from the runs under build/crossings/, one folder a case, on revision 082c81b53724 with no uncommitted changes to the circuits, benches, logic, scripts or sign-off configuration. The configuration is crossings/crossings.toml, and the 41 runs took 23 min 33 s at two at a time.
 
 The supply step bench (crossings/supply_step.sp) finds the trim word by the DC search at 1.6 V and the corner's temperature, holds it with CAL low through hd buffers on VDD, loads IOUT as the other benches do, and steps the supply from 1.6 to 2.0 V in 1 us through 1 Ohm at 20 us. It prints the peak deviation of IOUT from its level before the step (step_peak_pct) and the time from the start of the step until IOUT stays within 1% of its final level (step_recover_us).
 
-At ss_cold, with the word at code 37, IOUT moved by -8.3% at its peak and was back within 1% 7.8 us after the step began.
+At ss_cold, with the word at code 49, IOUT moved by +3.2% at its peak and was back within 1% 6.0 us after the step began.
 
 The compliance bench (crossings/compliance.sp) finds the trim word by the DC search at the corner's supply, steers the output into the load and moves the load's level from 0.2 to 1.4 V in 0.1 V steps. It prints the change of IOUT from its value at 1.0 V at 0.8 and 1.2 V (shift_0v8_pct, shift_1v2_pct) the lowest and highest levels swept at which IOUT is within 1% (bottom_within_1pct_v, top_within_1pct_v), and how many levels swept fall outside 1% (outside_1pct_levels).
 
@@ -38,28 +36,28 @@ You can run every case again with `make crossings`, or a few of them with `tclsh
 |---|---|---|---|---|---|---|
 | core_ss_cold_2v0 | core | ss_cold_2v0 | ran | 0 | 0 | build/crossings/core_ss_cold_2v0 |
 | loop_ss_cold_2v0 | loop | ss_cold_2v0 | ran | 3 | 0 | build/crossings/loop_ss_cold_2v0 |
-| startup_ss_cold_2v0 | startup | ss_cold_2v0 | ran | 1 | 0 | build/crossings/startup_ss_cold_2v0 |
+| startup_ss_cold_2v0 | startup | ss_cold_2v0 | ran | 4 | 0 | build/crossings/startup_ss_cold_2v0 |
 | trimblock_ss_cold_2v0 | trimblock | ss_cold_2v0 | ran | 0 | 0 | build/crossings/trimblock_ss_cold_2v0 |
 | comp_ss_cold_2v0 | comp | ss_cold_2v0 | ran | 3 | 0 | build/crossings/comp_ss_cold_2v0 |
 | cal_ss_cold_2v0 | cal | ss_cold_2v0 | ran | 6 | 0 | build/crossings/cal_ss_cold_2v0 |
 | trim_ss_cold_2v0 | trim | ss_cold_2v0 | ran | 2 | 0 | build/crossings/trim_ss_cold_2v0 |
 | core_ff_lowR_hot_1v6 | core | ff_lowR_hot_1v6 | ran | 0 | 0 | build/crossings/core_ff_lowR_hot_1v6 |
 | loop_ff_lowR_hot_1v6 | loop | ff_lowR_hot_1v6 | ran | 3 | 0 | build/crossings/loop_ff_lowR_hot_1v6 |
-| startup_ff_lowR_hot_1v6 | startup | ff_lowR_hot_1v6 | ran | 1 | 0 | build/crossings/startup_ff_lowR_hot_1v6 |
+| startup_ff_lowR_hot_1v6 | startup | ff_lowR_hot_1v6 | ran | 4 | 0 | build/crossings/startup_ff_lowR_hot_1v6 |
 | trimblock_ff_lowR_hot_1v6 | trimblock | ff_lowR_hot_1v6 | ran | 0 | 0 | build/crossings/trimblock_ff_lowR_hot_1v6 |
 | comp_ff_lowR_hot_1v6 | comp | ff_lowR_hot_1v6 | ran | 3 | 0 | build/crossings/comp_ff_lowR_hot_1v6 |
 | cal_ff_lowR_hot_1v6 | cal | ff_lowR_hot_1v6 | ran | 6 | 0 | build/crossings/cal_ff_lowR_hot_1v6 |
 | trim_ff_lowR_hot_1v6 | trim | ff_lowR_hot_1v6 | ran | 2 | 0 | build/crossings/trim_ff_lowR_hot_1v6 |
 | core_sf | core | sf | ran | 0 | 0 | build/crossings/core_sf |
 | loop_sf | loop | sf | ran | 3 | 0 | build/crossings/loop_sf |
-| startup_sf | startup | sf | ran | 1 | 0 | build/crossings/startup_sf |
+| startup_sf | startup | sf | ran | 4 | 0 | build/crossings/startup_sf |
 | trimblock_sf | trimblock | sf | ran | 0 | 0 | build/crossings/trimblock_sf |
 | comp_sf | comp | sf | ran | 3 | 0 | build/crossings/comp_sf |
 | cal_sf | cal | sf | ran | 6 | 0 | build/crossings/cal_sf |
 | trim_sf | trim | sf | ran | 2 | 0 | build/crossings/trim_sf |
 | core_fs | core | fs | ran | 0 | 0 | build/crossings/core_fs |
 | loop_fs | loop | fs | ran | 3 | 0 | build/crossings/loop_fs |
-| startup_fs | startup | fs | ran | 1 | 0 | build/crossings/startup_fs |
+| startup_fs | startup | fs | ran | 4 | 0 | build/crossings/startup_fs |
 | trimblock_fs | trimblock | fs | ran | 0 | 0 | build/crossings/trimblock_fs |
 | comp_fs | comp | fs | ran | 3 | 0 | build/crossings/comp_fs |
 | cal_fs | cal | fs | ran | 6 | 0 | build/crossings/cal_fs |
@@ -69,7 +67,7 @@ You can run every case again with `make crossings`, or a few of them with `tclsh
 | supply_step_ss_cold | supply_step | ss_cold | ran | 0 | 0 | build/crossings/supply_step_ss_cold |
 | compliance_tt | compliance | tt | ran | 0 | 0 | build/crossings/compliance_tt |
 | compliance_ss_cold | compliance | ss_cold | ran | 0 | 0 | build/crossings/compliance_ss_cold |
-| startup_sf_cold | startup | sf_cold | ran | 1 | 0 | build/crossings/startup_sf_cold |
+| startup_sf_cold | startup | sf_cold | ran, 1 missed | 3 | 1 | build/crossings/startup_sf_cold |
 | loop_sf_cold | loop | sf_cold | ran | 3 | 0 | build/crossings/loop_sf_cold |
 | core_ss_typ | core | ss_typ | ran | 0 | 0 | build/crossings/core_ss_typ |
 | core_ff_typ | core | ff_typ | ran | 0 | 0 | build/crossings/core_ff_typ |
@@ -80,7 +78,7 @@ You can run every case again with `make crossings`, or a few of them with `tclsh
 
 ## Misses and failures
 
-Every figure with a row met it, and every run completed.
+- Missed, startup_sf_cold: startup.release_fraction = 0.0045072 against startup_release (at least 0.6), missed
 
 ## Figures
 
@@ -88,46 +86,46 @@ Every figure with a row met it, and every run completed.
 
 | Figure | Row | Limit | ss_cold_2v0 | ff_lowR_hot_1v6 | sf | fs | ss_typ | ff_typ | ss_lowR_35 | ff_highR_cold |
 |---|---|---|---|---|---|---|---|---|---|---|
-| i6_ua |  |  | 0.85896 | 1.129 | 0.99698 | 0.97403 | 1.0021 | 0.96704 | 1.1918 | 0.82241 |
-| icmp_ua |  |  | 0.85183 | 1.1199 | 0.9896 | 0.9654 | 0.99212 | 0.96067 | 1.1782 | 0.81715 |
-| idd_ua |  |  | 2.4657 | 3.8178 | 3.0328 | 3.0402 | 3.0995 | 2.9755 | 3.6955 | 2.2892 |
-| itrim_v |  |  | 0.95022 | 0.85553 | 0.85954 | 0.93381 | 0.88547 | 0.90803 | 0.69203 | 0.5725 |
-| icmp_off_shift_pct |  |  | -3.4452e-05 | -0.00027101 | 1.8626e-05 | 2.9602e-05 | -0.00022424 | 4.4884e-05 | -0.00031528 | 1.6298e-05 |
-| i6_27c_ua |  |  | 0.87108 | 1.1504 | 0.99698 | 0.97403 | 1.0021 | 0.96704 | 1.1926 | 0.84082 |
-| drift_ppm |  |  | 192.78 | 147.52 | 132.51 | 212.2 | 194.7 | 150.01 | 199.04 | 152.42 |
-| line_pct_per_v |  |  | -0.10191 | -0.045628 | -0.094771 | -0.035407 | -0.0961 | -0.049761 | -0.089657 | -0.053493 |
+| i6_ua |  |  | 0.84975 | 1.1198 | 0.97336 | 0.95998 | 0.98539 | 0.94891 | 1.1729 | 0.81753 |
+| icmp_ua |  |  | 0.84271 | 1.1108 | 0.9662 | 0.95151 | 0.9756 | 0.94269 | 1.1596 | 0.8123 |
+| idd_ua |  |  | 2.4367 | 3.8519 | 3.028 | 3.0261 | 3.0974 | 2.9568 | 3.7235 | 2.321 |
+| itrim_v |  |  | 0.95072 | 0.85604 | 0.86091 | 0.93465 | 0.88643 | 0.90912 | 0.69296 | 0.57278 |
+| icmp_off_shift_pct |  |  | 8.6085e-06 | 0.00016032 | -3.1072e-05 | -4.3167e-05 | -1.5513e-05 | 3.611e-05 | 0.00020919 | -2.6453e-05 |
+| i6_27c_ua |  |  | 0.85641 | 1.1284 | 0.97336 | 0.95998 | 0.98539 | 0.94891 | 1.1729 | 0.82522 |
+| drift_ppm |  |  | 68.068 | 1296.4 | 261 | 134.4 | 72.011 | 3827.2 | 78.634 | 3646.3 |
+| line_pct_per_v |  |  | 0.14793 | 0.12868 | 0.11354 | 0.17033 | 0.15441 | 55.734 | 0.16317 | 1084.3 |
 
 ### loop
 
 | Figure | Row | Limit | ss_cold_2v0 | ff_lowR_hot_1v6 | sf | fs | sf_cold |
 |---|---|---|---|---|---|---|---|
-| ugf_hz |  |  | 1.0036e+05 | 1.4629e+05 | 1.2127e+05 | 1.2909e+05 | 1.0842e+05 |
-| ph_ugf |  |  | -117.55 | -102.49 | -108.24 | -104.92 | -109.84 |
-| loop_dc_gain_db |  |  | 34.969 | 32.736 | 35.862 | 34.981 | 29.24 |
-| ugf_khz |  |  | 100.36 | 146.29 | 121.27 | 129.09 | 108.42 |
-| phase_margin_deg | loop_phase_margin | at least 45 deg | 62.453 (met) | 77.513 (met) | 71.763 (met) | 75.085 (met) | 70.159 (met) |
-| ugf_off |  |  | 82277..1.1075e+05 | 1.4132e+05..1.4595e+05 | 96589..1.2446e+05 | 1.1224e+05..1.2983e+05 | 82828..1.1156e+05 |
-| ph_off |  |  | -103.28..229.19 | -109.56..-100.73 | -101.54..232.75 | -101.55..239.69 | -99.546..228.59 |
-| phase_margin_pos_offset_deg | loop_offset_positive | at least 45 deg | 49.196 (met) | 70.439 (met) | 52.754 (met) | 59.689 (met) | 48.595 (met) |
-| phase_margin_neg_offset_deg | loop_offset_negative | at least 45 deg | 76.722 (met) | 79.276 (met) | 78.459 (met) | 78.454 (met) | 80.456 (met) |
+| ugf_hz |  |  | 1.7054e+05 | 2.3395e+05 | 1.9673e+05 | 2.0838e+05 | 1.7548e+05 |
+| ph_ugf |  |  | -103.43 | -97.896 | -99.675 | -98.573 | -99.299 |
+| loop_dc_gain_db |  |  | 35.614 | 32.829 | 36.346 | 35.213 | 29.745 |
+| ugf_khz |  |  | 170.54 | 233.95 | 196.73 | 208.38 | 175.48 |
+| phase_margin_deg | loop_phase_margin | at least 45 deg | 76.571 (met) | 82.107 (met) | 80.329 (met) | 81.431 (met) | 80.703 (met) |
+| ugf_off |  |  | 1.541e+05..1.7889e+05 | 2.3069e+05..2.3305e+05 | 1.7557e+05..1.9987e+05 | 1.9601e+05..2.0886e+05 | 1.599e+05..1.7706e+05 |
+| ph_off |  |  | -110.93..-97.777 | -100.12..-97.4 | -108.36..-97.372 | -104.43..-97.524 | -108.67..-95.28 |
+| phase_margin_pos_offset_deg | loop_offset_positive | at least 45 deg | 69.074 (met) | 79.885 (met) | 71.642 (met) | 75.577 (met) | 71.336 (met) |
+| phase_margin_neg_offset_deg | loop_offset_negative | at least 45 deg | 82.226 (met) | 82.603 (met) | 82.632 (met) | 82.48 (met) | 84.721 (met) |
 
 ### startup
 
 | Figure | Row | Limit | ss_cold_2v0 | ff_lowR_hot_1v6 | sf | fs | sf_cold |
 |---|---|---|---|---|---|---|---|
+| ic20_start_fraction |  |  | 0.19989 | 0.20166 | 0.20003 | 0.19984 | 0.2 |
+| final_ua |  |  | 0.84975 | 1.1198 | 0.97336 | 0.95998 | 0.96255 |
 | tc1 |  |  | 1e-05 | 1e-05 | 1e-05 | 1e-05 | 1e-05 |
+| settle_zero_us |  |  | 19.279 | 16.803 | 13.424 | 22.094 | 19.397 |
+| settle_ic20_us |  |  | 15.431 | 17.303 | 11.781 | 20.594 | 6.9223 |
+| settle_a1_high_us |  |  | 17.262 | 16.303 | 12.59 | 20.094 | 15.532 |
+| settle_wake_us |  |  | 20.913 | 19.803 | 14.88 | 23.594 | 20.633 |
 | tc4 |  |  | 0.01 | 0.01 | 0.01 | 0.01 | 0.01 |
-| ic20_start_fraction |  |  | 0.1764 | 0.20168 | 0.20012 | 0.20009 | 0.2 |
-| final_ua |  |  | 0.85896 | 1.129 | 0.99698 | 0.97403 | 0.97785 |
-| settle_zero_us |  |  | 31.457 | 23.095 | 22.377 | 29.044 | 26.232 |
-| settle_ic20_us |  |  | 13.486 | 23.095 | 13.653 | 24.443 | 9.18 |
-| settle_a1_high_us |  |  | 10.561 | 19.097 | 12.575 | 14.6 | 11.506 |
-| settle_slow_us |  |  | 5.54 | 0 | 3.4249 | 2.3247 | 0 |
-| settle_wake_us |  |  | 33.458 | 28.095 | 23.934 | 33.044 | 27.895 |
-| settle_us | core_startup | at most 40 us | 33.458 (met) | 28.095 (met) | 23.934 (met) | 33.044 (met) | 27.895 (met) |
-| trel |  |  | 1.5107e-05 | 1.0544e-05 | 1.4759e-05 | 1.2259e-05 | 2.0086e-05 |
-| irel |  |  | -1.7204e-07 | 1.381e-07 | -2.5911e-09 | 2.6208e-07 | -6.2864e-08 |
-| release_fraction |  |  | -0.20029 | 0.12232 | -0.0025989 | 0.26906 | -0.064288 |
+| settle_slow_us |  |  | 4.4075 | 0 | 2.5434 | 2.3811 | 0 |
+| settle_us | core_startup | at most 40 us | 20.913 (met) | 19.803 (met) | 14.88 (met) | 23.594 (met) | 20.633 (met) |
+| settle_us | core_startup_margin | at most 32 us | 20.913 (met) | 19.803 (met) | 14.88 (met) | 23.594 (met) | 20.633 (met) |
+| releases | startup_once | at most 1 | 1 (met) | 1 (met) | 1 (met) | 1 (met) | 1 (met) |
+| release_fraction | startup_release | at least 0.6 | 1.0012 (met) | 1.0171 (met) | 0.69129 (met) | 1.0133 (met) | **0.0045072 (missed)** |
 
 ### trimblock
 
@@ -200,50 +198,50 @@ Every figure with a row met it, and every run completed.
 
 | Figure | Row | Limit | ss_cold_2v0 | ff_lowR_hot_1v6 | sf | fs | tt_reset_late | tt_ramp_10ms |
 |---|---|---|---|---|---|---|---|---|
-| iout_ua | function_typical | 0.97 to 1.03 uA | 1.0019 (met, row at tt only) | 1.0034 (met, row at tt only) | 1.0016 (met, row at tt only) | 1.0011 (met, row at tt only) | 0.998 (met, row at tt only) | 0.998 (met, row at tt only) |
-| iout_error_pct | after_trim_error | -3 to 3 % | 0.19409 (met) | 0.34224 (met) | 0.15871 (met) | 0.10984 (met) | -0.2002 (met) | -0.2002 (met) |
-| untrimmed_error_pct | untrimmed_error | none | -10.124 (reported) | 18.121 (reported) | 4.3021 (reported) | 1.9144 (reported) | 3.1445 (reported) | 3.1445 (reported) |
+| iout_ua | function_typical | 0.97 to 1.03 uA | 0.99774 (met, row at tt only) | 1.0039 (met, row at tt only) | 1.0003 (met, row at tt only) | 1.0015 (met, row at tt only) | 1.0026 (met, row at tt only) | 1.0026 (met, row at tt only) |
+| iout_error_pct | after_trim_error | -3 to 3 % | -0.22646 (met) | 0.3911 (met) | 0.033093 (met) | 0.14654 (met) | 0.25581 (met) | 0.25581 (met) |
+| untrimmed_error_pct | untrimmed_error | none | -11.088 (reported) | 17.162 (reported) | 1.8323 (reported) | 0.44466 (reported) | 1.302 (reported) | 1.302 (reported) |
 | settle_us | settle_time | at most 150 us | 110.01 (met) | 110.01 (met) | 110.01 (met) | 110.01 (met) | 142.01 (met) | 112.01 (met) |
-| done_error_pct | done_output_error | -2 to 2 % | -0.53044 (met) | -0.45134 (met) | -0.44899 (met) | -0.46809 (met) | -0.45639 (met) | -0.45691 (met) |
-| idd_ua | supply_current | at most 12 uA | 3.4324 (met, row at tt only) | 5.411 (met, row at tt only) | 4.3178 (met, row at tt only) | 4.2729 (met, row at tt only) | 4.3003 (met, row at tt only) | 4.3003 (met, row at tt only) |
-| code |  |  | 47 | 11 | 26 | 29 | 27 | 27 |
+| done_error_pct | done_output_error | -2 to 2 % | -0.32744 (met) | -0.38659 (met) | -0.36024 (met) | -0.39735 (met) | -0.37514 (met) | -0.37557 (met) |
+| idd_ua | supply_current | at most 12 uA | 3.3864 (met, row at tt only) | 5.4235 (met, row at tt only) | 4.2599 (met, row at tt only) | 4.2261 (met, row at tt only) | 4.2463 (met, row at tt only) | 4.2463 (met, row at tt only) |
+| code |  |  | 48 | 12 | 29 | 31 | 30 | 30 |
 | railed | cal_railed_normal | at most 0 | 0 (met) | 0 (met) | 0 (met) | 0 (met) | 0 (met) | 0 (met) |
-| viout_v |  |  | 1.0013 | 1.0014 | 1.0013 | 1.0013 | 1.0011 | 1.0011 |
-| reverse_spike_ua |  |  | 2.1741 | 4.3254 | 2.0059 | 1.9687 | 1.8634 | 1.9269 |
+| viout_v |  |  | 1.0011 | 1.0015 | 1.0012 | 1.0013 | 1.0014 | 1.0014 |
+| reverse_spike_ua |  |  | 2.2043 | 4.2728 | 2.0678 | 1.9713 | 1.9313 | 1.8519 |
 
 ### trim
 
 | Figure | Row | Limit | ss_cold_2v0 | ff_lowR_hot_1v6 | sf | fs | ss_lowR_35 | ff_highR_cold |
 |---|---|---|---|---|---|---|---|---|
-| max_step_pct | trim_step | at most 1 % | 0.6634 (met) | 0.8722 (met) | 0.7692 (met) | 0.7524 (met) | 0.9195 (met) | 0.6353 (met) |
-| min_step_pct |  |  | 0.6604 | 0.867 | 0.763 | 0.749 | 0.913 | 0.6298 |
-| range_margin_pct | trim_range | at least 0 % | 10.38 (met) | 9.7476 (met) | 20.266 (met) | 22.136 (met) | 4.6985 (met) | 5.685 (met) |
-| code0_ua |  |  | 0.68673 | 0.90252 | 0.79734 | 0.77865 | 0.95301 | 0.65739 |
-| code32_ua |  |  | 0.89875 | 1.1812 | 1.043 | 1.0191 | 1.2467 | 0.86041 |
-| code63_ua |  |  | 1.1038 | 1.4507 | 1.2803 | 1.2518 | 1.5304 | 1.0569 |
+| max_step_pct | trim_step | at most 1 % | 0.6562 (met) | 0.8652 (met) | 0.7509 (met) | 0.7416 (met) | 0.905 (met) | 0.6315 (met) |
+| min_step_pct |  |  | 0.6537 | 0.86 | 0.746 | 0.738 | 0.898 | 0.6261 |
+| range_margin_pct | trim_range | at least 0 % | 9.197 (met) | 10.48 (met) | 22.155 (met) | 23.259 (met) | 6.2042 (met) | 5.057 (met) |
+| code0_ua |  |  | 0.67936 | 0.89519 | 0.77845 | 0.76741 | 0.93796 | 0.65348 |
+| code32_ua |  |  | 0.88912 | 1.1716 | 1.0183 | 1.0045 | 1.227 | 0.8553 |
+| code63_ua |  |  | 1.092 | 1.4389 | 1.25 | 1.2337 | 1.5063 | 1.0506 |
 
 ### supply_step
 
 | Figure | Row | Limit | ss_cold |
 |---|---|---|---|
-| iout_before_a |  |  | 9.3579e-07 |
-| iout_before_ua |  |  | 0.93579 |
-| iout_after_ua |  |  | 0.93578 |
-| step_peak_pct |  |  | -8.2869 |
-| step_recover_us |  |  | 7.75 |
-| step_shift_pct |  |  | -0.0016598 |
+| iout_before_a |  |  | 1.0036e-06 |
+| iout_before_ua |  |  | 1.0036 |
+| iout_after_ua |  |  | 1.0043 |
+| step_peak_pct |  |  | 3.2414 |
+| step_recover_us |  |  | 6.05 |
+| step_shift_pct |  |  | 0.070187 |
 | vdd_after_v |  |  | 2 |
-| viout_v |  |  | 0.99781 |
-| step_code |  |  | 37 |
+| viout_v |  |  | 1.0014 |
+| step_code |  |  | 49 |
 
 ### compliance
 
 | Figure | Row | Limit | tt | ss_cold |
 |---|---|---|---|---|
-| compliance_code |  |  | 27 | 47 |
+| compliance_code |  |  | 30 | 49 |
 | bottom_within_1pct_v |  |  | 0.2 | 0.2 |
-| top_within_1pct_v |  |  | 1.4 | 1.3 |
-| outside_1pct_levels |  |  | 0 | 1 |
-| shift_0v8_pct |  |  | 0.0029528 | 0.0039581 |
-| shift_1v2_pct |  |  | -0.0038627 | -0.01028 |
-| viout_1v2_v |  |  | 1.2011 | 1.2013 |
+| top_within_1pct_v |  |  | 1.4 | 1.4 |
+| outside_1pct_levels |  |  | 0 | 0 |
+| shift_0v8_pct |  |  | 0.002769 | 0.00418 |
+| shift_1v2_pct |  |  | -0.0040579 | -0.010037 |
+| viout_1v2_v |  |  | 1.2013 | 1.2014 |

@@ -208,7 +208,7 @@ These figures are unmet, or met with little margin, each listed in the project's
 | Drift over 20 mismatch samples at ss_lowR_cold and ff_highR_hot | at most 150 ppm/C (project goal) | 153.2 ppm/C at ss_lowR_cold (one of 20 samples), 111.9 at ff_highR_hot | out of reach after three recorded attempts |
 | Untrimmed I6 sigma/mean at tt | at most 1% (architecture budget) | 1.96% | out of reach after three recorded attempts, and removed by trim |
 | Largest trim step over 20 mismatch samples at ss_lowR_cold | at most 1% (project goal) | 1.19% on the drawn mirror (10 of 20 samples above 1%), 1.21% on its schematic (1.02% with 3 by 3 units, not kept) | out of reach after three recorded attempts |
-| Start-up release on the 10 ms ramp at sf, 1.6 V and -40 C | above 60% of the final current at every corner (architecture) | 0.65% (a crossing; 100 to 101% at the five corners and fs) | open; the core still settles in 22.1 us there |
+| Start-up release on the 10 ms ramp at sf, 1.6 V and -40 C | above 60% of the final current at every corner (architecture) | 0.45% (a crossing, crossings record; 100 to 101% at the five corners) | open; the core still climbs to its final current on its own there |
 
 ## Sources
 
@@ -219,7 +219,7 @@ These figures are unmet, or met with little margin, each listed in the project's
 | run C | `signoff run signoff/trim.toml` in the same CI run, the drawn trim mirror alone, extracted, ending SIGNOFF PASS |
 | run D | `signoff run signoff/comp.toml` in the same CI run, the drawn comparator alone, extracted, ending SIGNOFF PASS |
 | runs E | `signoff sim crossings/crossings.toml noise` at tt and ss_cold (`--at resistor_check=0`), `signoff sim crossings/crossings.toml psrr` at tt (`--at code=27`), `supply_step` at ss_cold and `well_pnp` at tt and ff_hot, on revision a8e4deb with every block extracted; the resistors' share of the noise is from revision e3b3518 with every block from its schematic (`--schematic`) |
-| crossings record | `make crossings` on revision 7fe90f6, on the schematic, at the crossings that the five corners leave out; not made again for the second core, whose start-up at sf_cold and drift at sf and fs are given from single runs in the open items and the design review |
+| crossings record | `make crossings` on revision 082c81b, at the crossings that the five corners leave out, with every block extracted; 41 cases, one figure missed (the start-up's release at sf_cold) |
 | model records | `make yield` and `make caltemp`, the real-number model with its parameters from the model bench at each corner |
 
 The search logic's bench around the model (200 cases of I6 from 0.600 to 1.497 uA and comparator offset within +/-3.45 mV, and 118 cases of EN) found no failure, and its stock OpenROAD flow on sky130_fd_sc_hd routed with no violation, with 3997.23 ns of setup slack and 0.15 ns of hold slack over the slow and fast corners with a 5% derate (run A).
