@@ -41,7 +41,7 @@ EN is a pin of the search logic. The logic passes the mode to the analog top ire
 
 While CAL is high the output into RCAL is I6 x (103 + code) / 129, so a core current I6 from 0.777 to 1.252 uA can be trimmed to 1.00 uA. The search keeps the largest code whose current does not pass 1.00 uA. Once CAL falls, a half leg of two units in series joins the output, so Iout = I6 x (103 + code + h) / 129 with h = 0.59 at tt (model bench on the extracted blocks, in the sign-off run of the Results section), and the trimmed output lies within about half a step of 1.00 uA instead of up to one step below it. From reset the word is 32 and the output is steered into RCAL. Two clock periods synchronise the release of RST_N, five more let the core settle, and six rising edges then decide one bit each, MSB first. CMPO high means V(RCAL) > V(VREF), so the bit under trial is cleared. The edge that decides the last bit steers the output into IOUT and turns the comparator off, and DONE rises one period later. From the release of RST_N to DONE takes at most 15 clock periods (120 us).
 
-The search reaches code 0 only if all six decisions cleared their bit, and code 63 only if all six kept it. RAILED is registered on the edge that raises DONE and is high when the final word is 0 or 63. It tells the chip that the calibration failed, because with RCAL open the search ends at code 0 and IOUT sits about 21% low, and with RCAL shorted it ends at code 63 and IOUT sits about 27% high, with DONE high in both cases. A die whose untrimmed current lay outside the trim window would raise it too, and the row untrimmed_window keeps every corner and mismatch sample inside the window. Reset clears RAILED with the other flip-flops.
+The search reaches code 0 only if all six decisions cleared their bit, and code 63 only if all six kept it. RAILED is registered on the edge that raises DONE and is high when the final word is 0 or 63. It tells the chip that the calibration failed, because with RCAL open the search ends at code 0 and IOUT sits about 22% low, and with RCAL shorted it ends at code 63 and IOUT sits about 25% high, with DONE high in both cases (power-up bench at tt, every block extracted, revision 9baeb83; the datasheet's section Calibration faults gives the run). A die whose untrimmed current lay outside the trim window would raise it too, and the row untrimmed_window keeps every corner and mismatch sample inside the window. Reset clears RAILED with the other flip-flops.
 
 ## Modes
 

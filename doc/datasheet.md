@@ -2,7 +2,7 @@
 
 gotcal-iref is a 1.00 uA current reference for SKY130 that trims itself at every power-up. A cascoded beta multiplier with PTAT-subtracting temperature compensation sets the core current, a 6-bit binary-weighted PMOS mirror scales it, and a comparator and a successive-approximation search compare the current in an external 600 kOhm resistor with an external 0.600 V reference. After six decisions the output is steered into the load, the comparator is powered down and DONE is asserted. The word is then held until the next reset. With EN low the IP sleeps with its word held, and EN rising wakes it without a new search. The IP runs from 1.6 to 2.0 V over -40 to 105 C on 1.8 V devices only.
 
-Every figure names its source: the sign-off runs A to D and the measurement runs E listed under Sources, with the core, trim mirror and comparator extracted from their layouts (capacitance only) and the hd buffers from the kit's layout, the crossings record, or the real-number model.
+Every figure names its source: the sign-off runs A to D and the measurement runs E and F listed under Sources, with the core, trim mirror and comparator extracted from their layouts (capacitance only) and the hd buffers from the kit's layout, the crossings record, or the real-number model.
 
 ## Pins
 
@@ -175,15 +175,15 @@ The output mirror's cascode holds the current as the output level moves. With th
 
 ## Calibration faults
 
-With RCAL open the comparator sees no voltage, every decision clears its bit and the search ends at code 0 with IOUT about 21% low. With RCAL shorted every decision keeps its bit and the search ends at code 63 with IOUT about 27% high. DONE rises in both cases, so RAILED rises with it to tell the chip that the calibration failed. Because the search reaches code 0 or 63 only by six equal decisions, RAILED is high exactly when the final word is 0 or 63.
+With RCAL open the comparator sees no voltage, every decision clears its bit and the search ends at code 0 with IOUT about 22% low. With RCAL shorted every decision keeps its bit and the search ends at code 63 with IOUT about 25% high. DONE rises in both cases, so RAILED rises with it to tell the chip that the calibration failed. Because the search reaches code 0 or 63 only by six equal decisions, RAILED is high exactly when the final word is 0 or 63.
 
 | Case at tt | Code | IOUT (uA) | RAILED |
 |---|---|---|---|
-| 600 kOhm | 27 | 0.9974 | 0 |
-| RCAL open (1 GOhm beside the 2 pF stray) | 0 | 0.792 | 1 |
-| RCAL shorted (1 ohm) | 63 | 1.270 | 1 |
+| 600 kOhm | 30 | 1.0032 | 0 |
+| RCAL open (1 GOhm beside the 2 pF stray) | 0 | 0.7790 | 1 |
+| RCAL shorted (1 ohm) | 63 | 1.2494 | 1 |
 
-These come from the power-up bench in run A, and RAILED stayed low with the 600 kOhm resistor at all five corners. A die whose untrimmed current lay outside the trim window would also end railed, and every corner and mismatch sample of the sign-off lies inside it.
+These come from runs F, the power-up bench at tt with every block extracted and with the resistances of run A's rows cal_railed_open and cal_railed_short, on the circuits, benches, logic and layouts of run A. Run A's own figures for the open and shorted cases are not kept in the project. Its 600 kOhm case gave run A's figures (1.0032 uA, -0.42% at the rising edge of DONE and 4.25 uA of supply), as in the Results table. In run A, RAILED stayed low with the 600 kOhm resistor at all five corners and rose with RCAL open and shorted at tt. A die whose untrimmed current lay outside the trim window would also end railed, and every corner and mismatch sample of the sign-off lies inside it.
 
 ## Area
 
@@ -219,6 +219,7 @@ These figures are unmet, or met with little margin, each listed in the project's
 | run C | `signoff run signoff/trim.toml` in the same CI run, the drawn trim mirror alone, extracted, ending SIGNOFF PASS |
 | run D | `signoff run signoff/comp.toml` in the same CI run, the drawn comparator alone, extracted, ending SIGNOFF PASS |
 | runs E | `signoff sim crossings/crossings.toml noise` at tt and ss_cold (`--at resistor_check=0`), `signoff sim crossings/crossings.toml psrr` at tt (`--at code=27`), `supply_step` at ss_cold and `well_pnp` at tt and ff_hot, on revision a8e4deb with every block extracted; the resistors' share of the noise is from revision e3b3518 with every block from its schematic (`--schematic`) |
+| runs F | `signoff sim signoff/iref.toml cal --corner tt --at rcal_resistance=600e3,1e9,1` on revision 9baeb83 with every block extracted, whose circuits, benches, logic and layouts are those of run A |
 | crossings record | `make crossings` on revision 082c81b, at the crossings that the five corners leave out, with every block extracted; 41 cases, one figure missed (the start-up's release at sf_cold) |
 | model records | `make yield` and `make caltemp`, the real-number model with its parameters from the model bench at each corner |
 
