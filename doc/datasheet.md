@@ -2,7 +2,7 @@
 
 gotcal-iref is a 1.00 uA current reference for SKY130 that trims itself at every power-up. A cascoded beta multiplier with PTAT-subtracting temperature compensation sets the core current, a 6-bit binary-weighted PMOS mirror scales it, and a comparator and a successive-approximation search compare the current in an external 600 kOhm resistor with an external 0.600 V reference. After six decisions the output is steered into the load, the comparator is powered down and DONE is asserted. The word is then held until the next reset. With EN low the IP sleeps with its word held, and EN rising wakes it without a new search. The IP runs from 1.6 to 2.0 V over -40 to 105 C on 1.8 V devices only.
 
-Every figure names its source: the sign-off runs A to D and the measurement runs E and F listed under Sources, with the core, trim mirror and comparator extracted from their layouts (capacitance only) and the hd buffers from the kit's layout, the crossings record, or the real-number model.
+Every figure names its source: the sign-off runs A to D and the measurement runs E to G listed under Sources, with the core, trim mirror and comparator extracted from their layouts (capacitance only) and the hd buffers from the kit's layout, the crossings record, or the real-number model.
 
 ## Pins
 
@@ -13,7 +13,7 @@ Every figure names its source: the sign-off runs A to D and the measurement runs
 | RCAL | analog | external 600 kOhm precision resistor to VSS, with at most 2 pF of stray |
 | VREF | input | external 0.600 V reference |
 | CLK | input | 125 kHz calibration clock |
-| RST_N | input | active-low reset. Hold it low until VDD has reached 1.6 V, because the flip-flops cannot hold a reset state without supply. Its release starts a calibration. |
+| RST_N | input | active-low reset. Hold it low until VDD has reached 1.6 V, because the flip-flops cannot hold a reset state without supply. Its release starts a calibration. The calibration is shown only for a supply that starts from 0 V: released after a dip of VDD below 1.6 V that did not reach 0 V, it ended railed at code 63 at ss_cold and at sf, 1.6 V and -40 C (see Power-up). |
 | DONE | output | high once the trim word is held and IOUT has carried the trimmed current for one clock period |
 | RAILED | output | rises with DONE when the search ended at code 0 or 63, which an open or shorted RCAL gives. Low from reset, held through a standby. |
 | EN | input | active high, asynchronous. Low puts the IP in standby with its word held, and high wakes it. Tie it high for a calibration at every power-up and no standby. |
@@ -167,7 +167,9 @@ A supply step from 1.6 to 2.0 V in 1 us at ss_cold, with the word held at code 4
 
 From reset the word is 32 and the output is steered into RCAL. Two clock periods synchronise the release of RST_N, five more let the core settle, and six rising edges then decide one bit each. DONE rises one period after the last decision, at most 15 clock periods (120 us) after RST_N is released. With RST_N released at the 1.6 V crossing of a 10 us ramp, DONE rises 110 us after the crossing with the output within 2% of its final value at every corner. RST_N released 30 us late gave 142 us, and a 10 ms ramp gave 112 us from the crossing (tt, schematic, crossings record).
 
-The core starts by itself, from zero, from a held state or out of standby, within 38.3 us at the five corners (run A) and within 27.9 us at sf, 1.6 V and -40 C (startup bench, schematic, crossings record). Over 30 mismatch samples at tt the worst start-up, a wake, took 38.7 us (run A).
+The core starts by itself, from zero, from a held state or out of standby, within 28.3 us at the five corners (run A) and within 20.6 us at sf, 1.6 V and -40 C (startup bench, schematic, crossings record). Over 30 mismatch samples at tt the worst start-up took 21.9 us (run A). The start-up and the calibration are shown only for a supply that starts from 0 V.
+
+After a dip of the supply below 1.6 V that does not reach 0 V, the core can stay near zero at slow, cold corners, and a calibration started then failed at ss_cold and at sf, 1.6 V and -40 C. In runs G, the whole circuit with the logic in d_cosim and the power-up bench's sources and loads, VDD fell 30 us after DONE from the corner's supply (1.6 V at ss_cold and sf, 1.8 V at tt) to 0.9 V in 1 us, stayed there 20 us and came back in 1 us, with RST_N low from the fall until VDD was back. When the new search began, 60 us after the release, the output into RCAL at code 32 was 2.9% of its value before the dip at ss_cold and 2.0% at sf, 1.6 V and -40 C, and at both the search ended at code 63 with RAILED high. At ss_cold IOUT then settled 9.8% high (1.098 uA at code 63), and at sf, 1.6 V and -40 C it was still 0.0063 uA 400 us after the release. At tt the same case calibrated again to code 30 and 1.0032 uA.
 
 ## Output compliance
 
@@ -220,6 +222,7 @@ These figures are unmet, or met with little margin, each listed in the project's
 | run D | `signoff run signoff/comp.toml` in the same CI run, the drawn comparator alone, extracted, ending SIGNOFF PASS |
 | runs E | `signoff sim crossings/crossings.toml noise` at tt and ss_cold (`--at resistor_check=0`), `signoff sim crossings/crossings.toml psrr` at tt (`--at code=27`), `supply_step` at ss_cold and `well_pnp` at tt and ff_hot, on revision a8e4deb with every block extracted; the resistors' share of the noise is from revision e3b3518 with every block from its schematic (`--schematic`) |
 | runs F | `signoff sim signoff/iref.toml cal --corner tt --at rcal_resistance=600e3,1e9,1` on revision 9baeb83 with every block extracted, whose circuits, benches, logic and layouts are those of run A |
+| runs G | the power-up bench with a dip of the supply added to its sources in a copy of the project, `signoff sim signoff/iref.toml cal` at tt and ss_cold and `signoff sim crossings/crossings.toml cal` at sf_cold, on revision 9baeb83 with every block extracted; that deck is not kept as a bench |
 | crossings record | `make crossings` on revision 082c81b, at the crossings that the five corners leave out, with every block extracted; 41 cases, one figure missed (the start-up's release at sf_cold) |
 | model records | `make yield` and `make caltemp`, the real-number model with its parameters from the model bench at each corner |
 
