@@ -65,7 +65,7 @@ The plot is drawn from the wake bench at tt in the sign-off run of the Results s
 
 ## Core
 
-The core's output I6 is set by I5 R1 = n Vt ln(K I6 / I5) with K = 8, where I5 is the PTAT current of the left arm and I6 = I5 - I9 - I12 is what M6 keeps after the compensator. M9 takes I9 out of node A through R9, which is 3.5 times R1 and drawn from the same res_high_po unit. M12 is a diode of M9's flavour and length from node A to M9's gate, so the lvt PMOS threshold, which the kit moves by 90 mV at ss and ff and by 150 mV at sf and fs, cancels in I9 R9 = Vsg12 - Vsg9. The divider's current I12 comes from a standard-Vt sink (M13) on the gate of an lvt diode (M14) that carries I5 / 8, so I12 / I5 follows exp(-(Vth,std - Vth,lvt) / n Vt). That ratio rises exponentially with temperature and bends I6 down at both ends of the range, so I12 is held to about 2.7% of I6 at 27 C (M12 and M13 at half their earlier W/L) and I9, whose own curvature offsets what is left of I5's, carries most of the slope. The two NMOS flavours move together at the corners. M9 and M12 sit in one n-well tied to their gates, whose forward bias lowers the lvt threshold by about 0.1 V and keeps the sink saturated at sf and -40 C. With typical resistors at 1.8 V and 27 C, I6 reads 0.985 uA at ss and 0.949 uA at ff (core bench on the extracted blocks, crossings record of revision 082c81b), against 0.969 uA at tt (well_pnp deck without its PNPs, extracted blocks, revision a8e4deb), and the resistor corners (-15% and +14%) move I6 by about 1.40 to 1.
+The core's output I6 is set by I5 R1 = n Vt ln(K I6 / I5) with K = 8, where I5 is the PTAT current of the left arm and I6 = I5 - I9 - I12 is what M6 keeps after the compensator. M9 takes I9 out of node A through R9, which is 3.5 times R1 and drawn from the same res_high_po unit. M12 is a diode of M9's flavour and length from node A to M9's gate, so the lvt PMOS threshold, which the kit moves by 90 mV at ss and ff and by 150 mV at sf and fs, cancels in I9 R9 = Vsg12 - Vsg9. The divider's current I12 comes from a standard-Vt sink (M13) on the gate of an lvt diode (M14) that carries I5 / 8, so I12 / I5 follows exp(-(Vth,std - Vth,lvt) / n Vt). That ratio rises exponentially with temperature and bends I6 down at both ends of the range, so I12 is held to about 2.7% of I6 at 27 C (M12 and M13 at half their earlier W/L) and I9, whose own curvature offsets what is left of I5's, carries most of the slope. The two NMOS flavours move together at the corners. M9 and M12 sit in one n-well tied to their gates, whose forward bias lowers the lvt threshold by about 0.1 V and keeps the sink saturated at sf and -40 C. With typical resistors at 1.8 V and 27 C, I6 reads 0.985 uA at ss and 0.949 uA at ff (core bench on the schematic, crossings record of revision 082c81b), against 0.969 uA at tt (well_pnp deck without its PNPs, extracted blocks, revision a8e4deb), and the resistor corners (-15% and +14%) move I6 by about 1.40 to 1.
 
 The start-up injects into node A through MS5 and pulls the cascode gate line G low through MS6 while its output Y is high. It lets go when the PMOS side carries half of I6 (MS1's I5 / 8 against MS2's I6 / 16), and the injection holds node A above its final level until then, so the PMOS mirror is near its final current when the start-up lets go, and it lets go once. Near the zero state the ratio I5 / I6 is near K and that sense alone would read started, so a guard (MSP against MSD at node Z) holds the start-up on while I5 / I6 reads above 3. On a slow supply ramp the PMOS side has no headroom at low VDD and that sense would read started at a few percent of the final current, so Y can fall only through a stack of MS4 over the diode MSS against MSY, a copy of about I5 / 30, which holds the start-up until the PMOS side conducts. Once Y falls, MSB shorts the diode so that Y reaches VSS in operation. MS5 draws from STBYB and MS6 pulls to STBY, so neither acts in standby, and the start-up is cleared in standby so that every wake fires it again. No start-up gate sits on node A over a channel that follows VDD. In standby D8 is held at VSS: held at VDD, M8C would leak from it into node A, which the standby holds low, and the standby current read 252 nA at ff_hot instead of 79 nA (standby bench, extracted core drawn by the earlier netlist-driven script, during the start-up work).
 

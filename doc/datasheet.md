@@ -2,7 +2,7 @@
 
 gotcal-iref is a 1.00 uA current reference for SKY130 that trims itself at every power-up. A cascoded beta multiplier with PTAT-subtracting temperature compensation sets the core current, a 6-bit binary-weighted PMOS mirror scales it, and a comparator and a successive-approximation search compare the current in an external 600 kOhm resistor with an external 0.600 V reference. After six decisions the output is steered into the load, the comparator is powered down and DONE is asserted. The word is then held until the next reset. With EN low the IP sleeps with its word held, and EN rising wakes it without a new search. The IP runs from 1.6 to 2.0 V over -40 to 105 C on 1.8 V devices only.
 
-Every figure names its source: the sign-off runs A to D and the measurement runs E to G listed under Sources, with the core, trim mirror and comparator extracted from their layouts (capacitance only) and the hd buffers from the kit's layout, the crossings record, or the real-number model.
+Every figure names its source: the sign-off runs A to D and the measurement runs E to G listed under Sources, with the core, trim mirror and comparator extracted from their layouts (capacitance only) and the hd buffers from the kit's layout, the crossings record on the schematic netlists, or the real-number model.
 
 ## Pins
 
@@ -223,7 +223,7 @@ These figures are unmet, or met with little margin, each listed in the project's
 | runs E | `signoff sim crossings/crossings.toml noise` at tt and ss_cold (`--at resistor_check=0`), `signoff sim crossings/crossings.toml psrr` at tt (`--at code=27`), `supply_step` at ss_cold and `well_pnp` at tt and ff_hot, on revision a8e4deb with every block extracted; the resistors' share of the noise is from revision e3b3518 with every block from its schematic (`--schematic`) |
 | runs F | `signoff sim signoff/iref.toml cal --corner tt --at rcal_resistance=600e3,1e9,1` on revision 9baeb83 with every block extracted, whose circuits, benches, logic and layouts are those of run A |
 | runs G | the power-up bench with a dip of the supply added to its sources in a copy of the project, `signoff sim signoff/iref.toml cal` at tt and ss_cold and `signoff sim crossings/crossings.toml cal` at sf_cold, on revision 9baeb83 with every block extracted; that deck is not kept as a bench |
-| crossings record | `make crossings` on revision 082c81b, at the crossings that the five corners leave out, with every block extracted; 41 cases, one figure missed (the start-up's release at sf_cold) |
+| crossings record | `make crossings` on revision 082c81b, at the crossings that the five corners leave out, on the schematic netlists (`signoff sim --schematic`); 41 cases, one figure missed (the start-up's release at sf_cold) |
 | model records | `make yield` and `make caltemp`, the real-number model with its parameters from the model bench at each corner |
 
 The search logic's bench around the model (200 cases of I6 from 0.600 to 1.497 uA and comparator offset within +/-3.45 mV, and 118 cases of EN) found no failure, and its stock OpenROAD flow on sky130_fd_sc_hd routed with no violation, with 3997.23 ns of setup slack and 0.15 ns of hold slack over the slow and fast corners with a 5% derate (run A).
