@@ -185,7 +185,7 @@ With RCAL open the comparator sees no voltage, every decision clears its bit and
 | RCAL open (1 GOhm beside the 2 pF stray) | 0 | 0.7790 | 1 |
 | RCAL shorted (1 ohm) | 63 | 1.2494 | 1 |
 
-These come from runs F, the power-up bench at tt with every block extracted and with the resistances of run A's rows cal_railed_open and cal_railed_short, on the circuits, benches, logic and layouts of run A. Run A's own figures for the open and shorted cases are not kept in the project. Its 600 kOhm case gave run A's figures (1.0032 uA, -0.42% at the rising edge of DONE and 4.25 uA of supply), as in the Results table. In run A, RAILED stayed low with the 600 kOhm resistor at all five corners and rose with RCAL open and shorted at tt. A die whose untrimmed current lay outside the trim window would also end railed, and every corner and mismatch sample of the sign-off lies inside it.
+These come from runs F, the power-up bench at tt with every block extracted and with the resistances of run A's rows cal_railed_open and cal_railed_short, on the circuits, benches, logic and layouts of run A. Run A's own figures for the open and shorted cases are not kept in the project. The 600 kOhm case of runs F gave run A's figures (1.0032 uA, -0.42% at the rising edge of DONE and 4.25 uA of supply), as in the Results table. In run A, RAILED stayed low with the 600 kOhm resistor at all five corners and rose with RCAL open and shorted at tt. A die whose untrimmed current lay outside the trim window would also end railed, and every corner and mismatch sample of the sign-off lies inside it.
 
 ## Area
 
